@@ -1,0 +1,76 @@
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class ConfigError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    kit_corner: str
+
+
+def expand(text, **fields):
+    text = text.format(**fields) if fields else text
+    if "$PDK_ROOT" in text and "PDK_ROOT" not in os.environ:
+        raise ConfigError("PDK_ROOT is not set")
+    return os.path.expandvars(text)
+
+
+class Config:
+    def __init__(self, path="clockwear.toml"):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise ConfigError(f"no configuration at {self.path}")
+        with open(self.path, "rb") as handle:
+            self.data = tomllib.load(handle)
+        self.root = self.path.resolve().parent
+        try:
+            self.kit = self.data["kit"]
+            self.cells = list(self.data["cells"]["characterised"])
+            self.extracted_cells = list(self.data["cells"]["extracted"])
+            self.corners = [Corner(**entry) for entry in self.data["corner"]]
+            self.grid = self.data["grid"]
+            self.measure = self.data["measure"]
+            self.pool = self.data["pool"]
+        except (KeyError, TypeError) as error:
+            raise ConfigError(f"{self.path}: missing or bad entry {error}") from None
+        missing = set(self.cells) - set(self.extracted_cells)
+        if missing:
+            raise ConfigError(f"characterised cells not extracted: {sorted(missing)}")
+        self.build = self.root / self.data.get("build", {}).get("dir", "build")
+
+    def corner(self, name):
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise ConfigError(f"unknown corner {name}")
+
+    def kit_path(self, key, **fields):
+        return Path(expand(self.kit[key], **fields))
+
+    @property
+    def models(self):
+        return self.kit_path("models")
+
+    def netlist(self, corner, cell):
+        return self.build / "netlists" / corner / f"{cell}.spice"
+
+    def states(self, corner, cell):
+        return self.build / "states" / corner / f"{cell}.json"
+
+    def arcs(self, cell):
+        return self.build / "arcs" / f"{cell}.json"
+
+    def tables(self, corner, cell):
+        return self.build / "tables" / corner / f"{cell}.json"
+
+    def liberty(self, corner):
+        return self.build / "lib" / corner / f"{self.kit['library']}__{corner}.lib"
