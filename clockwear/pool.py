@@ -167,21 +167,22 @@ class Pool:
         workdir = self._worker_dir()
         path = workdir / "deck.sp"
         path.write_text(deck.text)
-        start = os.times()
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=workdir, capture_output=True, text=True,
-                                stdin=subprocess.DEVNULL, env={**os.environ, "OMP_NUM_THREADS": "1"})
-        end = os.times()
-        (workdir / "deck.log").write_text(result.stdout + result.stderr)
-        cpu = (end.children_user - start.children_user) + (end.children_system - start.children_system)
-        errors = simulator_errors(result.stdout + result.stderr)
-        if result.returncode != 0 or errors:
+        with open(workdir / "deck.log", "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT,
+                                       stdin=subprocess.DEVNULL, env={**os.environ, "OMP_NUM_THREADS": "1"})
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        output = (workdir / "deck.log").read_text(errors="replace")
+        cpu = usage.ru_utime + usage.ru_stime
+        errors = simulator_errors(output)
+        if process.returncode != 0 or errors:
             keep = self.rundir / "failed" / f"{deck.name}.sp"
             keep.parent.mkdir(parents=True, exist_ok=True)
             keep.write_text(deck.text)
-            (keep.with_suffix(".log")).write_text(result.stdout + result.stderr)
-            raise SimulationError(f"ngspice failed on {deck.name} (exit {result.returncode}"
+            keep.with_suffix(".log").write_text(output)
+            raise SimulationError(f"ngspice failed on {deck.name} (exit {process.returncode}"
                                   f"{', ' + errors[0] if errors else ''}), see {keep.with_suffix('.log')}")
-        results = parse_echo(result.stdout.splitlines(), deck.tag)
+        results = parse_echo(output.splitlines(), deck.tag)
         missing = sorted(set(expected) - set(results))
         extra = sorted(set(results) - set(expected))
         if missing or extra:

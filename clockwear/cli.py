@@ -1,0 +1,131 @@
+import argparse
+import json
+import os
+import sys
+import time
+
+from .config import Config, ConfigError
+
+
+def selected(items, wanted, kind):
+    if not wanted:
+        return items
+    chosen = [item for item in items if getattr(item, "name", item) in wanted]
+    unknown = set(wanted) - {getattr(item, "name", item) for item in chosen}
+    if unknown:
+        raise ConfigError(f"unknown {kind}: {sorted(unknown)}")
+    return chosen
+
+
+def make_pool(config, arguments):
+    from .pool import Pool
+    cache = None if arguments.no_cache else config.build / "cache"
+    workers = arguments.workers or config.pool.get("workers", 0)
+    return Pool(config.build / "run", cache=cache, workers=workers)
+
+
+def report(stage, pool, begin):
+    stats = pool.stats
+    line = (f"{stage}: {stats['points']} points in {stats['decks']} decks (one model load each), "
+            f"{stats['cached']} decks from cache, {stats.get('retries', 0)} retried, "
+            f"{stats['cpu_s']:.0f} s ngspice CPU, {time.monotonic() - begin:.0f} s wall")
+    print(line, flush=True)
+    with open(config_stats_path(pool), "a") as handle:
+        handle.write(json.dumps({"stage": stage, **stats, "wall_s": time.monotonic() - begin}) + "\n")
+
+
+def config_stats_path(pool):
+    path = pool.rundir.parent / "stages.jsonl"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def command_extract(config, arguments):
+    from .extract import extract_cell
+    begin = time.monotonic()
+    cells = selected(config.extracted_cells, arguments.cell, "cell")
+    corners = selected(config.corners, arguments.corner, "corner")
+    for cell in cells:
+        text = extract_cell(cell, config.kit_path("mag", cell=cell), config.kit_path("magicrc"),
+                            config.kit_path("spice"), config.build / "extract" / cell)
+        for corner in corners:
+            path = config.netlist(corner.name, cell)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
+    print(f"extract: {len(cells)} cells by Magic, written for {len(corners)} corners, "
+          f"{time.monotonic() - begin:.0f} s wall", flush=True)
+
+
+def command_states(config, arguments):
+    from .states import run_states
+    begin = time.monotonic()
+    pool = make_pool(config, arguments)
+    run_states(config, pool, selected(config.corners, arguments.corner, "corner"),
+               selected(config.extracted_cells, arguments.cell, "cell"))
+    report("states", pool, begin)
+
+
+def command_arcs(config, arguments):
+    from .arcs import run_arcs
+    corner = selected(config.corners, arguments.corner, "corner")[0]
+    cells = selected(config.extracted_cells, arguments.cell, "cell")
+    run_arcs(config, corner.name, cells)
+    print(f"arcs: {len(cells)} cells, function and senses agree with the kit's Verilog models", flush=True)
+
+
+def command_characterise(config, arguments):
+    from .characterise import run_characterise
+    begin = time.monotonic()
+    pool = make_pool(config, arguments)
+    run_characterise(config, pool, selected(config.corners, arguments.corner, "corner"),
+                     selected(config.cells, arguments.cell, "cell"))
+    report("characterise", pool, begin)
+
+
+def command_write(config, arguments):
+    from .liberty import write_library
+    for corner in selected(config.corners, arguments.corner, "corner"):
+        cells = []
+        for cell in config.cells:
+            path = config.tables(corner.name, cell)
+            if not path.is_file():
+                raise ConfigError(f"no tables at {path}; run clockwear characterise first")
+            cells.append(json.loads(path.read_text()))
+        path = config.liberty(corner.name)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        write_library(path, path.stem, corner, config.kit_path("liberty", corner=corner.kit_corner), cells,
+                      lef_dir=config.kit_path("lef"))
+        print(f"write: {path.relative_to(config.root)} with {len(cells)} cells", flush=True)
+
+
+COMMANDS = {
+    "extract": command_extract,
+    "states": command_states,
+    "arcs": command_arcs,
+    "characterise": command_characterise,
+    "write": command_write,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="clockwear")
+    parser.add_argument("step", choices=sorted(COMMANDS))
+    parser.add_argument("--config", default="clockwear.toml")
+    parser.add_argument("--corner", action="append", help="only this corner (repeatable)")
+    parser.add_argument("--cell", action="append", help="only this cell (repeatable)")
+    parser.add_argument("--workers", type=int, default=0, help="ngspice processes at once (default: cores)")
+    parser.add_argument("--no-cache", action="store_true", help="simulate every deck again")
+    arguments = parser.parse_args(argv)
+    try:
+        config = Config(arguments.config)
+        COMMANDS[arguments.step](config, arguments)
+    except Exception as error:
+        if os.environ.get("CLOCKWEAR_TRACEBACK"):
+            raise
+        print(f"clockwear {arguments.step}: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
