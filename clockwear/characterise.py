@@ -69,7 +69,8 @@ def point_control(point, pin, side, inputs, corner, thresholds, measure):
         else:
             start = end = vdd * side[other]
         lines += [f"alterparam {level_param(other, 0)}={start}", f"alterparam {level_param(other, 1)}={end}"]
-    lines += [f"alterparam slew={point.slew}n", f"alterparam cload={point.load}p", "reset"]
+    ramp = ramp_time(point.slew, thresholds, point.input_edge)
+    lines += [f"alterparam ramp={ramp:.9g}n", f"alterparam cload={point.load}p", "reset"]
     tstep = tstop_ns * measure["print_fraction"]
     lines.append(f"tran {tstep:.6g}n {tstop_ns:.6g}n")
     return lines, tstop_ns

@@ -24,20 +24,19 @@ def make_pool(config, arguments):
     return Pool(config.build / "run", cache=cache, workers=workers)
 
 
-def report(stage, pool, begin):
-    stats = pool.stats
-    line = (f"{stage}: {stats['points']} points in {stats['decks']} decks (one model load each), "
-            f"{stats['cached']} decks from cache, {stats.get('retries', 0)} retried, "
-            f"{stats['cpu_s']:.0f} s ngspice CPU, {time.monotonic() - begin:.0f} s wall")
-    print(line, flush=True)
-    with open(config_stats_path(pool), "a") as handle:
+def record_stage(config, stage, stats, begin):
+    path = config.build / "stages.jsonl"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "a") as handle:
         handle.write(json.dumps({"stage": stage, **stats, "wall_s": time.monotonic() - begin}) + "\n")
 
 
-def config_stats_path(pool):
-    path = pool.rundir.parent / "stages.jsonl"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    return path
+def report(config, stage, pool, begin):
+    stats = pool.stats
+    print(f"{stage}: {stats['points']} points in {stats['decks']} decks (one model load each), "
+          f"{stats['cached']} decks from cache, {stats.get('retries', 0)} retried, "
+          f"{stats['cpu_s']:.0f} s ngspice CPU, {time.monotonic() - begin:.0f} s wall", flush=True)
+    record_stage(config, stage, stats, begin)
 
 
 def command_extract(config, arguments):
@@ -54,6 +53,8 @@ def command_extract(config, arguments):
             path.write_text(text)
     print(f"extract: {len(cells)} cells by Magic, written for {len(corners)} corners, "
           f"{time.monotonic() - begin:.0f} s wall", flush=True)
+    record_stage(config, "extract", {"points": 0, "decks": 0, "cached": 0, "cpu_s": 0.0, "magic_runs": len(cells)},
+                 begin)
 
 
 def command_states(config, arguments):
@@ -62,7 +63,7 @@ def command_states(config, arguments):
     pool = make_pool(config, arguments)
     run_states(config, pool, selected(config.corners, arguments.corner, "corner"),
                selected(config.extracted_cells, arguments.cell, "cell"))
-    report("states", pool, begin)
+    report(config, "states", pool, begin)
 
 
 def command_arcs(config, arguments):
@@ -79,7 +80,7 @@ def command_characterise(config, arguments):
     pool = make_pool(config, arguments)
     run_characterise(config, pool, selected(config.corners, arguments.corner, "corner"),
                      selected(config.cells, arguments.cell, "cell"))
-    report("characterise", pool, begin)
+    report(config, "characterise", pool, begin)
 
 
 def command_write(config, arguments):
@@ -98,12 +99,23 @@ def command_write(config, arguments):
         print(f"write: {path.relative_to(config.root)} with {len(cells)} cells", flush=True)
 
 
+def command_report(config, arguments):
+    from .report import kit_report
+    table, worst = kit_report(config.root / "build" / "signoff" / "sky130hd",
+                              [corner.name for corner in selected(config.corners, arguments.corner, "corner")])
+    path = config.build / "reports" / "kit_reference.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(table)
+    print(table + worst, flush=True)
+
+
 COMMANDS = {
     "extract": command_extract,
     "states": command_states,
     "arcs": command_arcs,
     "characterise": command_characterise,
     "write": command_write,
+    "report": command_report,
 }
 
 

@@ -34,7 +34,7 @@ def cell_deck(name, purpose, cell, corner, netlist, models, options, ports, inpu
     params = " ".join(f"{level_param(pin, which)}=0" for pin in inputs for which in (0, 1))
     sources = "\n".join(
         f"v_{pin.lower()} {pin} 0 pwl(0 {{{level_param(pin, 0)}}} {{tdelay}} {{{level_param(pin, 0)}}} "
-        f"{{tdelay+slew/0.6}} {{{level_param(pin, 1)}}})" for pin in inputs)
+        f"{{tdelay+ramp}} {{{level_param(pin, 1)}}})" for pin in inputs)
     load_lines = "\n".join(f"c_{pin.lower()} {pin} 0 {{cload}}" for pin in outputs) if loads else ""
     text = render("cell.sp", purpose=purpose, cell=cell, corner=corner.name, models=models,
                   process=corner.process, netlist=Path(netlist).resolve(), temp=corner.temp, options=options,

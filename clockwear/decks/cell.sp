@@ -3,7 +3,7 @@
 .include "@netlist@"
 .temp @temp@
 .option @options@
-.param vdd=@vdd@ slew=0.1n cload=1f tdelay=@tdelay@
+.param vdd=@vdd@ ramp=0.1n cload=1f tdelay=@tdelay@
 @params@
 vpwr VPWR 0 {vdd}
 vpb VPB 0 {vdd}

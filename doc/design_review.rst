@@ -1,0 +1,158 @@
+Design review
+=============
+
+Before any design work the architecture was given to reviewers who had only
+the specification and the architecture. They worked concrete cases through it,
+one kind of failure each (ordinary operation, limits and errors and mode
+changes, and the budgets), and reported only faults that they could show with a
+failing case. The findings were checked and the architecture was fixed. Later
+changes to the architecture get the same review.
+
+The table keeps each finding with the fix and the test or run that covers it.
+Where the part of the design that a finding concerns is not built yet, the last
+column says so and names the cover that is planned with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The architecture put the nor2_1 fall entries within 2% of the shipped
+       tables and the rise entries 20% to 25% off. The median therefore falls
+       in the gap between the two groups, so the quoted 8.9% against the 10%
+       bound is no margin and a single entry decides it.
+     - high
+     - The architecture (Extraction) gives the measured error ranges of the
+       netlist and model pairings over the 392 nor2_1 entries. Neither model
+       set reproduces the shipped tables. Reports give the median of each edge
+       beside the pooled median. A cell that misses is left out of the library
+       of that corner and listed with its error, and the aged corners do not
+       depend on it.
+     - The signoff reference check at tt_025C_1v80 and tt_100C_1v80 in CI.
+       The run ``signoff run signoff/sky130hd.toml`` on this build gave a
+       median error of 8.35% at tt_025C_1v80 (672 entries, nor2_1 furthest at
+       9.12%) and 9.54% at tt_100C_1v80 (644 entries, nor2_1 furthest at
+       9.69%), against the specification's bound of 10% for extracted
+       netlists. The medians per edge are read from signoff's
+       reference.CORNER.csv, as described under Characterisation.
+   * - 2
+     - Under constant gate voltage with tau = 0.2 ms, AT equals AT_sat from
+       10 ms on. Once GD and EAD lower the overdrive, AT_sat falls below AT,
+       and the equivalent time would need the logarithm of a negative number.
+       Every use then returns NaN or raises.
+     - high
+     - AT is evaluated at the present overdrive, and an equivalent time is
+       kept for GD and EAD only. A non-finite value at any step is an error.
+     - Not built yet. The ageing laws and stress stepping are still to come.
+       A 10-year DC test at constant gate voltage, which fails on any NaN and
+       shows AT falling slightly, is planned with them.
+   * - 3
+     - Extraction wrote its netlists to a folder named fresh, the age step to
+       one named year10, and signoff read the folder of the corner name, so no
+       corner found its netlist.
+     - medium
+     - One corner name is used everywhere. It is the signoff corner, the name
+       of the netlist and lib folders, and the library and file name.
+     - Partly built. The fresh corners use their corner name for the netlist
+       and lib folders and the library name, and ``signoff run`` in CI covers
+       them through its liberty present items. The aged corners and their
+       netlists are not built yet.
+   * - 4
+     - With the PBTI card applied to pFETs, the default card gives about 14 mV
+       at year 10. This moves the nor2_1 fall delay by about 1.3% (59.9 ps
+       against 58.6 ps with the patch), which is inside the arc bound. A stated
+       100 mV passed as a direct shift never goes through the patched card
+       reader, so the fault would not be caught.
+     - high
+     - A test card is read through the card reader and gives about 0.15 V on
+       the nFETs. The comparison is made at a point whose delay is well above
+       40 ps, so the 2 ps floor cannot hide the change.
+     - Not built yet. The faults come with the ageing laws, and the planned
+       cover is the ``[[fault]]`` entry pbti_on_pfet.
+   * - 5
+     - With the millivolt conversion skipped, the card reader turns 3 mV into
+       3 V. The calculator's range check raises before any netlist is written,
+       so the fault crashes instead of failing on value.
+     - medium
+     - The age step writes the aged netlists before the calculator runs. The
+       test compares the gate source values with a hand calculation.
+     - Not built yet. The faults come with the ageing laws, and the planned
+       cover is the ``[[fault]]`` entry mv_for_v.
+   * - 6
+     - From 1 s on, AT has saturated and the DC data carry no discharge, so
+       tau, gamma, B and beta have zero derivatives. lmfit then gives no
+       standard errors and the recovery test fails.
+     - medium
+     - The synthetic data start at 3 us, and a discharge series generated from
+       the stated B and beta is added.
+     - Not built yet. A fit test that recovers every parameter from
+       noise-free data is planned with the fitting study.
+   * - 7
+     - On xnor2_1 (A rising, B = 0, Y falling) the pull-down runs through X9,
+       which is gated by the internal node ``a_47_47#``. Dropping that device
+       reads the table at 0.025 V and gives 41.7 ps against 45.2 ps in ngspice
+       (-7.8%). The mux2i_1 A0 arcs and the o211ai_1 side states show the same
+       fault.
+     - high
+     - The devices of each side state are found from its two DC states,
+       internal nodes included. Each side state is evaluated on its own table
+       and the slowest is kept.
+     - Not built yet. Unseen points on xnor2_1 and mux2i_1 with unequal
+       shifts on every device are planned with the delay calculator.
+   * - 8
+     - On a21oi_2 (A1 rising, A2 high, 1.5 ns slew), shifts of (0.03, 0.13) V
+       read at their plain mean give 177.9 ps against 126.7 ps in ngspice
+       (+40%). Shifts of (0.13, 0.03) V give -23%.
+     - high
+     - The mean is weighted by the measured delay sensitivity of each device
+       group, taken from runs that shift one group alone at each slew index.
+       With these weights the case gives 126.5 ps.
+     - Not built yet. Unseen a21oi_2 points with (0.03, 0.13) V and
+       (0.13, 0.03) V are planned with the delay calculator and the side-state
+       reduction.
+   * - 9
+     - The quasi-static AC form keeps 0.67 of the DC EAD at 1 kHz and gives a
+       GD share of 63% at 10 years, against over 80% in Section V of
+       "As-grown-Generation (A-G) Model for Positive Bias Temperature
+       Instability (PBTI)". The planned 1-second check could not show the
+       difference.
+     - medium
+     - The recoverable part takes the periodic steady state of the charge in
+       each cycle and the discharge of Eq. 6 of the same paper, which gives
+       ``t_eq = r^(1/n) t_on / (1 - r^(1/n))``.
+     - Not built yet. The closed form is to be compared with cycle-by-cycle
+       stepping at 1 kHz, and the report's GD shares with those of Section V.
+   * - 10
+     - Transients cost 0.094 s to 0.21 s by cell (0.148 s weighted), not the
+       0.1 s assumed. The planned grid therefore took 94 CPU minutes (47 on
+       2 cores), and 104 with one added slew index.
+     - medium
+     - The aged delay is the fresh table times a shift factor characterised on
+       a 4 x 4 sub-grid. The budget uses the measured time of each cell and
+       counts the model loads, for a total of about 61 CPU minutes.
+     - CI prints the points, the decks (one model load each) and the ngspice
+       CPU time of every stage. The shift-factor sub-grid is not built yet,
+       and neither are the unseen points that will judge it.
+   * - 11
+     - No tt Liberty at 125 C is shipped, and the load indices differ between
+       25 C and 100 C, so the 125 C grid had no defined source.
+     - low
+     - The indices are taken from the nearest shipped corner (tt_100C_1v80).
+     - Not built yet. A unit test of the grid reader is planned with the
+       125 C corner.
+   * - 12
+     - Linear interpolation between the 0.65 ns and 1.5 ns slew indices is
+       estimated to miss 5% on 17 of the 36 kit delay tables (nor2_1 A fall at
+       0.5 fF gives 69.0 ps against about 75.7 ps).
+     - low
+     - A slew index at 1.075 ns is characterised as a probe and kept only
+       where linear interpolation misses 5% or 2 ps.
+     - A unit test of the probe's limits, and signoff's arcs between-points
+       items. On this build the probe kept the 1.075 ns index on both nor2_1
+       arcs at 25 C, because the fall delay at light loads is non-linear in
+       the last interval.

@@ -1,0 +1,40 @@
+[kit]
+library = "sky130_fd_sc_hd"
+models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+magicrc = "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
+liberty = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
+spice = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+mag = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/{cell}.mag"
+verilog = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v"
+
+[build]
+dir = "build"
+
+[cells]
+extracted = ["sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__xnor2_1"]
+characterised = ["sky130_fd_sc_hd__nor2_1"]
+
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd = 1.8
+temp = 25
+kit_corner = "tt_025C_1v80"
+
+[grid]
+extra_slew_ns = [1.075]
+probe_limit_pct = 5.0
+probe_limit_ps = 2.0
+
+[measure]
+settle_pct = 2.0
+options = "klu method=gear reltol=1e-3"
+print_fraction = 0.001
+input_delay_ns = 0.05
+sizing_resistance_kohm = 20.0
+parasitic_ff = 5.0
+settle_constants = 5.0
+
+[pool]
+workers = 1
+points_per_deck = 200

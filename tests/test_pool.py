@@ -1,0 +1,124 @@
+import json
+import os
+from pathlib import Path
+
+import pytest
+
+from clockwear.pool import ModelDigests, SimulationError, parse_echo, simulator_errors
+
+MODELS = """\
+* two corners of one device
+.lib tt
+.include "tt_devices.spice"
+.endl tt
+
+.lib ff
+.include "ff_devices.spice"
+.endl ff
+"""
+
+
+def test_parse_echo_good_line():
+    lines = ["Circuit: clockwear", "point g0s0r_0.01_0.0005 delay=1.25e-11 slew=-3e-12 vend=1.799", "done"]
+
+    results = parse_echo(lines)
+
+    assert results == {"g0s0r_0.01_0.0005": {"delay": 1.25e-11, "slew": -3e-12, "vend": 1.799}}
+
+
+def test_parse_echo_failed_measure():
+    results = parse_echo(["point p1 delay= slew=2e-11", "point p2 delay=1e-11 slew=2e-11"])
+
+    assert results["p1"] is None
+    assert results["p2"] == {"delay": 1e-11, "slew": 2e-11}
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["point p1 delay=1e-11 slew"], "garbled"),
+    (["point p1 delay=abc"], "delay is 'abc'"),
+    (["point p1"], "garbled"),
+    (["point p1 delay=1e-11", "point p1 delay=2e-11"], "reported twice"),
+], ids=["no equals", "not a number", "tag and id only", "twice"])
+def test_parse_echo_rejects(lines, message):
+    with pytest.raises(SimulationError, match=message):
+        parse_echo(lines)
+
+
+def test_parse_echo_other_tag():
+    assert parse_echo(["point 0 delay=1", "state 0 Y=1.8"], tag="state") == {"0": {"Y": 1.8}}
+
+
+def test_simulator_errors():
+    # the first two lines are what ngspice prints for a measure that finds no crossing
+    output = "\n".join([
+        "Error: measure  d1  trig(TARG) : out of interval",
+        "Error: &d1: no such variable.",
+        " meas tran d1 trig v(a) val=0.5 rise=1 targ v(b) val=5 rise=1 failed!",
+        "Error: unknown subckt: xdut a b sky130_fd_sc_hd__nokit_1",
+        "point p1 d1=",
+    ])
+
+    assert simulator_errors(output) == ["Error: unknown subckt: xdut a b sky130_fd_sc_hd__nokit_1"]
+
+
+def model_files(tmp_path):
+    (tmp_path / "models.lib").write_text(MODELS)
+    (tmp_path / "tt_devices.spice").write_text(".param toxe=4.148e-09\n")
+    (tmp_path / "ff_devices.spice").write_text(".param toxe=4.048e-09\n")
+    return f'* deck\n.lib "{tmp_path / "models.lib"}" tt\n.temp 25\n'
+
+
+def test_loaded_files_follow_the_section(tmp_path):
+    deck = model_files(tmp_path)
+
+    loaded = ModelDigests().loaded_files(deck, tmp_path)
+
+    assert loaded == sorted([(tmp_path / "models.lib").resolve(), (tmp_path / "tt_devices.spice").resolve()])
+
+
+def test_loaded_files_missing_include(tmp_path):
+    deck = f'.include "{tmp_path / "absent.spice"}"\n'
+
+    with pytest.raises(SimulationError, match="absent.spice"):
+        ModelDigests().loaded_files(deck, tmp_path)
+
+
+def test_deck_key_follows_included_bytes(tmp_path):
+    deck = model_files(tmp_path)
+    inner = tmp_path / "tt_devices.spice"
+    digests = ModelDigests()
+    before = digests.deck_key(deck, tmp_path)
+    assert digests.deck_key(deck, tmp_path) == before
+
+    # one byte, same size
+    status = inner.stat()
+    inner.write_text(inner.read_text().replace("4.148", "4.149"))
+    assert inner.stat().st_size == status.st_size
+
+    # later modification time
+    os.utime(inner, ns=(status.st_atime_ns, status.st_mtime_ns + 1_000_000_000))
+
+    assert digests.deck_key(deck, tmp_path) != before
+
+
+def test_digest_store_spares_rereading(tmp_path, monkeypatch):
+    deck = model_files(tmp_path)
+    store = tmp_path / "digests" / "model_digests.json"
+    first = ModelDigests(store)
+    key = first.deck_key(deck, tmp_path)
+    first.save()
+
+    # stamp in the store
+    inner = (tmp_path / "tt_devices.spice").resolve()
+    stored = json.loads(store.read_text())
+    status = inner.stat()
+    assert stored[str(inner)]["stamp"] == [status.st_size, status.st_mtime_ns]
+
+    def refuse(path):
+        raise AssertionError(f"{path} read again")
+
+    # no second read
+    monkeypatch.setattr(Path, "read_bytes", refuse)
+    assert ModelDigests(store).deck_key(deck, tmp_path) == key
+    with pytest.raises(AssertionError, match="read again"):
+        ModelDigests().deck_key(deck, tmp_path)
