@@ -143,7 +143,7 @@ class Pool:
     def __init__(self, rundir, cache=None, workers=0, digests=None, progress=True):
         self.rundir = Path(rundir)
         self.cache = Path(cache) if cache else None
-        self.workers = workers or os.cpu_count() or 1
+        self.workers = workers or len(os.sched_getaffinity(0))
         self.digests = digests or ModelDigests(self.rundir / "model_digests.json")
         self.progress = progress
         self.stats = {"decks": 0, "cached": 0, "points": 0, "cpu_s": 0.0}

@@ -2,8 +2,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from clockwear.characterise import Point, interpolation_misses, measure_lines, slowest
-from clockwear.measure import Thresholds
+from clockwear.characterise import Point, assemble, interpolation_misses, measure_lines, plan_points, slowest
+from clockwear.measure import MeasureError, Thresholds
 
 CORNER = SimpleNamespace(name="tt_025C_1v80", vdd=1.8)
 SLEWS = [0.1, 0.5, 1.5]
@@ -58,3 +58,38 @@ def test_probe_against_picosecond_floor():
     probe = [interpolated(rows, 0) + 0.0019, interpolated(rows, 1) + 0.0021]
 
     assert interpolation_misses(rows, probe, SLEWS, PROBE, 5.0, 2.0) == [1]
+
+
+def test_assemble_merges_side_states_entry_by_entry():
+
+    arcs = {"inputs": ["A"], "outputs": {"Y": {"function": "(!A)", "groups": [
+        {"related_pin": "A", "timing_sense": "negative_unate", "side_states": [{"B": 0}, {"B": 1}]}]}}}
+    states = {"vectors": [{"inputs": {"A": a, "B": b}, "leakage_nw": 1.0 + a + 2 * b} for a in (0, 1) for b in (0, 1)]}
+    points = plan_points(arcs["outputs"]["Y"]["groups"], [([0.1, 1.5], [0.001, 0.01])], [])
+    values = {}
+    for point in points:
+        # side 0 is slower at the light load, side 1 at the heavy one
+        slower = (point.side == 0) == (point.load == 0.001)
+        values[point.ident] = {"delay": 0.2 if slower else 0.1, "slew": 0.05 + point.side,
+                               "energy": 0.01 * (point.side + 1),
+                               "input_charge": 1.8 * (0.002 if point.side == 0 else 0.003)}
+
+    tables = assemble("nokit_cell", CORNER, arcs, states, points, values, Thresholds(), (5.0, 2.0))
+    timing = tables["timing"]["Y"][0]
+
+    assert timing["cell_fall"] == [[0.2, 0.2], [0.2, 0.2]]
+    assert timing["fall_transition"] == [[0.05, 1.05], [0.05, 1.05]]
+    assert timing["fall_power"] == [[0.01, 0.02], [0.01, 0.02]]
+    assert tables["pins"]["A"]["rise_capacitance"] == pytest.approx(0.003)
+    assert tables["pins"]["A"]["fall_capacitance"] == pytest.approx(0.003)
+    assert [entry["when"] for entry in tables["leakage"]] == ["!A&!B", "!A&B", "A&!B", "A&B"]
+
+
+def test_assemble_fails_without_a_transient_on_a_pin():
+
+    arcs = {"inputs": ["A", "B"], "outputs": {"Y": {"function": "(!A)", "groups": [
+        {"related_pin": "A", "timing_sense": "negative_unate", "side_states": [{"B": 0}]}]}}}
+    points = plan_points(arcs["outputs"]["Y"]["groups"], [([0.1, 1.5], [0.001, 0.01])], [])
+    values = {point.ident: {"delay": 0.1, "slew": 0.05, "energy": 0.01, "input_charge": 0.004} for point in points}
+    with pytest.raises(MeasureError, match="pin B"):
+        assemble("nokit_cell", CORNER, arcs, {"vectors": []}, points, values, Thresholds(), (5.0, 2.0))
