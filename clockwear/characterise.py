@@ -109,7 +109,9 @@ def build_decks(config, corner, cell, arcs, points, thresholds, step_divider=1, 
     groups = arcs["outputs"][output]["groups"]
     measure = dict(config.measure)
     measure["print_fraction"] = measure["print_fraction"] / step_divider
-    size = config.pool.get("points_per_deck", 200)
+    most = config.pool.get("points_per_deck", 200)
+    count = -(-len(points) // most)
+    size = -(-len(points) // count)
     chunks = [points[start:start + size] for start in range(0, len(points), size)]
     jobs = []
     for number, chunk in enumerate(chunks):

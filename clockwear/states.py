@@ -1,7 +1,7 @@
 import itertools
 import json
 
-from .deck import SUPPLIES, cell_deck, level_param
+from .deck import SUPPLIES, Deck, level_param, render
 from .netlist import read_subckt, spice_number
 from .pool import SimulationError
 
@@ -25,28 +25,52 @@ def signal_pins(subckt):
     return inputs, outputs
 
 
-def node_probe(net, subckt):
-    return f"v({net})" if net in subckt.ports else f"v(xdut.{net})"
+def node_probe(net, subckt, prefix):
+    return f"v({prefix}_{net})" if net in subckt.ports else f"v(x{prefix}.{net})"
 
 
-def states_deck(config, corner, cell):
-    netlist = config.netlist(corner.name, cell)
-    subckt = read_subckt(netlist, cell)
-    inputs, outputs = signal_pins(subckt)
-    nets = sorted(net for net in subckt.nets if net not in SUPPLIES and net not in inputs)
-    vectors = list(itertools.product((0, 1), repeat=len(inputs)))
+def states_deck(config, corner, cells):
+    """One deck and one model load for the operating points of every cell at a corner.
+
+    Each cell has its own supply sources, so that its leakage can be told apart.
+    """
+    includes, params, supplies, sources, instances, members = [], [], [], [], [], []
+    for number, cell in enumerate(cells):
+        netlist = config.netlist(corner.name, cell)
+        subckt = read_subckt(netlist, cell)
+        inputs, outputs = signal_pins(subckt)
+        prefix = f"c{number}"
+        includes.append(f'.include "{netlist.resolve()}"')
+        for supply in SUPPLIES:
+            level = "{vdd}" if supply in ("VPWR", "VPB") else "0"
+            supplies.append(f"v_{prefix}_{supply.lower()} {prefix}_{supply} 0 {level}")
+        for pin in inputs:
+            params.append(f"{level_param(prefix + '_' + pin, 0)}=0")
+            sources.append(f"v_{prefix}_{pin.lower()} {prefix}_{pin} 0 {{{level_param(prefix + '_' + pin, 0)}}}")
+        instances.append(f"x{prefix} " + " ".join(f"{prefix}_{port}" for port in subckt.ports) + f" {cell}")
+        members.append((cell, prefix, subckt, inputs, outputs))
+    width = max(len(inputs) for _, _, _, inputs, _ in members)
     control = []
-    for index, vector in enumerate(vectors):
-        for pin, bit in zip(inputs, vector):
-            level = corner.vdd if bit else 0
-            control += [f"alterparam {level_param(pin, 0)}={level}", f"alterparam {level_param(pin, 1)}={level}"]
+    for index in range(2 ** width):
+        for cell, prefix, subckt, inputs, outputs in members:
+            vector = format(index % 2 ** len(inputs), f"0{len(inputs)}b")
+            for pin, bit in zip(inputs, vector):
+                control.append(f"alterparam {level_param(prefix + '_' + pin, 0)}={corner.vdd if bit == '1' else 0}")
         control += ["reset", "op"]
-        probes = " ".join(f"{net}=$&{node_probe(net, subckt)}" for net in nets)
-        control.append(f'echo "state {index} {probes} ivpwr=$&i(vpwr) ivpb=$&i(vpb)"')
-    deck = cell_deck(f"states_{corner.name}_{cell}", "states deck", cell, corner, netlist, config.models,
-                     config.measure["options"], subckt.ports, inputs, outputs, control, loads=False)
-    deck.tag = "state"
-    return deck, [str(index) for index in range(len(vectors))], subckt, inputs, outputs, vectors
+        for cell, prefix, subckt, inputs, outputs in members:
+            if index >= 2 ** len(inputs):
+                continue
+            nets = sorted(net for net in subckt.nets if net not in SUPPLIES and net not in inputs)
+            probes = " ".join(f"{net}=$&{node_probe(net, subckt, prefix)}" for net in nets)
+            control.append(f'echo "state {prefix}_{index} {probes} '
+                           f'ivpwr=$&i(v_{prefix}_vpwr) ivpb=$&i(v_{prefix}_vpb)"')
+    text = render("states.sp", corner=corner.name, models=config.models, process=corner.process,
+                  includes="\n".join(includes), temp=corner.temp, options=config.measure["options"], vdd=corner.vdd,
+                  params=".param " + " ".join(params), supplies="\n".join(supplies), sources="\n".join(sources),
+                  instances="\n".join(instances), control="\n".join(control))
+    deck = Deck(f"states_{corner.name}", text, config.build / "netlists" / corner.name, tag="state")
+    expected = [f"{prefix}_{index}" for _, prefix, _, inputs, _ in members for index in range(2 ** len(inputs))]
+    return deck, expected, members
 
 
 def device_table(subckt):
@@ -56,11 +80,12 @@ def device_table(subckt):
             for device in subckt.devices}
 
 
-def build_states(corner, cell, subckt, inputs, outputs, vectors, results):
+def build_states(corner, cell, prefix, subckt, inputs, outputs, results):
     vdd = corner.vdd
     rows = []
+    vectors = list(itertools.product((0, 1), repeat=len(inputs)))
     for index, vector in enumerate(vectors):
-        values = results[str(index)]
+        values = results[f"{prefix}_{index}"]
         if values is None:
             raise SimulationError(f"{cell} at {corner.name}: operating point {index} failed")
         voltages = {pin: vdd * bit for pin, bit in zip(inputs, vector)}
@@ -90,14 +115,14 @@ def build_states(corner, cell, subckt, inputs, outputs, vectors, results):
 
 
 def run_states(config, pool, corners, cells):
-    jobs, meta = [], []
+    jobs, members = [], []
     for corner in corners:
-        for cell in cells:
-            deck, expected, *rest = states_deck(config, corner, cell)
-            jobs.append((deck, expected))
-            meta.append((corner, cell, rest))
-    for (corner, cell, rest), results in zip(meta, pool.run(jobs)):
-        states = build_states(corner, cell, *rest, results)
-        path = config.states(corner.name, cell)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(states, indent=1))
+        deck, expected, cell_members = states_deck(config, corner, cells)
+        jobs.append((deck, expected))
+        members.append((corner, cell_members))
+    for (corner, cell_members), results in zip(members, pool.run(jobs)):
+        for cell, prefix, subckt, inputs, outputs in cell_members:
+            states = build_states(corner, cell, prefix, subckt, inputs, outputs, results)
+            path = config.states(corner.name, cell)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(states, indent=1))

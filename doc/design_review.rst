@@ -34,7 +34,7 @@ column says so and names the cover that is planned with it.
        of that corner and listed with its error, and the aged corners do not
        depend on it.
      - The signoff reference check at tt_025C_1v80 and tt_100C_1v80 in CI.
-       The run ``signoff run signoff/sky130hd.toml`` on this build gave a
+       The run ``signoff run signoff/sky130hd.toml`` in ``.ci/run`` gave a
        median error of 8.35% at tt_025C_1v80 (672 entries, nor2_1 furthest at
        9.12%) and 9.54% at tt_100C_1v80 (644 entries, nor2_1 furthest at
        9.69%), against the specification's bound of 10% for extracted
@@ -153,6 +153,71 @@ column says so and names the cover that is planned with it.
      - A slew index at 1.075 ns is characterised as a probe and kept only
        where linear interpolation misses 5% or 2 ps.
      - A unit test of the probe's limits, and signoff's arcs between-points
-       items. On this build the probe kept the 1.075 ns index on both nor2_1
-       arcs at 25 C, because the fall delay at light loads is non-linear in
-       the last interval.
+       items. In the CI run of this build the probe kept the 1.075 ns index on
+       both nor2_1 arcs at both fresh corners and on clkinv_8 at 25 C, because
+       the fall delay at light loads is non-linear in the last interval.
+
+Second review
+-------------
+
+A second reading of the architecture and the specification gave three more
+cases. Each was worked with the shortest simulation that shows it, at
+tt_025C_1v80 on the extracted netlists, with a series gate source on every
+device as the architecture places it. All three concern parts that are not
+built yet, so the rule stands in the description of that part in
+``signoff/pending`` until the part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The shift factor k = d / d0 fails where the fresh delay passes near
+       zero. On nor2_1 (B rising, A low, Y falling, 1.5 ns slew) the fresh
+       delay is -13.8 ps at 0.5 fF and +10.6 ps at 1.18 fF, while 0.08 V on
+       the nFETs adds about 96 ps at every load. With k taken at 0.5 fF and
+       2.78 fF and interpolated to 1.18 fF the aged delay is predicted 143 ps
+       short (-133%), and at 0.16 V 294 ps short. Even at 0.65 ns slew the
+       ratio misses by 8% to 12%.
+     - high
+     - The calculator stores the difference d - d0 on the sub-grid,
+       interpolates it over slew and load and adds it to d0. In the same run
+       the difference stays within 0.94 ps (0.45%) at every point. A ratio
+       may stay for slew, which is always positive.
+     - Not built yet. The rule is in the calculator's pending row. The case
+       (nor2_1 B fall at 1.5 ns and 1.18 fF) is to join the unseen points.
+   * - 14
+     - The card's threshold shift is not scaled to the sky130 oxide. Equal
+       oxide field gives equal trapped charge, and the shift from that charge
+       grows with the oxide thickness, so a 1 nm card that returns 10 mV means
+       about 41 mV on the 4.1 nm device. Used unchanged, every aged library
+       understates ageing about fourfold, and signoff would not notice, since
+       its netlists carry the same sources.
+     - high
+     - The card's shift is multiplied by tox_device / tox_card before it
+       enters the gate sources and the overdrive feedback, and one sky130
+       shift is compared with a hand calculation that includes the factor.
+     - Not built yet. The rule is in the ageing laws' pending row.
+   * - 15
+     - The sensitivity-weighted mean fails where devices of one type act in
+       opposite senses. On xnor2_1 (B high, A rising, Y rising, 1.5 ns slew,
+       2.78 fF) the pFETs gated by A give -93 ps/V and the pullup gated by
+       the internal node +150 ps/V. Shifts of 0.03 V and 0.13 V then give a
+       weighted mean of +0.297 V, outside the 0 to 0.16 V grid, and reading
+       the table there would miss by 15.3 ps (6.7%). The nFET groups also
+       have opposite signs, but the negative one is small (-9 ps/V), so their
+       mean stayed in range with errors under 0.7 ps. mux2i_1 S rising shows
+       the same pFET signs (-147 against +160 ps/V).
+     - medium
+     - The table is read at the plain mean shift of each type, and each
+       group's sensitivity times its deviation from that mean is added. In
+       the same run this gave errors within 2.2 ps (1.1%) on the pFET cases
+       and within 0.9 ps on the nFET cases. The sensitivities are measured
+       over the sub-grid loads as well as slews.
+     - Not built yet. The rule is in the calculator's pending row. The
+       xnor2_1 and mux2i_1 cases are to join the unseen points.

@@ -90,6 +90,6 @@ def test_states_deck_without_netlist(tmp_path):
     assert not netlist.exists()
 
     with pytest.raises(FileNotFoundError) as error:
-        states_deck(config, corner, CELL)
+        states_deck(config, corner, [CELL])
 
     assert str(netlist) in str(error.value)
