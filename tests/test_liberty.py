@@ -122,8 +122,8 @@ def test_yosys_reads(library):
     assert result.returncode == 0, result.stdout + result.stderr
 
 
-def test_opensta_interpolates_rows_by_slew(library, tmp_path):
-    slew, load = 0.2, 0.01
+@pytest.mark.parametrize("slew, load", [(0.2, 0.01), (1.3, 0.06)])
+def test_opensta_interpolates_rows_by_slew(library, tmp_path, slew, load):
     netlist = tmp_path / "top.v"
     netlist.write_text(f"module top (a, b, y);\n  input a;\n  input b;\n  output y;\n"
                        f"  {CELL} u1 (.A(a), .B(b), .Y(y));\nendmodule\n")
