@@ -29,13 +29,13 @@ def level_param(pin, which):
 
 
 def cell_deck(name, purpose, cell, corner, netlist, models, options, ports, inputs, outputs, control,
-              loads=True, tdelay_ns=0.05):
+              tdelay_ns=0.05):
     """A deck of one cell instance whose inputs ramp between two parameterised levels."""
     params = " ".join(f"{level_param(pin, which)}=0" for pin in inputs for which in (0, 1))
     sources = "\n".join(
         f"v_{pin.lower()} {pin} 0 pwl(0 {{{level_param(pin, 0)}}} {{tdelay}} {{{level_param(pin, 0)}}} "
         f"{{tdelay+ramp}} {{{level_param(pin, 1)}}})" for pin in inputs)
-    load_lines = "\n".join(f"c_{pin.lower()} {pin} 0 {{cload}}" for pin in outputs) if loads else ""
+    load_lines = "\n".join(f"c_{pin.lower()} {pin} 0 {{cload}}" for pin in outputs)
     text = render("cell.sp", purpose=purpose, cell=cell, corner=corner.name, models=models,
                   process=corner.process, netlist=Path(netlist).resolve(), temp=corner.temp, options=options,
                   vdd=corner.vdd, tdelay=f"{tdelay_ns}n", params=f".param {params}" if params else "",
