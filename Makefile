@@ -2,9 +2,9 @@ PYTHON ?= python3
 CLOCKWEAR = $(PYTHON) -m clockwear
 SIGNOFF ?= signoff
 
-.PHONY: all netlists states arcs tables liberty signoff report test check clean
+.PHONY: all netlists states arcs tables liberty aged fit signoff report test check clean
 
-all: liberty
+all: liberty aged fit
 
 netlists:
 	$(CLOCKWEAR) extract
@@ -21,6 +21,12 @@ tables: arcs
 liberty: tables
 	$(CLOCKWEAR) write
 
+aged: states
+	$(CLOCKWEAR) age
+
+fit: aged
+	$(CLOCKWEAR) fit
+
 signoff:
 	$(SIGNOFF) run signoff/sky130hd.toml
 
@@ -30,7 +36,7 @@ report:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: liberty test signoff report
+check: liberty aged fit test signoff report
 
 clean:
 	rm -rf build

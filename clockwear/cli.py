@@ -78,14 +78,14 @@ def command_characterise(config, arguments):
     from .characterise import run_characterise
     begin = time.monotonic()
     pool = make_pool(config, arguments)
-    run_characterise(config, pool, selected(config.corners, arguments.corner, "corner"),
+    run_characterise(config, pool, selected(config.characterised_corners, arguments.corner, "corner"),
                      selected(config.cells, arguments.cell, "cell"))
     report(config, "characterise", pool, begin)
 
 
 def command_write(config, arguments):
     from .liberty import write_library
-    for corner in selected(config.corners, arguments.corner, "corner"):
+    for corner in selected(config.characterised_corners, arguments.corner, "corner"):
         cells = []
         for cell in config.cells:
             path = config.tables(corner.name, cell)
@@ -102,11 +102,35 @@ def command_write(config, arguments):
 def command_report(config, arguments):
     from .report import kit_report
     table, worst = kit_report(config.root / "build" / "signoff" / "sky130hd",
-                              [corner.name for corner in selected(config.corners, arguments.corner, "corner")])
+                              [corner.name for corner in selected(config.characterised_corners, arguments.corner,
+                                                                  "corner")])
     path = config.build / "reports" / "kit_reference.csv"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(table)
     print(table + worst, flush=True)
+
+
+def command_age(config, arguments):
+    from .age import run_age
+    begin = time.monotonic()
+    corners = selected(config.aged, arguments.corner, "aged corner")
+    cells = selected(config.extracted_cells, arguments.cell, "cell")
+    run_age(config, corners, cells)
+    for corner in corners:
+        for cell in cells:
+            shifts = json.loads(config.shifts(corner.name, cell).read_text())["devices"]
+            listed = " ".join(f"{name}={entry['dvth_v'] * 1e3:.2f}" for name, entry in shifts.items())
+            print(f"age: {corner.name} {cell} dVth (mV) {listed}", flush=True)
+    print(f"age: {len(cells)} cells at {len(corners)} aged corners, {time.monotonic() - begin:.0f} s wall", flush=True)
+    record_stage(config, "age", {"points": 0, "decks": 0, "cached": 0, "cpu_s": 0.0}, begin)
+
+
+def command_fit(config, arguments):
+    from .fit import run_fit
+    begin = time.monotonic()
+    summary = run_fit(config)
+    print(summary, flush=True)
+    record_stage(config, "fit", {"points": 0, "decks": 0, "cached": 0, "cpu_s": 0.0}, begin)
 
 
 COMMANDS = {
@@ -116,6 +140,8 @@ COMMANDS = {
     "characterise": command_characterise,
     "write": command_write,
     "report": command_report,
+    "age": command_age,
+    "fit": command_fit,
 }
 
 

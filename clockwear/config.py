@@ -15,6 +15,14 @@ class Corner:
     vdd: float
     temp: float
     kit_corner: str
+    characterise: bool = True
+
+
+@dataclass(frozen=True)
+class AgedCorner:
+    name: str
+    base: str
+    use: str
 
 
 def expand(text, **fields):
@@ -40,12 +48,36 @@ class Config:
             self.grid = self.data["grid"]
             self.measure = self.data["measure"]
             self.pool = self.data["pool"]
+            self.aged = [AgedCorner(**entry) for entry in self.data.get("aged", [])]
+            self.ageing = self.data.get("ageing", {})
+            self.fit = self.data.get("fit", {})
         except (KeyError, TypeError) as error:
             raise ConfigError(f"{self.path}: missing or bad entry {error}") from None
         missing = set(self.cells) - set(self.extracted_cells)
         if missing:
             raise ConfigError(f"characterised cells not extracted: {sorted(missing)}")
         self.build = self.root / self.data.get("build", {}).get("dir", "build")
+        names = [corner.name for corner in self.corners] + [corner.name for corner in self.aged]
+        if len(set(names)) != len(names):
+            raise ConfigError(f"{self.path}: a corner name is used twice in {names}")
+        fresh = {corner.name for corner in self.corners}
+        for aged in self.aged:
+            if aged.base not in fresh:
+                raise ConfigError(f"{self.path}: aged corner {aged.name} is based on unknown corner {aged.base}")
+
+    @property
+    def characterised_corners(self):
+        return [corner for corner in self.corners if corner.characterise]
+
+    def aged_corner(self, name):
+        for corner in self.aged:
+            if corner.name == name:
+                return corner
+        raise ConfigError(f"unknown aged corner {name}")
+
+    def project_path(self, text):
+        path = Path(expand(text))
+        return path if path.is_absolute() else self.root / path
 
     def corner(self, name):
         for corner in self.corners:
@@ -71,6 +103,9 @@ class Config:
 
     def tables(self, corner, cell):
         return self.build / "tables" / corner / f"{cell}.json"
+
+    def shifts(self, corner, cell):
+        return self.build / "shifts" / corner / f"{cell}.json"
 
     def liberty(self, corner):
         return self.build / "lib" / corner / f"{self.kit['library']}__{corner}.lib"

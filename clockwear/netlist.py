@@ -45,6 +45,7 @@ class Subckt:
     ports: list
     devices: list = field(default_factory=list)
     capacitors: list = field(default_factory=list)
+    sources: list = field(default_factory=list)
     lines: list = field(default_factory=list)
 
     def device(self, name):
@@ -112,6 +113,10 @@ def parse_subckts(text, only=None):
             if len(words) < 4:
                 raise NetlistError(f"{current.name}: cannot read capacitor line {line!r}")
             current.capacitors.append((words[1], words[2], spice_number(words[3])))
+        elif head.startswith("v"):
+            if len(words) != 4:
+                raise NetlistError(f"{current.name}: cannot read source line {line!r}")
+            current.sources.append((words[0], words[1], words[2], spice_number(words[3])))
         else:
             raise NetlistError(f"{current.name}: unexpected line {line!r}")
     if current is not None:

@@ -29,6 +29,15 @@ def node_probe(net, subckt, prefix):
     return f"v({prefix}_{net})" if net in subckt.ports else f"v(x{prefix}.{net})"
 
 
+def threshold_key(device):
+    return f"vth_{device}"
+
+
+def threshold_probe(device, prefix):
+    # the kit wraps each device in a subcircuit whose BSIM4 instance is M followed by the model name
+    return f"@m.x{prefix}.{device.name.lower()}.m{device.model.lower()}[vth]"
+
+
 def states_deck(config, corner, cells):
     """One deck and one model load for the operating points of every cell at a corner.
 
@@ -62,6 +71,8 @@ def states_deck(config, corner, cells):
                 continue
             nets = sorted(net for net in subckt.nets if net not in SUPPLIES and net not in inputs)
             probes = " ".join(f"{net}=$&{node_probe(net, subckt, prefix)}" for net in nets)
+            probes += "".join(f" {threshold_key(device.name)}=$&{threshold_probe(device, prefix)}"
+                              for device in subckt.devices)
             control.append(f'echo "state {prefix}_{index} {probes} '
                            f'ivpwr=$&i(v_{prefix}_vpwr) ivpb=$&i(v_{prefix}_vpb)"')
     text = render("states.sp", corner=corner.name, models=config.models, process=corner.process,
@@ -90,7 +101,9 @@ def build_states(corner, cell, prefix, subckt, inputs, outputs, results):
             raise SimulationError(f"{cell} at {corner.name}: operating point {index} failed")
         voltages = {pin: vdd * bit for pin, bit in zip(inputs, vector)}
         voltages.update({"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0})
-        voltages.update({net: value for net, value in values.items() if net not in ("ivpwr", "ivpb")})
+        thresholds = {device.name: abs(values[threshold_key(device.name)]) for device in subckt.devices}
+        voltages.update({net: value for net, value in values.items()
+                         if net not in ("ivpwr", "ivpb") and not net.startswith("vth_")})
         logic = {}
         for pin in outputs:
             level = voltages[pin] / vdd
@@ -108,7 +121,7 @@ def build_states(corner, cell, prefix, subckt, inputs, outputs, results):
             vgs[device.name] = voltages[device.gate] - source
         leakage_nw = -vdd * (values["ivpwr"] + values["ivpb"]) * 1e9
         rows.append({"inputs": dict(zip(inputs, vector)), "outputs": logic,
-                     "nodes": {net: voltages[net] for net in sorted(voltages)}, "vgs": vgs,
+                     "nodes": {net: voltages[net] for net in sorted(voltages)}, "vgs": vgs, "vth": thresholds,
                      "leakage_nw": leakage_nw})
     return {"cell": cell, "corner": corner.name, "vdd": vdd, "temp": corner.temp, "inputs": inputs,
             "outputs": outputs, "devices": device_table(subckt), "vectors": rows}

@@ -48,9 +48,10 @@ column says so and names the cover that is planned with it.
      - high
      - AT is evaluated at the present overdrive, and an equivalent time is
        kept for GD and EAD only. A non-finite value at any step is an error.
-     - Not built yet. The ageing laws and stress stepping are still to come.
-       A 10-year DC test at constant gate voltage, which fails on any NaN and
-       shows AT falling slightly, is planned with them.
+     - ``tests/test_stress.py`` runs ten years of DC stress at constant gate
+       voltage on the Table I card, fails on any value that is not finite,
+       and checks that AT falls slightly from its peak while the overdrive
+       falls. The method is described in doc/ageing.rst, Stress stepping.
    * - 3
      - Extraction wrote its netlists to a folder named fresh, the age step to
        one named year10, and signoff read the folder of the corner name, so no
@@ -60,8 +61,9 @@ column says so and names the cover that is planned with it.
        of the netlist and lib folders, and the library and file name.
      - Partly built. The fresh corners use their corner name for the netlist
        and lib folders and the library name, and ``signoff run`` in CI covers
-       them through its liberty present items. The aged corners and their
-       netlists are not built yet.
+       them through its liberty present items. The age step writes the aged
+       netlists under the aged corner names. The aged libraries are not built
+       yet.
    * - 4
      - With the PBTI card applied to pFETs, the default card gives about 14 mV
        at year 10. This moves the nor2_1 fall delay by about 1.3% (59.9 ps
@@ -81,8 +83,10 @@ column says so and names the cover that is planned with it.
      - medium
      - The age step writes the aged netlists before the calculator runs. The
        test compares the gate source values with a hand calculation.
-     - Not built yet. The faults come with the ageing laws, and the planned
-       cover is the ``[[fault]]`` entry mv_for_v.
+     - The ``[[fault]]`` entry mv_for_v of ``signoff/sky130hd.toml``. Its
+       test, ``tests/test_age.py``, ages a hand-written nor2_1 state table
+       with a power-law card, writes the aged netlist and compares the
+       gate source of X3 with a hand calculation.
    * - 6
      - From 1 s on, AT has saturated and the DC data carry no discharge, so
        tau, gamma, B and beta have zero derivatives. lmfit then gives no
@@ -90,8 +94,9 @@ column says so and names the cover that is planned with it.
      - medium
      - The synthetic data start at 3 us, and a discharge series generated from
        the stated B and beta is added.
-     - Not built yet. A fit test that recovers every parameter from
-       noise-free data is planned with the fitting study.
+     - ``tests/test_fit.py`` recovers every parameter, tau, gamma, B and
+       beta included, within 1% from noise-free data, and within three
+       standard errors from the data of a second seed.
    * - 7
      - On xnor2_1 (A rising, B = 0, Y falling) the pull-down runs through X9,
        which is gated by the internal node ``a_47_47#``. Dropping that device
@@ -125,8 +130,11 @@ column says so and names the cover that is planned with it.
      - The recoverable part takes the periodic steady state of the charge in
        each cycle and the discharge of Eq. 6 of the same paper, which gives
        ``t_eq = r^(1/n) t_on / (1 - r^(1/n))``.
-     - Not built yet. The closed form is to be compared with cycle-by-cycle
-       stepping at 1 kHz, and the report's GD shares with those of Section V.
+     - ``tests/test_stress.py`` compares the closed form with cycle-by-cycle
+       stepping at 1 kHz until it settles. The fitting report of
+       ``make fit`` gives the GD share at ten years as 95.0% at 1 kHz with
+       DF 0.5 and 44.9% at DC (0.5 V), beside Section V's over 80% and about
+       60% (doc/ageing.rst, Defect shares).
    * - 10
      - Transients cost 0.094 s to 0.21 s by cell (0.148 s weighted), not the
        0.1 s assumed. The planned grid therefore took 94 CPU minutes (47 on
@@ -202,7 +210,9 @@ built yet, so the rule stands in the description of that part in
      - The card's shift is multiplied by tox_device / tox_card before it
        enters the gate sources and the overdrive feedback, and one sky130
        shift is compared with a hand calculation that includes the factor.
-     - Not built yet. The rule is in the ageing laws' pending row.
+     - The oxide thickness is read from the kit's model cards (4.148 nm for
+       sky130_fd_pr__nfet_01v8). ``tests/test_age.py`` compares one sky130
+       gate source with a hand calculation that includes the factor.
    * - 15
      - The sensitivity-weighted mean fails where devices of one type act in
        opposite senses. On xnor2_1 (B high, A rising, Y rising, 1.5 ns slew,
@@ -221,3 +231,75 @@ built yet, so the rule stands in the description of that part in
        over the sub-grid loads as well as slews.
      - Not built yet. The rule is in the calculator's pending row. The
        xnor2_1 and mux2i_1 cases are to join the unseen points.
+
+Review of the changed calculator and ageing sections
+----------------------------------------------------
+
+One reviewer had the specification and the changed architecture (shift
+difference, sensitivity correction, oxide scaling) and worked cases through it
+in ngspice on the kit's netlists at 125 C. Four faults were shown, all were
+accepted, and the architecture was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - A sub-grid of every other slew index misses the aged slew. On nor2_1
+       (B fall, 6.7 fF, 0.16 V) the slew difference is +5.5 ps at 0.053 ns
+       input slew and +0.4 ps at 0.122 ns, so at (0.122 ns, 6.7 fF) the aged
+       slew misses by 5.1% (0.13 V) to 6.3% (0.16 V). The a21oi_2 A1 fall
+       slew misses by 5.5%, and the nor2_1 delay at (0.651 ns, 1.19 fF) by
+       -5.4%. Taken from the axis with the 1.075 ns probe, the sub-grid would
+       also lose an end of the table.
+     - high
+     - The shift differences and sensitivities are characterised at every
+       kit slew index and every other kit load index, both ends included
+       (7 x 4), from the kit's own seven indices. A skipped load that misses
+       joins the sub-grid.
+     - Not built yet. signoff's aged arcs items and the unseen-shift gate are
+       planned with the shift differences.
+   * - 17
+     - Groups formed by gate node and type merge different transistors. In
+       xnor2_1 the nFETs X4 (output stage) and X5 (first stage, stacked on
+       X3) are both gated by B. With X3 0.06, X4 0.13, X5 0.03, X8 0.11 and
+       X9 0.09 V at 1.5 ns and 2.8 fF, B rising with A low gives 178.8 ps
+       against 237.7 ps (-24.8%), and with A high +26.3%. X5 is also on only
+       with A and B high, so its stress differs from that of X4.
+     - high
+     - A group is the fingers of one logical transistor, of one type and
+       with the same gate, source and drain nets.
+     - Not built yet. The case is to join the unseen points in
+       ``tests/cases/unseen_shifts.toml``. The age step already gives X4 and
+       X5 their own duty factors.
+   * - 18
+     - By the architecture's own rule the sensitivity runs are about 3,000
+       transients, not 1,500, and with findings 16 and 17 the release came to
+       about 55 minutes on 2 cores at the first CI run's rate.
+     - medium
+     - A print step of a 250th of the stop time cuts the transient CPU time
+       by a third, moving no delay by more than 0.08% (measured on 112
+       clkinv_8 transients). Decks hold 400 points. The recounted total is
+       about 79 CPU minutes, about 40 minutes on 2 cores, and above 45
+       minutes CI rebuilds the shift data of a fixed sample of cells.
+     - Not built yet. CI prints the points, model loads and CPU time of
+       every stage.
+   * - 19
+     - Under the dVth-in-mV fault the card's shift, a thousand times too
+       large, passes the card overdrive (about 0.27 V at 125 C) within the
+       first steps. The power of a negative overdrive is not a number, and the
+       age step stops before any netlist is written, so the fault fails by an
+       exception and not on value.
+     - medium
+     - Under constant gate voltage, stress stops when the overdrive reaches
+       zero and every term holds its value. The fault's test asserts that the
+       step completes and compares the gate source values with the hand
+       value.
+     - ``tests/test_stress.py`` runs a shift past the overdrive to its stop
+       and a case just short of it. The ``[[fault]]`` entry mv_for_v is
+       caught by ``tests/test_age.py``.

@@ -45,3 +45,55 @@ def test_unknown_corner(tmp_path):
 
     with pytest.raises(ConfigError, match="ff_nokit"):
         config.corner("ff_nokit")
+
+
+AGED = """
+[[corner]]
+name = "tt_125C_1v80"
+process = "tt"
+vdd = 1.8
+temp = 125
+kit_corner = "tt_100C_1v80"
+characterise = false
+
+[[aged]]
+name = "tt_125C_1v80_year10"
+base = "tt_125C_1v80"
+use = "uses/year10.toml"
+"""
+
+
+def with_aged(tmp_path, text=AGED):
+    path = copy_case(tmp_path)
+    path.write_text(path.read_text() + text)
+    return path
+
+
+def test_states_only_corner_is_not_characterised(tmp_path):
+    config = Config(with_aged(tmp_path))
+
+    assert [corner.name for corner in config.corners] == ["tt_025C_1v80", "tt_125C_1v80"]
+    assert [corner.name for corner in config.characterised_corners] == ["tt_025C_1v80"]
+    assert config.aged_corner("tt_125C_1v80_year10").use == "uses/year10.toml"
+    assert config.shifts("tt_125C_1v80_year10", "x") == tmp_path / "build" / "shifts" / "tt_125C_1v80_year10" / "x.json"
+
+
+def test_aged_corner_on_unknown_base(tmp_path):
+    path = with_aged(tmp_path, AGED.replace('base = "tt_125C_1v80"', 'base = "ff_nokit"'))
+
+    with pytest.raises(ConfigError, match="ff_nokit"):
+        Config(path)
+
+
+def test_aged_corner_named_as_a_fresh_one(tmp_path):
+    path = with_aged(tmp_path, AGED.replace('name = "tt_125C_1v80_year10"', 'name = "tt_025C_1v80"'))
+
+    with pytest.raises(ConfigError, match="used twice"):
+        Config(path)
+
+
+def test_unknown_aged_corner(tmp_path):
+    config = Config(with_aged(tmp_path))
+
+    with pytest.raises(ConfigError, match="nokit"):
+        config.aged_corner("tt_125C_1v80_nokit")
