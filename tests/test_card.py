@@ -46,7 +46,7 @@ def test_tau_in_microseconds(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ('law = "as-grown-generation"', 'law = "as-grown-generation', "not a readable card"),
+    ('law = "as-grown-generation"', 'law = "as-grown-generation', "not a readable model card"),
     ('law = "as-grown-generation"', 'law = "nolaw"', "unknown law 'nolaw'"),
     ('beta = { value = 0.13, unit = "1" }\n', "", r"missing \['beta'\]"),
     ('tau = { value = 2e-4, unit = "s" }', "tau = 2e-4", "tau has no unit"),

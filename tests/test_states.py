@@ -2,10 +2,10 @@ from types import SimpleNamespace
 
 import pytest
 
+from clockwear.config import Config
 from clockwear.netlist import parse_subckts
 from clockwear.pool import SimulationError
 from clockwear.states import build_states, states_deck, threshold_probe
-from clockwear.config import Config
 from test_netlist import CASE, CELL, EXTRACTED
 
 CORNER = SimpleNamespace(name="tt_125C_1v80", vdd=1.8, temp=125)

@@ -85,12 +85,15 @@ def card_from_data(data, name):
                 parameters=parameters, source=str(data.get("source", "")))
 
 
-def read_card(path):
+def read_table(path, error, what):
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
-        raise CardError(f"no model card at {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CardError(f"{path}: not a readable card: {error}") from None
-    return card_from_data(data, path.stem)
+        raise error(f"no {what} at {path}") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}: not a readable {what}: {problem}") from None
+
+
+def read_card(path):
+    return card_from_data(read_table(path, CardError, "model card"), Path(path).stem)

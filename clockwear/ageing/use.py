@@ -1,7 +1,8 @@
 import math
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from .card import read_table
 
 
 class UseError(Exception):
@@ -99,11 +100,4 @@ def use_from_data(data, name):
 
 
 def read_use(path):
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise UseError(f"no use profile at {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise UseError(f"{path}: not a readable use profile: {error}") from None
-    return use_from_data(data, path.stem)
+    return use_from_data(read_table(path, UseError, "use profile"), Path(path).stem)
