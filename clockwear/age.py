@@ -34,7 +34,7 @@ def device_stress(states, name, use):
     return duty, (weighted / duty if duty > 0 else 0.0)
 
 
-def age_device(device, duty, overdrive, card, tox_nm, use):
+def age_device(duty, overdrive, card, tox_nm, use):
     entry = {"duty": duty, "overdrive_v": overdrive, "tox_nm": tox_nm}
     if card is None:
         return {**entry, "card": None, "dvth_v": 0.0}
@@ -62,7 +62,7 @@ def age_cell(states, use, cards, oxide):
             continue
         duty, overdrive = device_stress(states, name, use)
         devices[name] = {"kind": kind, "gate": device["gate"],
-                         **age_device(device, duty, overdrive, cards.get(kind), oxide(device["model"]), use)}
+                         **age_device(duty, overdrive, cards.get(kind), oxide(device["model"]), use)}
     return devices
 
 

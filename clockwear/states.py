@@ -101,9 +101,9 @@ def build_states(corner, cell, prefix, subckt, inputs, outputs, results):
             raise SimulationError(f"{cell} at {corner.name}: operating point {index} failed")
         voltages = {pin: vdd * bit for pin, bit in zip(inputs, vector)}
         voltages.update({"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0})
-        thresholds = {device.name: abs(values[threshold_key(device.name)]) for device in subckt.devices}
-        voltages.update({net: value for net, value in values.items()
-                         if net not in ("ivpwr", "ivpb") and not net.startswith("vth_")})
+        keys = {threshold_key(device.name): device.name for device in subckt.devices}
+        thresholds = {name: abs(values[key]) for key, name in keys.items()}
+        voltages.update({net: value for net, value in values.items() if net not in ("ivpwr", "ivpb", *keys)})
         logic = {}
         for pin in outputs:
             level = voltages[pin] / vdd

@@ -38,8 +38,12 @@ class Card:
     source: str = ""
 
 
+def is_number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
 def number(value, what):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+    if not is_number(value):
         raise CardError(f"{what} must be a finite number, not {value!r}")
     return float(value)
 

@@ -77,9 +77,6 @@ class Law:
             raise LawError(f"law {self.name} states no discharge, so it has no recovery")
         return 1 / (1 + self.recovery_amplitude * off_time ** self.recovery_exponent)
 
-    def value(self, overdrive, time):
-        return sum(term.value(overdrive, time) for term in self.terms)
-
 
 def law_from_card(card):
     p = card.parameters

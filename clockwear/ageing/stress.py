@@ -47,7 +47,7 @@ def time_grid(end, start=1e-9, per_decade=20):
     return grid
 
 
-def check_stress(law, stress):
+def check_stress(stress):
     if stress.mode not in MODES:
         raise StressError(f"stress mode {stress.mode!r}; known modes are {MODES}")
     if not 0 <= stress.duty <= 1:
@@ -62,7 +62,7 @@ def check_stress(law, stress):
 
 def run(law, stress, age_s, start_s=1e-9, per_decade=20):
     """dVth of every term of a law over a log time grid, in the card's frame and in volts."""
-    alternating = check_stress(law, stress)
+    alternating = check_stress(stress)
     times = time_grid(age_s, start_s, per_decade)
     terms = {term.name: np.zeros(len(times)) for term in law.terms}
     overdrive = np.full(len(times), stress.overdrive)

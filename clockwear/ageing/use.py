@@ -1,8 +1,7 @@
-import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .card import read_table
+from .card import is_number, read_table
 
 
 class UseError(Exception):
@@ -39,19 +38,19 @@ class Use:
 
 
 def positive(value, what, name):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+    if not is_number(value) or value <= 0:
         raise UseError(f"{name}: {what} must be a positive number, not {value!r}")
     return float(value)
 
 
 def probability_value(value, what, name):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value <= 1:
+    if not is_number(value) or not 0 <= value <= 1:
         raise UseError(f"{name}: {what} must lie between 0 and 1, not {value!r}")
     return float(value)
 
 
 def shift_value(value, what, name):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+    if not is_number(value) or value < 0:
         raise UseError(f"{name}: shift of {what} must be a number of volts, zero or more, not {value!r}")
     return float(value)
 
@@ -70,7 +69,7 @@ def use_from_data(data, name):
         if key not in data:
             raise UseError(f"{name}: no {key}")
     temperature = data["temperature_c"]
-    if isinstance(temperature, bool) or not isinstance(temperature, (int, float)) or not math.isfinite(temperature):
+    if not is_number(temperature):
         raise UseError(f"{name}: temperature_c must be a finite number, not {temperature!r}")
     common = dict(name=name, temperature_c=float(temperature), vdd_v=positive(data["vdd_v"], "vdd_v", name),
                   age_s=positive(data["age_s"], "age_s", name))

@@ -74,7 +74,7 @@ items at 5% or 2 ps against its own ngspice runs. The worst arcs item was the no
 between grid points at 100 C, at 3.45%. The corner tt_125C_1v80, the three aged corners and the cells
 a21oi_2, o211ai_1, mux2i_1 and xnor2_1 are not characterised yet and stand in `signoff/pending`.
 
-The age step gives the nFETs of nor2_1 0.38 mV after one day, 2.34 mV after one year and 4.83 mV after
+In the build of `make check` run by `.ci/run`, the age step gives the nFETs of nor2_1 0.38 mV after one day, 2.34 mV after one year and 4.83 mV after
 ten years of the library use (125 C, 1.8 V, 10 MHz, every input at probability 0.5), and the pFETs no
 shift, since release 1 states no NBTI law. The fitting study finds that the power law fitted at
 accelerated bias predicts 0.59 times the A-G shift at the paper's use bias after ten years, and a
