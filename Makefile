@@ -1,16 +1,28 @@
-PYTHON ?= python3
+VENV ?= .venv
+PYTHON ?= $(VENV)/bin/python
 CLOCKWEAR = $(PYTHON) -m clockwear
 SIGNOFF ?= signoff
+INSTALLED = $(VENV)/.installed
 
-.PHONY: all netlists states arcs tables liberty aged fit signoff report test check clean
+.PHONY: all netlists states verilog arcs tables liberty aged fit signoff report test check publish clean
 
-all: liberty aged fit
+all: liberty verilog aged fit
 
-netlists:
+# the virtual environment is made on first use and again when the package list changes
+$(INSTALLED): pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --upgrade pip
+	$(VENV)/bin/python -m pip install -q -e ".[test]"
+	touch $@
+
+netlists: $(INSTALLED)
 	$(CLOCKWEAR) extract
 
 states: netlists
 	$(CLOCKWEAR) states
+
+verilog: tables
+	$(CLOCKWEAR) verilog
 
 arcs: states
 	$(CLOCKWEAR) arcs
@@ -27,16 +39,25 @@ aged: states
 fit: aged
 	$(CLOCKWEAR) fit
 
-signoff:
-	$(SIGNOFF) run signoff/sky130hd.toml
+# signoff's faults check runs the fault commands with the python on the path
+signoff: $(INSTALLED)
+	PATH="$(abspath $(VENV))/bin:$$PATH" $(SIGNOFF) run signoff/sky130hd.toml
 
-report:
+report: $(INSTALLED)
 	$(CLOCKWEAR) report
 
-test:
+test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
-check: liberty aged fit test signoff report
+check: liberty verilog aged fit test signoff report
+
+# the committed samples are copies of the files that the last make check built
+publish:
+	cp build/lib/*/sky130_fd_sc_hd__tt_*.lib liberty/
+	mkdir -p reports/kit
+	cp build/reports/kit_medians.csv reports/kit/medians.csv
+	cp build/reports/kit_classes.csv reports/kit/classes.csv
+	cp build/reports/kit_errors_*.png doc/
 
 clean:
 	rm -rf build

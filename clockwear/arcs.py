@@ -53,28 +53,34 @@ def sum_of_products(inputs, minterms):
 
 
 def find_arcs(inputs, outputs, table):
-    """table maps a vector index (first input most significant) to {output: bit}."""
+    """Timing groups with their side states, and the quiet states in which an input leaves the output alone.
+
+    table maps a vector index (first input most significant) to {output: bit}.
+    """
     width = len(inputs)
     result = {}
     for output in outputs:
         minterms = [index for index in range(2 ** width) if table[index][output]]
         groups = {}
+        quiet = {pin: [] for pin in inputs}
         for position, pin in enumerate(inputs):
             bit = 1 << (width - 1 - position)
             for index in range(2 ** width):
                 if index & bit:
                     continue
                 low, high = table[index][output], table[index | bit][output]
-                if low == high:
-                    continue
-                sense = "positive_unate" if high > low else "negative_unate"
                 side = {other: (index >> (width - 1 - where)) & 1
                         for where, other in enumerate(inputs) if other != pin}
+                if low == high:
+                    quiet[pin].append({"side": side, "level": low})
+                    continue
+                sense = "positive_unate" if high > low else "negative_unate"
                 groups.setdefault((pin, sense), []).append(side)
         result[output] = {
             "function": sum_of_products(inputs, minterms),
             "groups": [{"related_pin": pin, "timing_sense": sense, "side_states": sides}
                        for (pin, sense), sides in sorted(groups.items(), key=lambda item: (inputs.index(item[0][0]), item[0][1]))],
+            "quiet": quiet,
         }
     return result
 
@@ -109,7 +115,7 @@ def run_arcs(config, corner_name, cells):
         states = json.loads(config.states(corner_name, cell).read_text())
         table = states_table(states)
         arcs = find_arcs(states["inputs"], states["outputs"], table)
-        check_against_verilog(cell, states["inputs"], states["outputs"], table, arcs, config.kit_path("verilog"))
+        check_against_verilog(cell, states["inputs"], states["outputs"], table, arcs, [config.kit_path("primitives"), config.kit_path("verilog")])
         path = config.arcs(cell)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps({"cell": cell, "inputs": states["inputs"], "outputs": arcs}, indent=1))

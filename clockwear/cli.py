@@ -28,14 +28,14 @@ def record_stage(config, stage, stats, begin):
     path = config.build / "stages.jsonl"
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "a") as handle:
-        handle.write(json.dumps({"stage": stage, **stats, "wall_s": time.monotonic() - begin}) + "\n")
+        handle.write(json.dumps({"stage": stage, "wall_s": time.monotonic() - begin, **stats}) + "\n")
 
 
 def report(config, stage, pool, begin):
     stats = pool.stats
     print(f"{stage}: {stats['points']} points in {stats['decks']} decks (one model load each), "
           f"{stats['cached']} decks from cache, {stats.get('retries', 0)} retried, "
-          f"{stats['cpu_s']:.0f} s ngspice CPU, {time.monotonic() - begin:.0f} s wall", flush=True)
+          f"{stats['cpu_s']:.0f} s ngspice CPU, {stats.get('wall_s', time.monotonic() - begin):.0f} s wall", flush=True)
     record_stage(config, stage, stats, begin)
 
 
@@ -66,6 +66,20 @@ def command_states(config, arguments):
     report(config, "states", pool, begin)
 
 
+def command_verilog(config, arguments):
+    from .kitverilog import specify_delays, write_models
+    corner = config.characterised_corners[0]
+    delays = {}
+    for cell in config.cells:
+        path = config.tables(corner.name, cell)
+        if not path.is_file():
+            raise ConfigError(f"no tables at {path}; run clockwear characterise first")
+        delays[cell] = specify_delays(json.loads(path.read_text()))
+    path = write_models(config.verilog, config.kit_path("primitives"), config.kit_path("verilog"), delays)
+    print(f"verilog: {path.relative_to(config.root)} from the kit's primitives and cell models, "
+          f"with the specify delays of {len(delays)} cells at {corner.name}", flush=True)
+
+
 def command_arcs(config, arguments):
     from .arcs import run_arcs
     corner = selected(config.corners, arguments.corner, "corner")[0]
@@ -78,16 +92,28 @@ def command_characterise(config, arguments):
     from .characterise import run_characterise
     begin = time.monotonic()
     pool = make_pool(config, arguments)
-    run_characterise(config, pool, selected(config.characterised_corners, arguments.corner, "corner"),
-                     selected(config.cells, arguments.cell, "cell"))
+    probe_pool = make_pool(config, arguments)
+    runs, rounds = run_characterise(config, pool, probe_pool,
+                                    selected(config.characterised_corners, arguments.corner, "corner"),
+                                    selected(config.cells, arguments.cell, "cell"))
     report(config, "characterise", pool, begin)
+    for run in runs:
+        kinds = {}
+        for probe in run.probes:
+            counts = kinds.setdefault(probe["kind"], [0, 0])
+            counts[0] += 1
+            counts[1] += bool(probe["added"])
+        rows = [f"{kind} {counts[0]} ({counts[1]} added)" for kind, counts in sorted(kinds.items())]
+        print(f"  probes {run.corner.name} {run.cell}: {', '.join(rows) or 'none'}; "
+              f"axes {' '.join(f'{len(index_1)}x{len(index_2)}' for index_1, index_2 in run.axes)}", flush=True)
+    report(config, f"probe ({rounds} rounds)", probe_pool, begin)
 
 
 def command_write(config, arguments):
     from .liberty import write_library
     for corner in selected(config.characterised_corners, arguments.corner, "corner"):
         cells = []
-        for cell in config.cells:
+        for cell in [cell for cell in config.cells if cell not in corner.left_out]:
             path = config.tables(corner.name, cell)
             if not path.is_file():
                 raise ConfigError(f"no tables at {path}; run clockwear characterise first")
@@ -100,14 +126,32 @@ def command_write(config, arguments):
 
 
 def command_report(config, arguments):
-    from .report import kit_report
-    table, worst = kit_report(config.root / "build" / "signoff" / "sky130hd",
-                              [corner.name for corner in selected(config.characterised_corners, arguments.corner,
-                                                                  "corner")])
-    path = config.build / "reports" / "kit_reference.csv"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(table)
-    print(table + worst, flush=True)
+    from .report import ReportError, kit_report, plot_histograms
+    corners = selected([corner for corner in config.characterised_corners if corner.kit_corner == corner.name],
+                       arguments.corner, "corner")
+    found = {}
+
+    def tables(corner, cell):
+        if (corner, cell) not in found:
+            found[corner, cell] = json.loads(config.tables(corner, cell).read_text())
+        return found[corner, cell]
+
+    limit = config.report["kit_median_limit_pct"]
+    result = kit_report(config.build / "signoff" / "sky130hd", [corner.name for corner in corners], tables, limit)
+    folder = config.build / "reports"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "kit_medians.csv").write_text(result["medians"])
+    (folder / "kit_histograms.csv").write_text(result["histograms"])
+    (folder / "kit_classes.csv").write_text(result["classes"])
+    for corner, rows in result["rows"].items():
+        plot_histograms(rows, corner, folder / f"kit_errors_{corner}.png")
+    print(result["medians"] + result["classes"], end="", flush=True)
+    name, error, table, simulated = result["worst"]
+    print(f"worst arcs item: {name}, {error:.2f}% ({table:.2f} ps against {simulated:.2f} ps); "
+          f"{result['unranked']} slew items over a range of side states are not ranked", flush=True)
+    if result["over"]:
+        listed = ", ".join(f"{cell} at {corner} {value:.2f}%" for corner, cell, value in result["over"])
+        raise ReportError(f"written cells whose own kit median passes {limit}%: {listed}")
 
 
 def command_age(config, arguments):
@@ -136,6 +180,7 @@ def command_fit(config, arguments):
 COMMANDS = {
     "extract": command_extract,
     "states": command_states,
+    "verilog": command_verilog,
     "arcs": command_arcs,
     "characterise": command_characterise,
     "write": command_write,

@@ -16,6 +16,8 @@ class Corner:
     temp: float
     kit_corner: str
     characterise: bool = True
+    # cells whose own kit median misses; each stands in signoff/pending with its figure
+    left_out: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -51,6 +53,7 @@ class Config:
             self.aged = [AgedCorner(**entry) for entry in self.data.get("aged", [])]
             self.ageing = self.data.get("ageing", {})
             self.fit = self.data.get("fit", {})
+            self.report = self.data["report"]
         except (KeyError, TypeError) as error:
             raise ConfigError(f"{self.path}: missing or bad entry {error}") from None
         missing = set(self.cells) - set(self.extracted_cells)
@@ -106,6 +109,10 @@ class Config:
 
     def shifts(self, corner, cell):
         return self.build / "shifts" / corner / f"{cell}.json"
+
+    @property
+    def verilog(self):
+        return self.build / "verilog" / f"{self.kit['library']}.v"
 
     def liberty(self, corner):
         return self.build / "lib" / corner / f"{self.kit['library']}__{corner}.lib"

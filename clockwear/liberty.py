@@ -117,6 +117,15 @@ def _templates(head, kind, slew_variable):
     return found
 
 
+def _templates_1d(head):
+    found = {}
+    for group in head.get_groups("power_lut_template"):
+        if (_plain(group.get("variable_1", "")) == POWER_SLEW_VARIABLE and "variable_2" not in group
+                and "index_1" in group):
+            found.setdefault(len(str(_plain(group["index_1"][0])).split(",")), _plain(group.args[0]))
+    return found
+
+
 class Templates:
     """Kit templates by size, and the new ones the tables need."""
 
@@ -125,6 +134,7 @@ class Templates:
                       for group in head.get_groups(kind)}
         self.found = {"lu_table_template": _templates(head, "lu_table_template", SLEW_VARIABLE),
                       "power_lut_template": _templates(head, "power_lut_template", POWER_SLEW_VARIABLE)}
+        self.found_1d = _templates_1d(head)
         self.added = []
 
     def name(self, kind, rows, columns):
@@ -139,16 +149,27 @@ class Templates:
             self.added.append((kind, name, rows, columns))
         return found[(rows, columns)]
 
+    def name_1d(self, size):
+        if size not in self.found_1d:
+            name = f"power_inputs_{size}_cw"
+            while name in self.names:
+                name += "_cw"
+            self.names.add(name)
+            self.found_1d[size] = name
+            self.added.append(("power_lut_template", name, size, 0))
+        return self.found_1d[size]
+
     def lines(self):
         lines = []
         for kind, name, rows, columns in self.added:
             slew = SLEW_VARIABLE if kind == "lu_table_template" else POWER_SLEW_VARIABLE
-            lines += [f"{kind} ({quoted(name)}) {{",
-                      f"    variable_1 : {quoted(slew)};",
-                      f"    variable_2 : {quoted(LOAD_VARIABLE)};",
-                      f"    index_1 ({quoted(', '.join(str(i + 1) for i in range(rows)))});",
-                      f"    index_2 ({quoted(', '.join(str(i + 1) for i in range(columns)))});",
-                      "}"]
+            lines += [f"{kind} ({quoted(name)}) {{", f"    variable_1 : {quoted(slew)};"]
+            if columns:
+                lines.append(f"    variable_2 : {quoted(LOAD_VARIABLE)};")
+            lines.append(f"    index_1 ({quoted(', '.join(str(i + 1) for i in range(rows)))});")
+            if columns:
+                lines.append(f"    index_2 ({quoted(', '.join(str(i + 1) for i in range(columns)))});")
+            lines.append("}")
         return lines
 
 
@@ -271,14 +292,17 @@ def _check_cell(entry, corner):
         if direction == "input":
             inputs[pin] = {key: _finite(_field(data, key, where), f"{where} {key}")
                            for key in ("rise_capacitance", "fall_capacitance")}
+            inputs[pin]["internal_power"] = [_check_input_power(group, f"{where} internal_power")
+                                             for group in data.get("internal_power", [])]
         elif direction == "output":
             outputs[pin] = {"function": str(_field(data, "function", where)),
                             "max_capacitance": _finite(_field(data, "max_capacitance", where),
                                                        f"{where} max_capacitance")}
         else:
             raise LibertyError(f"{where}: direction {direction!r} is not input or output")
-    for pin, data in list(inputs.items()) + [(pin, {"max_capacitance": data["max_capacitance"]})
-                                             for pin, data in outputs.items()]:
+    for pin, data in [(pin, {key: data[key] for key in ("rise_capacitance", "fall_capacitance")})
+                      for pin, data in inputs.items()] + [(pin, {"max_capacitance": data["max_capacitance"]})
+                                                          for pin, data in outputs.items()]:
         if any(value <= 0 for value in data.values()):
             raise LibertyError(f"{name} pin {pin}: capacitance is not positive: {data}")
 
@@ -304,8 +328,9 @@ def _check_cell(entry, corner):
             checked = {key: str(_field(arc, key, where)) for key in ARC_FIELDS}
             if checked["related_pin"] not in inputs:
                 raise LibertyError(f"{where}: related_pin {checked['related_pin']} is not an input pin")
-            if "when" in arc:
-                checked["when"] = str(arc["when"])
+            for key in ("when", "power_when"):
+                if key in arc:
+                    checked[key] = str(arc[key])
             checked["index_1"] = _axis(_field(arc, "index_1", where), f"{where} index_1")
             checked["index_2"] = _axis(_field(arc, "index_2", where), f"{where} index_2")
             rows, columns = len(checked["index_1"]), len(checked["index_2"])
@@ -313,6 +338,17 @@ def _check_cell(entry, corner):
                 checked[table] = _table(arc, table, rows, columns, where)
             arcs[pin].append(checked)
     return name, inputs, outputs, leakage, arcs
+
+
+def _check_input_power(group, where):
+    index = _axis(_field(group, "index_1", where), f"{where} index_1")
+    checked = {"when": str(_field(group, "when", where)), "index_1": index}
+    for name in POWER_TABLES:
+        values = _field(group, name, where)
+        if not isinstance(values, (list, tuple)) or len(values) != len(index):
+            raise LibertyError(f"{where}: {name} needs {len(index)} values, one for each index_1")
+        checked[name] = [_finite(value, f"{where} {name}") for value in values]
+    return checked
 
 
 # cell output
@@ -361,13 +397,23 @@ def _cell_lines(checked, area, templates, waveform):
     for pin, data in inputs.items():
         own = [arc for arc in every_arc if arc["related_pin"] == pin] or every_arc
         capacitance = (data["rise_capacitance"] + data["fall_capacitance"]) / 2
+        groups = []
+        for group in data["internal_power"]:
+            name = templates.name_1d(len(group["index_1"]))
+            lines_1d = ["internal_power () {", f"    when : {quoted(group['when'])};"]
+            for table in POWER_TABLES:
+                lines_1d += [f"    {table} ({quoted(name)}) {{",
+                             f"        index_1 ({_index(group['index_1'])});",
+                             f"        values ({quoted(', '.join(number(value) for value in group[table]))});",
+                             "    }"]
+            groups.append(lines_1d + ["}"])
         body = _pin_lines(pin, [("direction", quoted("input")),
                                 ("capacitance", number(capacitance)),
                                 ("rise_capacitance", number(data["rise_capacitance"])),
                                 ("fall_capacitance", number(data["fall_capacitance"])),
                                 ("max_transition", number(max(arc["index_1"][-1] for arc in own))),
                                 ("related_power_pin", quoted("VPWR")),
-                                ("related_ground_pin", quoted("VGND"))])
+                                ("related_ground_pin", quoted("VGND"))], groups)
         lines += ["    " + line for line in body]
 
     for pin, data in outputs.items():
@@ -375,7 +421,8 @@ def _cell_lines(checked, area, templates, waveform):
         for arc in arcs.get(pin, []):
             rows, columns = len(arc["index_1"]), len(arc["index_2"])
             power = templates.name("power_lut_template", rows, columns)
-            when = [f"    when : {quoted(arc['when'])};"] if "when" in arc else []
+            condition = arc.get("power_when", arc.get("when"))
+            when = [f"    when : {quoted(condition)};"] if condition else []
             group = ["internal_power () {", f"    related_pin : {quoted(arc['related_pin'])};"] + when
             for table in POWER_TABLES:
                 group += ["    " + line for line in _table_lines(table, power, arc)]

@@ -146,7 +146,7 @@ class Pool:
         self.workers = workers or len(os.sched_getaffinity(0))
         self.digests = digests or ModelDigests(self.rundir / "model_digests.json")
         self.progress = progress
-        self.stats = {"decks": 0, "cached": 0, "points": 0, "cpu_s": 0.0}
+        self.stats = {"decks": 0, "cached": 0, "points": 0, "cpu_s": 0.0, "wall_s": 0.0}
         self.lock = threading.Lock()
 
     def _worker_dir(self):
@@ -219,4 +219,5 @@ class Pool:
         with ThreadPoolExecutor(max_workers=self.workers) as executor:
             outputs = list(executor.map(one, jobs))
         self.digests.save()
+        self.stats["wall_s"] += time.monotonic() - begin
         return outputs

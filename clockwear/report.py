@@ -4,6 +4,8 @@ import statistics
 from pathlib import Path
 
 TABLE_EDGE = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
+HISTOGRAM_EDGES = [-50.0 + 2.5 * step for step in range(41)]
+TOLERANCE_PS = 0.01
 
 
 class ReportError(Exception):
@@ -11,7 +13,7 @@ class ReportError(Exception):
 
 
 def reference_errors(path):
-    """Percent errors of the project's tables against the kit's, from signoff's reference CSV."""
+    """Signed percent errors of the project's tables against the kit's, from signoff's reference CSV."""
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"no reference table at {path}; run signoff first")
@@ -26,56 +28,177 @@ def reference_errors(path):
                 raise ReportError(f"{path}:{number}: unknown table {row['table']!r}")
             try:
                 own, kit = float(row["own_ps"]), float(row["kit_ps"])
+                index = [int(word) for word in row["index"].split()]
             except ValueError:
-                raise ReportError(f"{path}:{number}: unreadable values {row['own_ps']!r}, {row['kit_ps']!r}") from None
+                raise ReportError(f"{path}:{number}: unreadable values {row['own_ps']!r}, {row['kit_ps']!r}, "
+                                  f"{row['index']!r}") from None
             if kit == 0:
                 raise ReportError(f"{path}:{number}: the kit's entry is zero")
-            rows.append({**row, "error_pct": abs(own / kit - 1) * 100})
+            if len(index) != 2:
+                raise ReportError(f"{path}:{number}: index {row['index']!r} is not a row and a column")
+            signed = (own / kit - 1) * 100
+            rows.append({**row, "own": own, "position": tuple(index), "signed_pct": signed,
+                         "error_pct": abs(signed)})
     if not rows:
         raise ReportError(f"{path}: no entries")
     return rows
 
 
 def medians(rows):
-    """Pooled median error, and the medians per edge, per table and per cell."""
+    """Pooled median error, and the medians per edge, per table, per cell, and per cell by edge and by table."""
     result = {"pooled": (statistics.median(row["error_pct"] for row in rows), len(rows))}
-    for key, label in (("edge", "edge"), ("table", "table"), ("cell", "cell")):
+    keys = {"edge": lambda row: TABLE_EDGE[row["table"]], "table": lambda row: row["table"],
+            "cell": lambda row: row["cell"],
+            "cell_edge": lambda row: f"{row['cell']} {TABLE_EDGE[row['table']]}",
+            "cell_table": lambda row: f"{row['cell']} {row['table']}"}
+    for label, key in keys.items():
         groups = {}
         for row in rows:
-            name = TABLE_EDGE[row["table"]] if key == "edge" else row[key]
-            groups.setdefault(name, []).append(row["error_pct"])
+            groups.setdefault(key(row), []).append(row["error_pct"])
         result[label] = {name: (statistics.median(values), len(values)) for name, values in sorted(groups.items())}
     return result
 
 
+def cells_over(summary, limit_pct):
+    return [(cell, value) for cell, (value, _) in summary["cell"].items() if value > limit_pct]
+
+
+def assign_senses(rows, tables):
+    """The timing sense of each reference row, from the written table whose entry it is.
+
+    tables(cell) gives the project's tables of a cell; a row's index is its row and column in them. A pin with
+    two groups is told apart by the entry's value, and a value that fits both groups or neither is an error.
+    """
+    for row in rows:
+        pin, output = row["arc"].split("-", 1)
+        groups = [group for group in tables(row["cell"])["timing"].get(output, []) if group["related_pin"] == pin]
+        fitting = []
+        for group in groups:
+            slew_position, load_position = row["position"]
+            rows_of = group.get(row["table"], [])
+            if slew_position >= len(rows_of) or load_position >= len(rows_of[slew_position]):
+                continue
+            entry = rows_of[slew_position][load_position]
+            if abs(entry * 1e3 - row["own"]) <= TOLERANCE_PS + 1e-5 * abs(row["own"]):
+                fitting.append(group["timing_sense"])
+        if len(fitting) != 1:
+            raise ReportError(f"{row['cell']} {row['arc']} {row['table']} at {row['index']}: {row['own']} ps "
+                              f"fits the groups {fitting}")
+        row["timing_sense"] = fitting[0]
+    return rows
+
+
+def histograms(rows):
+    """Counts of signed errors per arc class (table and timing sense) in 2.5% bins; the outer bins are open."""
+    classes = {}
+    for row in rows:
+        counts = classes.setdefault((row["table"], row["timing_sense"]), [0] * (len(HISTOGRAM_EDGES) + 1))
+        position = sum(row["signed_pct"] >= edge for edge in HISTOGRAM_EDGES)
+        counts[position] += 1
+    return classes
+
+
+def class_summary(rows):
+    summary = {}
+    for row in rows:
+        summary.setdefault((row["table"], row["timing_sense"]), []).append(row["signed_pct"])
+    result = {}
+    for key, values in sorted(summary.items()):
+        ordered = sorted(values)
+        result[key] = {"entries": len(values), "median_abs_pct": statistics.median(abs(value) for value in values),
+                       "median_pct": statistics.median(values), "least_pct": ordered[0], "greatest_pct": ordered[-1]}
+    return result
+
+
 def worst_arcs_item(report_path):
-    """The arcs item of signoff's report whose table lies furthest from ngspice, in percent."""
-    report = json.loads(Path(report_path).read_text())
+    """The delay or slew item of signoff's arcs check whose table lies furthest from ngspice, in percent.
+
+    Where ngspice_ps is a range over side states, a delay is judged against the slowest, the greatest entry,
+    since a table with no `when` holds the slowest side state. A slew in such a range belongs to an unnamed side
+    state, so it is counted and left out of the ranking.
+    """
+    path = Path(report_path)
+    if not path.is_file():
+        raise ReportError(f"no signoff report at {path}")
+    report = json.loads(path.read_text())
     try:
         items = report["checks"]["arcs"]["items"]
     except (KeyError, TypeError):
         raise ReportError(f"{report_path}: no arcs check in the report") from None
-    worst = None
+    worst, unranked = None, 0
     for item in items:
         if "table_ps" not in item:
             continue
-        for simulated in item["ngspice_ps"]:
-            error = abs(item["table_ps"] / simulated - 1) * 100
-            if worst is None or error > worst[1]:
-                worst = (item["name"], error, item["table_ps"], simulated)
+        simulated = item.get("ngspice_ps")
+        if not simulated:
+            raise ReportError(f"{report_path}: item {item.get('name')} has no ngspice_ps")
+        quantity = item["name"].split("/")[2]
+        if quantity == "delay":
+            reference = max(simulated)
+        elif max(simulated) == min(simulated):
+            reference = simulated[0]
+        else:
+            unranked += 1
+            continue
+        error = abs(item["table_ps"] / reference - 1) * 100
+        if worst is None or error > worst[1]:
+            worst = (item["name"], error, item["table_ps"], reference)
     if worst is None:
         raise ReportError(f"{report_path}: the arcs check has no delay or slew item")
-    return worst
+    return worst, unranked
 
 
-def kit_report(signoff_dir, corners):
-    lines = ["corner,group,name,median_error_pct,entries"]
+def kit_report(signoff_dir, corners, tables, limit_pct):
+    """Median tables, histogram counts and class summaries of every corner, and the worst arcs item."""
+    median_lines = ["corner,group,name,median_error_pct,entries"]
+    histogram_lines = ["corner,table,timing_sense,from_pct,to_pct,entries"]
+    class_lines = ["corner,table,timing_sense,entries,median_abs_error_pct,median_error_pct,least_pct,greatest_pct"]
+    over = []
+    classes = {}
     for corner in corners:
-        summary = medians(reference_errors(Path(signoff_dir) / "models" / f"reference.{corner}.csv"))
+        rows = reference_errors(Path(signoff_dir) / "models" / f"reference.{corner}.csv")
+        summary = medians(rows)
         value, count = summary["pooled"]
-        lines.append(f"{corner},pooled,all,{value:.2f},{count}")
-        for group in ("edge", "table", "cell"):
+        median_lines.append(f"{corner},pooled,all,{value:.2f},{count}")
+        for group in ("edge", "table", "cell", "cell_edge", "cell_table"):
             for name, (value, count) in summary[group].items():
-                lines.append(f"{corner},{group},{name},{value:.2f},{count}")
-    name, error, table, simulated = worst_arcs_item(Path(signoff_dir) / "report.json")
-    return "\n".join(lines) + "\n", f"worst arcs item: {name}, {error:.2f}% ({table:.2f} ps against {simulated:.2f} ps)"
+                median_lines.append(f"{corner},{group},{name},{value:.2f},{count}")
+        over += [(corner, cell, value) for cell, value in cells_over(summary, limit_pct)]
+
+        assign_senses(rows, lambda cell: tables(corner, cell))
+        bounds = [None] + HISTOGRAM_EDGES + [None]
+        for (table, sense), counts in sorted(histograms(rows).items()):
+            for position, count in enumerate(counts):
+                low = "" if bounds[position] is None else f"{bounds[position]:g}"
+                high = "" if bounds[position + 1] is None else f"{bounds[position + 1]:g}"
+                histogram_lines.append(f"{corner},{table},{sense},{low},{high},{count}")
+        for (table, sense), figures in class_summary(rows).items():
+            class_lines.append(f"{corner},{table},{sense},{figures['entries']},{figures['median_abs_pct']:.2f},"
+                               f"{figures['median_pct']:.2f},{figures['least_pct']:.2f},{figures['greatest_pct']:.2f}")
+        classes[corner] = rows
+    worst, unranked = worst_arcs_item(Path(signoff_dir) / "report.json")
+    return {"medians": "\n".join(median_lines) + "\n", "histograms": "\n".join(histogram_lines) + "\n",
+            "classes": "\n".join(class_lines) + "\n", "rows": classes, "over": over, "worst": worst,
+            "unranked": unranked}
+
+
+def plot_histograms(rows, corner, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    keys = sorted({(row["table"], row["timing_sense"]) for row in rows})
+    figure, axes = plt.subplots(len(keys), 1, figsize=(6, 1.6 * len(keys)), sharex=True)
+    for axis, (table, sense) in zip(axes if len(keys) > 1 else [axes], keys):
+        values = [min(max(row["signed_pct"], HISTOGRAM_EDGES[0]), HISTOGRAM_EDGES[-1])
+                  for row in rows if (row["table"], row["timing_sense"]) == (table, sense)]
+        axis.hist(values, bins=HISTOGRAM_EDGES, color="tab:blue")
+        axis.set_ylabel("entries")
+        axis.set_title(f"{table}, {sense} ({len(values)} entries)", fontsize=9)
+    (axes[-1] if len(keys) > 1 else axes).set_xlabel(f"error against the kit's table at {corner} (%)")
+    figure.tight_layout()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=90, metadata={"Software": None})
+    plt.close(figure)
+    return path

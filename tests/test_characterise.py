@@ -2,7 +2,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from clockwear.characterise import Point, assemble, interpolation_misses, measure_lines, plan_points, slowest
+from clockwear.arcs import find_arcs
+from clockwear.characterise import (CellRun, Point, arc_points, interpolation_misses, measure_lines, quiet_points,
+                                    sides_label, slowest)
 from clockwear.measure import MeasureError, Thresholds
 
 CORNER = SimpleNamespace(name="tt_025C_1v80", vdd=1.8)
@@ -26,7 +28,7 @@ def test_slowest_of_nothing():
 
 
 def test_measure_lines_input_rise_output_fall():
-    point = Point("g0s0r_0.1227_0.0017", 0, 0, "rise", "fall", 0.1227, 0.0017, "grid")
+    point = Point("g0s0r_0.1227_0.0017", 0, 0, "A", "rise", "fall", 0.1227, 0.0017)
 
     lines = measure_lines(point, "A", "Y", CORNER, Thresholds(), 1.5)
 
@@ -34,6 +36,15 @@ def test_measure_lines_input_rise_output_fall():
     assert lines[1] == "meas tran slew trig v(Y) val=1.44 fall=1 targ v(Y) val=0.36 fall=1"
     assert lines[2] == "meas tran qvpwr integ i(vpwr) from=0 to=1.5n"
     assert lines[-1].startswith('echo "point g0s0r_0.1227_0.0017 delay=$&delay slew=$&slew')
+
+
+def test_measure_lines_of_a_quiet_point_have_no_delay():
+    point = quiet_points("A", [{"side": {"B": 1}, "level": 0}], [0.1227], 0.0005)[0]
+
+    lines = measure_lines(point, "A", "Y", CORNER, Thresholds(), 1.5)
+
+    assert not any("delay" in line for line in lines)
+    assert lines[-1] == f'echo "point {point.ident} qvpwr=$&qvpwr qvpb=$&qvpb qin=$&qin vend=$&vend"'
 
 
 def grid(first, second):
@@ -60,36 +71,121 @@ def test_probe_against_picosecond_floor():
     assert interpolation_misses(rows, probe, SLEWS, PROBE, 5.0, 2.0) == [1]
 
 
-def test_assemble_merges_side_states_entry_by_entry():
+NOR2 = {0: {"Y": 1}, 1: {"Y": 0}, 2: {"Y": 0}, 3: {"Y": 0}}
+SIDES3 = [{"B": 0, "C": 0}, {"B": 0, "C": 1}, {"B": 1, "C": 0}]
 
-    arcs = {"inputs": ["A"], "outputs": {"Y": {"function": "(!A)", "groups": [
-        {"related_pin": "A", "timing_sense": "negative_unate", "side_states": [{"B": 0}, {"B": 1}]}]}}}
-    states = {"vectors": [{"inputs": {"A": a, "B": b}, "leakage_nw": 1.0 + a + 2 * b} for a in (0, 1) for b in (0, 1)]}
-    points = plan_points(arcs["outputs"]["Y"]["groups"], [([0.1, 1.5], [0.001, 0.01])], [])
-    values = {}
-    for point in points:
-        # side 0 is slower at the light load, side 1 at the heavy one
-        slower = (point.side == 0) == (point.load == 0.001)
-        values[point.ident] = {"delay": 0.2 if slower else 0.1, "slew": 0.05 + point.side,
-                               "energy": 0.01 * (point.side + 1),
-                               "input_charge": 1.8 * (0.002 if point.side == 0 else 0.003)}
 
-    tables = assemble("nokit_cell", CORNER, arcs, states, points, values, Thresholds(), (5.0, 2.0))
-    timing = tables["timing"]["Y"][0]
+def make_run(groups, inputs, quiet=None, indices=None, states=None):
+    arcs = {"inputs": inputs, "outputs": {"Y": {"function": "(!A)", "groups": groups, "quiet": quiet or {}}}}
+    indices = indices or [([0.1, 1.5], [0.001, 0.01])] * len(groups)
+    return CellRun(CORNER, "nokit_cell", arcs, Thresholds(), states or {"vectors": []}, indices, [])
 
-    assert timing["cell_fall"] == [[0.2, 0.2], [0.2, 0.2]]
-    assert timing["fall_transition"] == [[0.05, 1.05], [0.05, 1.05]]
-    assert timing["fall_power"] == [[0.01, 0.02], [0.01, 0.02]]
-    assert tables["pins"]["A"]["rise_capacitance"] == pytest.approx(0.003)
-    assert tables["pins"]["A"]["fall_capacitance"] == pytest.approx(0.003)
-    assert [entry["when"] for entry in tables["leakage"]] == ["!A&!B", "!A&B", "A&!B", "A&B"]
+
+def fill(run, delay, slew=None, energy=None):
+    for point in run.first_points():
+        run.values[point.ident] = {"delay": delay(point), "slew": slew(point) if slew else 0.05,
+                                   "energy": energy(point) if energy else 0.01, "input_charge": 0.0036}
+
+
+@pytest.mark.parametrize("slow_side", [0, 1, 2])
+def test_merge_takes_the_slowest_of_three_side_states(slow_side):
+    run = make_run([{"related_pin": "A", "timing_sense": "negative_unate", "side_states": SIDES3}], ["A"])
+    fill(run, lambda point: 0.3 if point.side == slow_side else 0.1 + 0.01 * point.side,
+         slew=lambda point: 0.04 + point.side, energy=lambda point: 0.001 * (point.side + 1))
+
+    tables = run.assemble()["timing"]["Y"][0]
+
+    assert tables["cell_fall"] == [[0.3, 0.3], [0.3, 0.3]]
+    assert tables["fall_transition"] == [[0.04 + slow_side] * 2] * 2
+    assert tables["fall_power"] == [[0.001 * (slow_side + 1)] * 2] * 2
+
+
+def test_merge_is_entry_by_entry():
+    run = make_run([{"related_pin": "A", "timing_sense": "negative_unate", "side_states": [{"B": 0}, {"B": 1}]}],
+                   ["A"])
+    # side 0 is slower at the light load, side 1 at the heavy one
+    fill(run, lambda point: 0.2 if (point.side == 0) == (point.load == 0.001) else 0.1,
+         slew=lambda point: 0.05 + point.side)
+
+    tables = run.assemble()["timing"]["Y"][0]
+
+    assert tables["cell_fall"] == [[0.2, 0.2], [0.2, 0.2]]
+    assert tables["fall_transition"] == [[0.05, 1.05], [0.05, 1.05]]
+
+
+def test_missing_side_state_value_fails():
+    run = make_run([{"related_pin": "A", "timing_sense": "negative_unate", "side_states": SIDES3}], ["A", "B", "C"])
+    fill(run, lambda point: 0.1)
+    del run.values[run.first_points()[-1].ident]
+
+    with pytest.raises(MeasureError, match="no value for g0s2f"):
+        run.assemble()
+
+
+def test_non_unate_pin_gives_two_groups_with_power_conditions():
+    # mux2i: Y = !(S ? A1 : A0), inputs A0 A1 S with A0 most significant
+    table = {index: {"Y": 1 - (((index >> 1) & 1) if index & 1 else (index >> 2) & 1)} for index in range(8)}
+    groups = find_arcs(["A0", "A1", "S"], ["Y"], table)["Y"]["groups"]
+    select = [group for group in groups if group["related_pin"] == "S"]
+
+    assert select == [
+        {"related_pin": "S", "timing_sense": "negative_unate", "side_states": [{"A0": 0, "A1": 1}]},
+        {"related_pin": "S", "timing_sense": "positive_unate", "side_states": [{"A0": 1, "A1": 0}]}]
+
+    run = make_run(groups, ["A0", "A1", "S"])
+    fill(run, lambda point: 0.1)
+    timing = run.assemble()["timing"]["Y"]
+    conditions = {(entry["related_pin"], entry["timing_sense"]): entry.get("power_when") for entry in timing}
+
+    assert conditions[("S", "negative_unate")] == "!A0&A1"
+    assert conditions[("S", "positive_unate")] == "A0&!A1"
+    # pins with one group keep an unconditioned group, as their timing does
+    assert conditions[("A0", "negative_unate")] is None
+    assert all("when" not in entry for entry in timing)
+
+
+def test_power_condition_of_several_side_states():
+    assert sides_label([{"A0": 1, "A1": 0}]) == "A0&!A1"
+    assert sides_label([{"B": 0, "C": 0}, {"B": 1, "C": 0}]) == "(!B&!C) | (B&!C)"
+
+
+def test_quiet_states_of_nor2():
+    quiet = find_arcs(["A", "B"], ["Y"], NOR2)["Y"]["quiet"]
+
+    assert quiet == {"A": [{"side": {"B": 1}, "level": 0}], "B": [{"side": {"A": 1}, "level": 0}]}
+
+
+def test_input_power_from_quiet_points():
+    quiet = find_arcs(["A", "B"], ["Y"], NOR2)["Y"]["quiet"]
+    groups = find_arcs(["A", "B"], ["Y"], NOR2)["Y"]["groups"]
+    run = make_run(groups, ["A", "B"], quiet=quiet)
+    for point in run.first_points():
+        energy = (0.004 if point.input_edge == "rise" else -0.003) + point.slew * 0.001
+        run.values[point.ident] = {"energy": energy, "input_charge": 0.0036}
+        if point.output_edge:
+            run.values[point.ident].update(delay=0.1, slew=0.05)
+
+    pins = run.assemble()["pins"]
+
+    assert pins["A"]["internal_power"] == [{"when": "B", "index_1": [0.1, 1.5],
+                                            "rise_power": [pytest.approx(0.0041), pytest.approx(0.0055)],
+                                            "fall_power": [pytest.approx(-0.0029), pytest.approx(-0.0015)]}]
 
 
 def test_assemble_fails_without_a_transient_on_a_pin():
+    run = make_run([{"related_pin": "A", "timing_sense": "negative_unate", "side_states": [{"B": 0}]}], ["A", "B"])
+    fill(run, lambda point: 0.1)
 
-    arcs = {"inputs": ["A", "B"], "outputs": {"Y": {"function": "(!A)", "groups": [
-        {"related_pin": "A", "timing_sense": "negative_unate", "side_states": [{"B": 0}]}]}}}
-    points = plan_points(arcs["outputs"]["Y"]["groups"], [([0.1, 1.5], [0.001, 0.01])], [])
-    values = {point.ident: {"delay": 0.1, "slew": 0.05, "energy": 0.01, "input_charge": 0.004} for point in points}
     with pytest.raises(MeasureError, match="pin B"):
-        assemble("nokit_cell", CORNER, arcs, {"vectors": []}, points, values, Thresholds(), (5.0, 2.0))
+        run.assemble()
+
+
+def test_points_of_a_group_cover_sides_edges_slews_and_loads():
+    group = {"related_pin": "B", "timing_sense": "positive_unate", "side_states": [{"A": 0}, {"A": 1}]}
+
+    points = arc_points(3, group, [0.1, 0.5], [0.001, 0.002, 0.004])
+
+    assert len(points) == 2 * 2 * 2 * 3
+    assert len({point.ident for point in points}) == len(points)
+    assert {point.output_edge for point in points if point.input_edge == "rise"} == {"rise"}
+    assert points[0] == Point("g3s0r_0.1_0.001", 3, 0, "B", "rise", "rise", 0.1, 0.001)

@@ -168,3 +168,74 @@ def test_missing_header_attribute_raises(tmp_path):
     fake.write_text(head + 'cell ("nokit_cell") {\n}\n}\n')
     with pytest.raises(LibertyError, match="slew_lower_threshold_pct_rise"):
         write_library(tmp_path / "bad.lib", "bad", CORNER, fake, [nor2()])
+
+
+def kit_liberty_at(corner):
+    path = kit_liberty().parent / f"sky130_fd_sc_hd__{corner}.lib"
+    assert path.is_file(), f"no kit Liberty at {path}"
+    return path
+
+
+def header_lines(path):
+    lines = path.read_text().splitlines()
+    return lines[:next(number for number, line in enumerate(lines) if line.strip().startswith("cell ("))]
+
+
+def test_125c_header_changes_only_the_temperature(tmp_path):
+    kit = kit_liberty_at("tt_100C_1v80")
+    written = {}
+    for temp in (100, 125):
+        corner = SimpleNamespace(name="nokit_corner", process="tt", vdd=1.8, temp=float(temp))
+        path = tmp_path / f"{temp}.lib"
+        entry = dict(nor2(), corner=corner.name)
+        write_library(path, "sky130_fd_sc_hd__nokit_corner", corner, kit, [entry])
+        written[temp] = header_lines(path)
+
+    assert len(written[100]) == len(written[125])
+    changed = [(before.strip(), after.strip()) for before, after in zip(written[100], written[125]) if before != after]
+    assert changed == [("nom_temperature : 100.0;", "nom_temperature : 125.0;"),
+                       ("temperature : 100.0;", "temperature : 125.0;")]
+    conditions = parse_liberty("\n".join(written[125]) + "\n}\n").get_group("operating_conditions")
+    assert conditions["temperature"] == 125.0
+
+
+def with_power_conditions():
+    entry = nor2()
+    entry["pins"]["A"]["internal_power"] = [
+        {"when": "B", "index_1": SLEWS[:7], "rise_power": [0.004 + 0.001 * k for k in range(7)],
+         "fall_power": [-0.003 - 0.0002 * k for k in range(7)]}]
+    entry["timing"]["Y"][1]["power_when"] = "!A"
+    return entry
+
+
+def test_input_power_and_power_conditions(tmp_path):
+    path = tmp_path / "power.lib"
+    write_library(path, "sky130_fd_sc_hd__tt_025C_1v80", CORNER, kit_liberty(), [with_power_conditions()])
+    cell = parse_liberty(path.read_text()).get_group("cell", CELL)
+
+    power = cell.get_group("pin", "A").get_group("internal_power")
+    assert power["when"].value == "B"
+    assert power.get_group("rise_power").args[0].value == "power_inputs_1"
+    assert power.get_group("rise_power").get_array("values")[0][6] == pytest.approx(0.010)
+    assert power.get_group("fall_power").get_array("values")[0][0] == pytest.approx(-0.003)
+    assert not cell.get_group("pin", "B").get_groups("internal_power")
+
+    output = cell.get_group("pin", "Y")
+    conditions = {group["related_pin"].value: group.get("when") for group in output.get_groups("internal_power")}
+    assert conditions["A"] is None and conditions["B"].value == "!A"
+    assert all("when" not in group for group in output.get_groups("timing"))
+
+
+def test_input_power_of_the_wrong_length_raises(tmp_path):
+    entry = with_power_conditions()
+    entry["pins"]["A"]["internal_power"][0]["fall_power"].pop()
+    with pytest.raises(LibertyError, match="fall_power needs 7 values"):
+        write_library(tmp_path / "bad.lib", "sky130_fd_sc_hd__tt_025C_1v80", CORNER, kit_liberty(), [entry])
+
+
+def test_power_conditions_read_clean_in_opensta(tmp_path):
+    path = tmp_path / "power.lib"
+    write_library(path, "sky130_fd_sc_hd__tt_025C_1v80", CORNER, kit_liberty(), [with_power_conditions()])
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\n")
+    run_sta(script)

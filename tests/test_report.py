@@ -2,7 +2,8 @@ import json
 
 import pytest
 
-from clockwear.report import ReportError, medians, reference_errors, worst_arcs_item
+from clockwear.report import (HISTOGRAM_EDGES, ReportError, assign_senses, cells_over, class_summary, histograms,
+                              medians, reference_errors, worst_arcs_item)
 
 CASES = "tests/cases"
 
@@ -17,6 +18,9 @@ def test_medians_against_worked_figures():
     assert summary["edge"]["fall"] == (pytest.approx(3.0), 3)
     assert summary["table"]["cell_rise"] == (pytest.approx(15.0), 2)
     assert summary["cell"]["cell_b"] == (pytest.approx(3.5), 2)
+    assert summary["cell_edge"]["cell_a rise"] == (pytest.approx(20.0), 3)
+    assert summary["cell_edge"]["cell_a fall"] == (pytest.approx(1.0), 1)
+    assert summary["cell_table"]["cell_a cell_rise"] == (pytest.approx(15.0), 2)
 
 
 def test_swapped_edge_changes_the_edge_medians():
@@ -40,6 +44,7 @@ def test_missing_reference_table_fails(tmp_path):
     ("cell,arc,timing_type,table,index,own_ps,kit_ps\ncell_a,A-Y,combinational,rise_power,0 0,1,1\n", "unknown table"),
     ("cell,arc,timing_type,table,index,own_ps,kit_ps\ncell_a,A-Y,combinational,cell_rise,0 0,1,0\n", "zero"),
     ("cell,arc,timing_type,table,index,own_ps,kit_ps\n", "no entries"),
+    ("cell,arc,timing_type,table,index,own_ps,kit_ps\ncell_a,A-Y,combinational,cell_rise,0,1,2\n", "not a row"),
 ])
 def test_garbled_reference_table_fails(tmp_path, text, message):
     path = tmp_path / "reference.csv"
@@ -56,12 +61,13 @@ def arcs_report(tmp_path, items):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_arcs_item_in_both_orders(tmp_path, order):
-    items = [{"name": "small", "table_ps": 101.0, "ngspice_ps": [100.0]},
-             {"name": "large", "table_ps": 96.0, "ngspice_ps": [100.0]},
+    items = [{"name": "nokit/tt/delay/A-Y/rise", "table_ps": 101.0, "ngspice_ps": [100.0]},
+             {"name": "nokit/tt/slew/A-Y/rise", "table_ps": 96.0, "ngspice_ps": [100.0]},
              {"name": "energy", "status": "pass"}][::order]
-    name, error, table, simulated = worst_arcs_item(arcs_report(tmp_path, items))
-    assert name == "large"
+    (name, error, table, simulated), unranked = worst_arcs_item(arcs_report(tmp_path, items))
+    assert name == "nokit/tt/slew/A-Y/rise"
     assert error == pytest.approx(4.0)
+    assert unranked == 0
 
 
 def test_report_without_arcs_fails(tmp_path):
@@ -71,3 +77,82 @@ def test_report_without_arcs_fails(tmp_path):
         worst_arcs_item(path)
     with pytest.raises(ReportError, match="no delay or slew item"):
         worst_arcs_item(arcs_report(tmp_path, [{"name": "energy"}]))
+
+
+@pytest.mark.parametrize("slowest_first", [True, False])
+def test_ranged_delay_is_judged_against_the_slowest_state(tmp_path, slowest_first):
+    simulated = [122.0, 74.6] if slowest_first else [74.6, 122.0]
+    items = [{"name": "nokit/tt/delay/A1-Y/fall", "table_ps": 122.1, "ngspice_ps": simulated},
+             {"name": "nokit/tt/delay/A0-Y/fall", "table_ps": 103.0, "ngspice_ps": [100.0]}]
+
+    (name, error, table, reference), unranked = worst_arcs_item(arcs_report(tmp_path, items))
+
+    assert name == "nokit/tt/delay/A0-Y/fall"
+    assert error == pytest.approx(3.0)
+
+
+def test_ranged_slew_is_not_ranked(tmp_path):
+    items = [{"name": "nokit/tt/slew/A1-Y/fall", "table_ps": 110.3, "ngspice_ps": [110.6, 144.4]},
+             {"name": "nokit/tt/slew/A0-Y/fall", "table_ps": 101.0, "ngspice_ps": [100.0, 100.0]}]
+
+    (name, error, _, _), unranked = worst_arcs_item(arcs_report(tmp_path, items))
+
+    assert (name, unranked) == ("nokit/tt/slew/A0-Y/fall", 1)
+    assert error == pytest.approx(1.0)
+
+
+def test_item_without_ngspice_figure_fails(tmp_path):
+    with pytest.raises(ReportError, match="no ngspice_ps"):
+        worst_arcs_item(arcs_report(tmp_path, [{"name": "nokit/tt/delay/A-Y/rise", "table_ps": 1.0}]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cells_over_the_limit_in_both_orders(order):
+    rows = [{"cell": cell, "table": "cell_rise", "error_pct": value}
+            for cell, value in [("cell_a", 10.01), ("cell_b", 9.99)][::order]]
+
+    assert cells_over(medians(rows), 10.0) == [("cell_a", pytest.approx(10.01))]
+
+
+def two_group_tables():
+    return {"timing": {"Y": [
+        {"related_pin": "A", "timing_sense": "negative_unate", "cell_rise": [[0.100, 0.200], [0.2, 0.3], [0.3, 0.4]]},
+        {"related_pin": "A", "timing_sense": "positive_unate", "cell_rise": [[0.150, 0.250], [0.350, 0.450]]}]}}
+
+
+def reference_row(index, own):
+    return {"cell": "nokit", "arc": "A-Y", "table": "cell_rise", "index": index, "own": own,
+            "position": tuple(int(word) for word in index.split())}
+
+
+def test_senses_of_a_pin_with_two_groups():
+    rows = [reference_row("2 1", 400.0), reference_row("1 1", 450.0), reference_row("0 1", 250.0)]
+
+    assign_senses(rows, lambda cell: two_group_tables())
+
+    assert [row["timing_sense"] for row in rows] == ["negative_unate", "positive_unate", "positive_unate"]
+
+
+@pytest.mark.parametrize("index, own", [("1 1", 425.0), ("2 1", 410.0)])
+def test_a_value_that_fits_no_group_fails(index, own):
+    with pytest.raises(ReportError, match="fits the groups"):
+        assign_senses([reference_row(index, own)], lambda cell: two_group_tables())
+
+
+def test_histogram_bins_against_hand_counts():
+    rows = [{"table": "cell_fall", "timing_sense": "negative_unate", "signed_pct": value}
+            for value in (-60.0, -2.5, -0.1, 0.0, 2.49, 2.5, 49.9, 50.0)]
+
+    counts = histograms(rows)[("cell_fall", "negative_unate")]
+
+    below, first_negative, zero_bin = 0, HISTOGRAM_EDGES.index(-2.5) + 1, HISTOGRAM_EDGES.index(0.0) + 1
+    assert counts[below] == 1
+    assert counts[first_negative] == 2
+    assert counts[zero_bin] == 2
+    assert counts[zero_bin + 1] == 1
+    assert counts[-2] == 1 and counts[-1] == 1
+    assert sum(counts) == len(rows)
+    summary = class_summary(rows)[("cell_fall", "negative_unate")]
+    assert summary["least_pct"] == -60.0 and summary["greatest_pct"] == 50.0
+    # absolute errors 0, 0.1, 2.49, 2.5, 2.5, 49.9, 50, 60
+    assert summary["median_abs_pct"] == pytest.approx(2.5)

@@ -6,6 +6,7 @@ liberty = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corn
 spice = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 mag = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/{cell}.mag"
 verilog = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v"
+primitives = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v"
 
 [build]
 dir = "build"
@@ -25,6 +26,11 @@ kit_corner = "tt_025C_1v80"
 extra_slew_ns = [1.075]
 probe_limit_pct = 5.0
 probe_limit_ps = 2.0
+screen_margin = 2.0
+probe_rounds = 3
+
+[report]
+kit_median_limit_pct = 10.0
 
 [measure]
 settle_pct = 2.0
