@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass
 
 from . import grid, kitlib
-from .deck import cell_deck, level_param
+from .deck import cell_deck
 from .measure import (MeasureError, Thresholds, check_settled, crossing, internal_energy, ramp_time,
                       stop_time)
 from .netlist import read_subckt
@@ -64,18 +64,20 @@ def point_stop_ns(point, thresholds, measure):
                      measure["parasitic_ff"], measure["settle_constants"])
 
 
-def point_control(point, pin, side, inputs, corner, thresholds, measure):
+def point_control(point, pin, side, inputs, output, corner, thresholds, measure):
+    """Source and load of one point, set by alter so that the model parameters are not evaluated again."""
     vdd = corner.vdd
     tstop_ns = point_stop_ns(point, thresholds, measure)
+    delay = measure["input_delay_ns"] * 1e-9
+    ramp = ramp_time(point.slew, thresholds, point.input_edge) * 1e-9
     lines = []
     for other in inputs:
         if other == pin:
             start, end = (0.0, vdd) if point.input_edge == "rise" else (vdd, 0.0)
         else:
             start = end = vdd * side[other]
-        lines += [f"alterparam {level_param(other, 0)}={start}", f"alterparam {level_param(other, 1)}={end}"]
-    ramp = ramp_time(point.slew, thresholds, point.input_edge)
-    lines += [f"alterparam ramp={ramp:.9g}n", f"alterparam cload={point.load}p", "reset"]
+        lines.append(f"alter @v_{other.lower()}[pwl] = [ 0 {start:g} {delay:.9g} {start:g} {delay + ramp:.9g} {end:g} ]")
+    lines.append(f"alter @c_{output.lower()}[capacitance] = {point.load * 1e-12:.9g}")
     tstep = tstop_ns * measure["print_fraction"]
     lines.append(f"tran {tstep:.6g}n {tstop_ns:.6g}n")
     return lines, tstop_ns
@@ -135,8 +137,8 @@ def build_decks(config, corner, cell, arcs, points, thresholds, step_divider=1, 
     for number, chunk in enumerate(chunks):
         control = []
         for point in chunk:
-            lines, tstop_ns = point_control(point, point.pin, point_side(point, arcs), inputs, corner, thresholds,
-                                            measure)
+            lines, tstop_ns = point_control(point, point.pin, point_side(point, arcs), inputs, output, corner,
+                                            thresholds, measure)
             control += lines + measure_lines(point, point.pin, output, corner, thresholds, tstop_ns)
         deck = cell_deck(f"{label}_{corner.name}_{cell}_{number}", "transient deck", cell, corner, netlist,
                          config.models, config.measure["options"], subckt.ports, inputs, outputs, control,

@@ -216,8 +216,12 @@ class Pool:
                           f"{total - done[0]} decks left ({time.monotonic() - begin:.0f} s)", file=sys.stderr, flush=True)
             return results
 
+        # the largest decks start first, so that no long deck is left to run alone at the end
+        order = sorted(range(total), key=lambda number: -len(jobs[number][1]))
+        outputs = [None] * total
         with ThreadPoolExecutor(max_workers=self.workers) as executor:
-            outputs = list(executor.map(one, jobs))
+            for number, result in zip(order, executor.map(one, [jobs[number] for number in order])):
+                outputs[number] = result
         self.digests.save()
         self.stats["wall_s"] += time.monotonic() - begin
         return outputs

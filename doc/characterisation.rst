@@ -3,9 +3,29 @@ Characterisation
 
 clock-wear characterises each cell of the release in ngspice, from a netlist that Magic extracts from
 the kit's layout, with the kit's combined device models. The tables are written into one Liberty file
-per corner, whose header is read from the kit's Liberty of the same corner. This page describes the
-fresh corners tt_025C_1v80 and tt_100C_1v80, which are built for sky130_fd_sc_hd__nor2_1 and
-sky130_fd_sc_hd__clkinv_8.
+per corner, whose header is read from the kit's Liberty of the same corner or, at 125 C, of the nearest
+shipped corner. The six cells of release 1 (nor2_1, a21oi_2, o211ai_1, mux2i_1, xnor2_1 and clkinv_8,
+all with the prefix sky130_fd_sc_hd\_\_) are built fresh at three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Grid indices and header
+     - Judged by
+   * - tt_025C_1v80
+     - 25 C
+     - kit tt_025C_1v80
+     - signoff's reference and arcs checks
+   * - tt_100C_1v80
+     - 100 C
+     - kit tt_100C_1v80
+     - signoff's reference and arcs checks
+   * - tt_125C_1v80
+     - 125 C
+     - kit tt_100C_1v80, with the operating conditions and nom_temperature of 125 C
+     - signoff's arcs check only, because the kit ships no 125 C library
 
 Steps
 -----
@@ -24,16 +44,25 @@ with ``python -m clockwear STEP``. The Makefile holds the order.
      - ``netlists/CORNER/CELL.spice`` for every corner
    * - states
      - extracted netlist
-     - ``states/CORNER/CELL.json``: node voltages, Vgs of every device and leakage for every input vector
+     - ``states/CORNER/CELL.json``: node voltages, Vgs and threshold of every device, and leakage, for every
+       input vector
    * - arcs
-     - states, kit Verilog model
-     - ``arcs/CELL.json``: function, timing groups and side states
+     - states, kit Verilog models and primitives
+     - ``arcs/CELL.json``: function, timing groups with their side states, and the quiet states of each
+       input
    * - characterise
      - netlist, arcs, kit table indices
-     - ``tables/CORNER/CELL.json``: delay, slew, energy, pin capacitance and leakage
+     - ``tables/CORNER/CELL.json``: delay, slew, energy, pin capacitance, leakage and the probe log
    * - write
      - tables, kit Liberty header, kit LEF
      - ``lib/CORNER/sky130_fd_sc_hd__CORNER.lib``
+   * - verilog
+     - kit Verilog models and primitives, tables of tt_025C_1v80
+     - ``verilog/sky130_fd_sc_hd.v``
+   * - report
+     - signoff's ``report.json`` and ``reference.CORNER.csv``, tables
+     - ``reports/kit_medians.csv``, ``kit_classes.csv``, ``kit_histograms.csv`` and
+       ``kit_errors_CORNER.png``
 
 Extraction
 ----------
@@ -51,16 +80,51 @@ The extracted netlist is the one that signoff simulates, because ``signoff/sky13
 States and arcs
 ---------------
 
-One deck per cell and corner runs an operating point for every input vector. Inputs are the ports that
-drive only gates, and outputs are the ports on a channel. An output must lie within 10% of a rail in
+One deck per corner runs an operating point for every input vector of every cell. Inputs are the ports
+that drive only gates, and outputs are the ports on a channel. An output must lie within 10% of a rail in
 every vector, or the step fails. The leakage of a vector is the power delivered by the VPWR and VPB
 sources at the operating point.
 
 The truth table gives each output's function as a minimal sum of products. For each input and each side
 state that makes the output depend on it, an arc is formed with its sense, and arcs of one related pin
-and one sense form one timing group. The truth table is compared with the kit's functional Verilog model,
-simulated in Icarus Verilog over every vector, and the senses with the paths of the model's specify
+and one sense form one timing group. A pin whose output follows it in some side states and opposes it in
+others (xnor2_1 A and B, mux2i_1 S) gets a positive_unate and a negative_unate group. The side states in
+which an input toggles and the output holds are the input's quiet states. The truth table is compared
+with the kit's functional Verilog model, compiled by Icarus Verilog together with the kit's
+``primitives.v`` and simulated over every vector, and the senses with the paths of the model's specify
 blocks. A mismatch is an error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Timing groups
+     - Side states of the groups
+     - Quiet states
+   * - nor2_1
+     - A, B negative
+     - one each
+     - A and B, one each
+   * - a21oi_2
+     - A1, A2, B1 negative
+     - 1, 1, 3
+     - A1 3, A2 3, B1 1
+   * - o211ai_1
+     - A1, A2, B1, C1 negative
+     - 1, 1, 3, 3
+     - A1 7, A2 7, B1 5, C1 5
+   * - mux2i_1
+     - A0, A1 negative, S negative and positive
+     - 2, 2, 1, 1
+     - A0 2, A1 2, S 2
+   * - xnor2_1
+     - A, B negative and positive
+     - one each
+     - none
+   * - clkinv_8
+     - A negative
+     - one
+     - none
 
 Transient measurement
 ---------------------
@@ -68,7 +132,7 @@ Transient measurement
 A transient deck is the template ``clockwear/decks/cell.sp`` with the corner's model section, the cell
 instance, a source for every input and a capacitor on the output. Its ``.control`` block holds one
 ``alterparam``, ``reset``, ``tran``, ``meas`` and ``echo`` sequence per point, so that one model load
-serves up to 200 points. ngspice runs with one thread.
+serves up to 400 points. ngspice runs with one thread.
 
 .. list-table::
    :header-rows: 1
@@ -83,95 +147,133 @@ serves up to 200 points. ngspice runs with one thread.
      - output 20% to 80% time, divided by the kit's ``slew_derate_from_library`` (1.0)
    * - Internal energy
      - charge from VPWR and VPB times vdd, less leakage over the window, less C vdd^2 on an output rise
+   * - Input pin energy
+     - the same, from a transient in a quiet state, at the first load index, where the output holds
    * - Pin capacitance
      - charge from the input source over the whole transient divided by vdd, the median over the points
        of one side state and edge, the largest over the side states
    * - Settling
-     - the output at the stop time must lie within 2% of vdd of its final rail
+     - the output at the stop time must lie within 2% of vdd of its final rail, or of its held level in a
+       quiet state
 
 The thresholds are read from the kit's Liberty header, not typed in. The transient options are
-``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`` with a print step of one thousandth of the
-stop time. The stop time allows the ramp and then five time constants of a 20 kOhm drive on the load
-plus 5 fF. A point that does not settle within 2% of its rail is an error, never a default. A point whose
-measure fails is run once more in a deck whose step is ten times smaller, and a second failure is an error.
+``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`` with a print step of a 250th of the stop time,
+which ngspice also takes as its largest time step. The stop time allows the ramp and then five time
+constants of a 20 kOhm drive on the load plus 5 fF. A point that does not settle is an error, never a
+default. A point whose measure fails is run once more in a deck whose step is ten times smaller, and a
+second failure is an error.
 
-Grid and probe
---------------
-
-The slew and load indices of each timing group are the kit's for the same cell, arc and corner. The
-index values are the only numbers read from the kit's tables. Every group is also simulated at a slew
-of 1.075 ns, which lies in the last slew interval (0.65 ns to 1.5 ns). The 1.075 ns row is kept in a
-group where linear interpolation between 0.65 ns and 1.5 ns misses the simulated delay or slew by more
-than 5% or 2 ps, whichever is larger, at any load. In the run below it was kept in both nor2_1 groups at
-both corners and in the clkinv_8 group at 25 C, each time for the fall delay at loads up to 2.8 fF. A
-group with several side states takes, at every table entry, the side state with the largest delay, and
-that side state's slew and energy go with it, because Liberty's unconditioned arcs stand for the
-slowest state.
-
-Job pool and cache
-------------------
-
-Decks run in a fixed number of workers (default: the number of cores), each with its own run folder.
-A deck's cache key is the SHA-256 of its text and of every file that it loads through ``.lib`` and
-``.include``, within the named ``.lib`` section. The netlist is loaded by ``.include``, so it is part of
-the key. A file's digest is kept with its size and modification time in ``build/run/model_digests.json``,
-so that the kit is read once. The cache holds only the parsed ``echo`` lines, and a deck with a failed
-point is not cached. A deck that ngspice fails, or that reports an error other than a failed measure, is
-an error. CI starts with an empty ``build/`` folder and so reads nothing from a cache.
-
-Comparison with the kit
------------------------
-
-signoff's reference check compares every delay and slew entry with the kit's table of the same corner.
-The median error is judged by signoff against the specification's bound of 10% for extracted netlists.
-``python -m clockwear report`` reads signoff's ``reference.CORNER.csv`` and gives the medians per edge,
-per table and per cell beside the pooled one. The figures below come from ``signoff run
-signoff/sky130hd.toml`` (signoff 1.6c) on the build of ``make check``, as run by ``.ci/run``.
+The print step was chosen by ``scripts/print_step.py``, which runs the full a21oi_2 grid at
+tt_025C_1v80 (560 delay and slew points) at a thousandth and at a 250th of the stop time.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Pooled
-     - Rise edge
-     - Fall edge
-     - cell_rise
-     - cell_fall
-     - rise_transition
-     - fall_transition
-     - Entries
-   * - tt_025C_1v80
-     - 8.35%
-     - 17.54%
-     - 1.89%
-     - 17.70%
-     - 2.48%
-     - 16.94%
-     - 1.26%
-     - 672
-   * - tt_100C_1v80
-     - 9.54%
-     - 17.64%
-     - 1.83%
-     - 17.69%
-     - 3.21%
-     - 17.28%
-     - 1.21%
-     - 644
+   * - Print step
+     - ngspice CPU, 3 decks
+     - Largest delay change
+     - Largest slew change
+     - Points over 0.5%
+   * - 1/1000 against 1/250
+     - 131.3 s against 101.2 s
+     - 1.01% (0.052 ps on a delay of -5.18 ps)
+     - 0.46% (0.123 ps)
+     - 2 delays, -5.18 ps and -6.17 ps at 1.075 ns and 0.5 fF
+   * - 1/1000 against 1/500
+     - 150.1 s against 112.1 s
+     - 3.52% (0.077 ps on a delay of -2.18 ps)
+     - 0.28% (0.054 ps)
+     - 3 delays, -16.71 ps, -2.18 ps and 10.97 ps at 1.075 ns and 1.5 ns
 
-Per cell, nor2_1 gives 9.12% at 25 C and 9.69% at 100 C, and clkinv_8 gives 7.91% and 9.30%. The
-rising output is about 17% slower than the kit's tables at both corners, while the falling output lies
-within about 3%. The pooled median therefore falls in the gap between the two edges, and 9.69% for
-nor2_1 at 100 C leaves little margin. A cell whose median misses the bound is left out of that corner's
-library and listed in ``signoff/pending`` with its error.
+No delay or slew moved by more than 0.123 ps. The two delays that moved by more than 0.5% lie within
+6.2 ps of zero, and at a 500th a delay of -2.18 ps moved by more (3.5%, 0.077 ps), so the change is the
+solver's own scatter on near-zero delays rather than a trend of the step. The 250th is used.
 
-Against ngspice, signoff's arcs check passed all 95 items. Its worst delay or slew item was the nor2_1
-A to Y fall delay between grid points at 100 C, 87.24 ps in the table against 90.36 ps in ngspice
-(3.45%, within the specification's 5%).
+Grid, screen and probes
+-----------------------
+
+The slew and load indices of each timing group are the kit's for the same cell, arc and corner (at
+125 C those of tt_100C_1v80). The index values are the only numbers read from the kit's tables. A group
+with several side states takes, at every table entry, the side state with the largest delay, and that
+side state's slew and energy go with it, because Liberty's unconditioned arcs stand for the slowest state.
+
+OpenSTA interpolates linearly between indices, so every interval of both axes is checked against the
+specification's bound of 5% or 2 ps, whichever is larger.
+
+1. Planned row. Every group is also simulated at a slew of 1.075 ns, in the last slew interval (0.65 ns
+   to 1.5 ns). The row is kept where linear interpolation between its neighbours misses it at any load.
+2. Screen. For each cell of each table (delay and slew, both edges) the error at its centre is estimated
+   from the grid itself. Along each axis, the estimate of an interval is the distance at its middle
+   between the chord and the parabola through three neighbouring points that contain the interval. Of
+   the two such parabolas of an inner interval the smaller distance is used, because a bend at one
+   neighbouring point shows in one parabola only. The estimate of a cell is the slew part plus the load
+   part, each the larger of the two edges of the cell. A cell whose estimate times 2 passes the bound
+   cannot be ruled out.
+3. Probe. The centre of every such cell is simulated in every side state and edge. A centre that misses
+   the bilinear value of the table adds the slew or the load of the centre to the group's axis,
+   whichever part of the estimate is larger, and the new row or column is simulated.
+4. The new grid is screened again, for up to three rounds. A cell that is still flagged after the last
+   round stays in the probe log as open.
+
+The tables of each cell keep the probe log, with each probe's place, the tables that missed and what was
+added. The table below comes from the build of ``make check`` in ``.ci/run`` (commit named in the
+closing note of issue 7).
+
+PROBE_TABLE
+
+Input pin energy
+----------------
+
+An input that toggles in a quiet state draws energy without moving the output. It is measured as the
+output's internal energy is, at every slew index of the pin's groups, and written as one internal_power
+group of the input pin for each quiet state, with that state as its ``when``. clkinv_8 and xnor2_1 have
+no quiet state, so their inputs carry none. On the output, a related pin with two timing groups (xnor2_1
+A and B, mux2i_1 S) gets one internal_power group per timing group, whose ``when`` is the side states of
+that group. The timing groups themselves carry no ``when``.
+
+Verilog model
+-------------
+
+signoff's logic and liberty checks read one Verilog file, ``build/verilog/sky130_fd_sc_hd.v``, which
+``python -m clockwear verilog`` writes from the kit's ``primitives.v`` and ``sky130_fd_sc_hd.v``, so that
+the UDPs of mux2i_1 are defined. The kit's specify paths carry zero delays, which signoff judges as
+missing once the file is the project's. The generated file therefore gives each specify path of the
+characterised cells the rise and fall delay of its timing group at tt_025C_1v80, read at the middle
+index of both axes of the table. These delays are typical values for a simulation without SDF. Every
+other line is the kit's.
+
+Comparison with the kit
+-----------------------
+
+signoff's reference check compares every delay and slew entry with the kit's table of the same corner,
+interpolated by signoff at the project's indices where the project added points. signoff judges the
+pooled median against the specification's bound of 10% for extracted netlists. ``python -m clockwear
+report`` reads signoff's ``reference.CORNER.csv`` and gives the medians per edge, per table and per cell,
+and per cell by edge and by table. A written cell whose own median passes 10% fails the report, and
+such a cell is left out of that corner's library (the corner's ``left_out`` list in clockwear.toml) and
+stands in ``signoff/pending`` as ``sky130hd:liberty:CELL/CORNER/present`` with its median. In this
+build no cell is left out.
+
+KIT_TABLE
+
+The rising output of nor2_1 lies about 20% above the kit's tables at both corners while its falling
+output lies within about 1%, so its median falls between the two edges and leaves little margin.
+
+The error histograms per arc class (table and timing sense, in 2.5% bins, with errors beyond 50% drawn
+in the outer bins) are written by the report step, and ``make publish`` copies them to
+``doc/kit_errors_tt_025C_1v80.png``, ``doc/kit_errors_tt_100C_1v80.png`` and
+``reports/kit/classes.csv``.
+
+Comparison with ngspice
+-----------------------
+
+signoff's arcs check runs its own ngspice decks on the extracted netlists, at one grid point and one
+point between grid points of every table, at every corner, with the library's driver waveform.
+WORST_ITEM
 
 What is not written
 -------------------
 
-Input pins carry no internal_power group, so the energy of an input edge that does not switch the output
-is not in the library. Constraints are not characterised, since none of the release's cells is
-sequential. The output pin carries max_capacitance (the largest load index) and no max_transition.
+Constraints are not characterised, since none of the release's cells is sequential. The output pin
+carries max_capacitance (the largest load index) and no max_transition. The delays of the Verilog model
+are those of one table entry at one corner.

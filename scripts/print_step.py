@@ -5,7 +5,7 @@ import json
 import sys
 
 from clockwear import kitlib
-from clockwear.characterise import leakage_by_state, plan_cell, point_values, simulate
+from clockwear.characterise import CellRun, leakage_by_state, plan_cell, point_values, simulate
 from clockwear.config import Config
 from clockwear.measure import Thresholds
 from clockwear.pool import Pool
@@ -15,9 +15,12 @@ def run(config, corner, cell, fraction, workers):
     config.measure["print_fraction"] = fraction
     pool = Pool(config.build / "run", cache=None, workers=workers, progress=False)
     thresholds = Thresholds.from_header(kitlib.header(config.kit_path("liberty", corner=corner.kit_corner)))
-    arcs, points = plan_cell(config, corner, cell)
+    arcs, indices = plan_cell(config, corner, cell)
+    states = json.loads(config.states(corner.name, cell).read_text())
+    run = CellRun(corner, cell, arcs, thresholds, states, indices, config.grid["extra_slew_ns"])
+    points = [point for point in run.first_points() if point.output_edge]
     raw = simulate(config, pool, [(corner, cell, arcs, points, thresholds)])[0]
-    leakage = leakage_by_state(json.loads(config.states(corner.name, cell).read_text()))
+    leakage = leakage_by_state(states)
     values = {point.ident: point_values(point, raw[point.ident], corner, arcs, leakage, config.measure, thresholds)
               for point in points}
     return points, values, pool.stats

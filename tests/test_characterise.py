@@ -3,8 +3,8 @@ from types import SimpleNamespace
 import pytest
 
 from clockwear.arcs import find_arcs
-from clockwear.characterise import (CellRun, Point, arc_points, interpolation_misses, measure_lines, quiet_points,
-                                    sides_label, slowest)
+from clockwear.characterise import (CellRun, Point, arc_points, interpolation_misses, measure_lines, point_control,
+                                    quiet_points, sides_label, slowest)
 from clockwear.measure import MeasureError, Thresholds
 
 CORNER = SimpleNamespace(name="tt_025C_1v80", vdd=1.8)
@@ -189,3 +189,18 @@ def test_points_of_a_group_cover_sides_edges_slews_and_loads():
     assert len({point.ident for point in points}) == len(points)
     assert {point.output_edge for point in points if point.input_edge == "rise"} == {"rise"}
     assert points[0] == Point("g3s0r_0.1_0.001", 3, 0, "B", "rise", "rise", 0.1, 0.001)
+
+
+def test_point_control_sets_sources_and_load_by_alter():
+    point = Point("g0s0f_0.3_0.002", 0, 0, "A", "fall", "rise", 0.3, 0.002)
+    measure = {"input_delay_ns": 0.05, "sizing_resistance_kohm": 20.0, "parasitic_ff": 5.0,
+               "settle_constants": 5.0, "print_fraction": 0.004}
+
+    lines, tstop_ns = point_control(point, "A", {"B": 1}, ["A", "B"], "Y", CORNER, Thresholds(), measure)
+
+    # the full swing of a 0.3 ns slew between 20% and 80% takes 0.5 ns
+    assert lines[0] == "alter @v_a[pwl] = [ 0 1.8 5e-11 1.8 5.5e-10 0 ]"
+    assert lines[1] == "alter @v_b[pwl] = [ 0 1.8 5e-11 1.8 5.5e-10 1.8 ]"
+    assert lines[2] == "alter @c_y[capacitance] = 2e-15"
+    assert tstop_ns == pytest.approx(0.05 + 0.5 + 5 * 20.0e-3 * 7.0)
+    assert lines[3] == f"tran {tstop_ns * 0.004:.6g}n {tstop_ns:.6g}n"

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from clockwear.pool import ModelDigests, SimulationError, parse_echo, simulator_errors
+from clockwear.pool import ModelDigests, Pool, SimulationError, parse_echo, simulator_errors
 
 MODELS = """\
 * two corners of one device
@@ -122,3 +122,20 @@ def test_digest_store_spares_rereading(tmp_path, monkeypatch):
     assert ModelDigests(store).deck_key(deck, tmp_path) == key
     with pytest.raises(AssertionError, match="read again"):
         ModelDigests().deck_key(deck, tmp_path)
+
+
+def test_results_keep_the_job_order(tmp_path, monkeypatch):
+    pool = Pool(tmp_path / "run", workers=1, progress=False)
+    started = []
+
+    def fake_run(deck, expected):
+        started.append(deck)
+        return {ident: {"deck": deck} for ident in expected}
+
+    monkeypatch.setattr(pool, "run_deck", fake_run)
+    jobs = [("small", ["a"]), ("large", ["b", "c", "d"]), ("middle", ["e", "f"])]
+
+    outputs = pool.run(jobs)
+
+    assert [sorted(output) for output in outputs] == [["a"], ["b", "c", "d"], ["e", "f"]]
+    assert started == ["large", "middle", "small"]
