@@ -8,11 +8,12 @@ INSTALLED = $(VENV)/.installed
 
 all: liberty verilog aged fit
 
-# the virtual environment is made on first use and again when the package list changes
+# the virtual environment is made on first use and again when the package list changes;
+# the commands run from this folder, so they import the sources here and not the installed copy
 $(INSTALLED): pyproject.toml
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install -q --upgrade pip
-	$(VENV)/bin/python -m pip install -q -e ".[test]"
+	$(VENV)/bin/python -m pip install -q ".[test]"
 	touch $@
 
 netlists: $(INSTALLED)
@@ -57,6 +58,7 @@ publish:
 	mkdir -p reports/kit
 	cp build/reports/kit_medians.csv reports/kit/medians.csv
 	cp build/reports/kit_classes.csv reports/kit/classes.csv
+	cp build/reports/probes.csv reports/kit/probes.csv
 	cp build/reports/kit_errors_*.png doc/
 
 clean:

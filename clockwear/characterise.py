@@ -248,6 +248,7 @@ class CellRun:
         self.extra = [[slew for slew in extra_slews if index_1[0] < slew < index_1[-1] and slew not in index_1]
                       for index_1, _ in indices]
         self.values = {}
+        self.transients = {"grid": 0, "probe": 0}
         self.probes = []
         self.centres = set()
         self.pending = []
@@ -425,7 +426,7 @@ class CellRun:
                              "max_capacitance": max(max(group["index_2"]) for group in timing)}
         leakage = [{"when": side_label(row["inputs"]), "value": row["leakage_nw"]} for row in self.states["vectors"]]
         return {"cell": self.cell, "corner": self.corner.name, "pins": pins, "leakage": leakage,
-                "timing": {self.output: timing}, "probes": self.probes}
+                "timing": {self.output: timing}, "probes": self.probes, "transients": self.transients}
 
 
 def _ident_parts(ident):
@@ -434,13 +435,14 @@ def _ident_parts(ident):
     return int(group), int(rest[:-1]), {"r": "rise", "f": "fall"}[rest[-1]]
 
 
-def measure(config, pool, work):
+def measure(config, pool, work, phase):
     """Simulate the points of each (run, points) pair and keep their values in the run."""
     work = [(run, points) for run, points in work if points]
     if not work:
         return 0
     plans = [(run.corner, run.cell, run.arcs, points, run.thresholds) for run, points in work]
     for (run, points), raw in zip(work, simulate(config, pool, plans)):
+        run.transients[phase] += len(points)
         leakage = leakage_by_state(run.states)
         for point in points:
             run.values[point.ident] = point_values(point, raw[point.ident], run.corner, run.arcs, leakage,
@@ -473,19 +475,19 @@ def run_characterise(config, pool, probe_pool, corners, cells):
             runs.append(CellRun(corner, cell, arcs, thresholds, states, indices, config.grid["extra_slew_ns"]))
     limits = (config.grid["probe_limit_pct"], config.grid["probe_limit_ps"])
 
-    measure(config, pool, [(run, run.first_points()) for run in runs])
+    measure(config, pool, [(run, run.first_points()) for run in runs], "grid")
     for run in runs:
         run.judge_rows(limits)
 
     rounds = 0
     margin = config.grid["screen_margin"]
     for _ in range(config.grid["probe_rounds"]):
-        if not measure(config, probe_pool, [(run, run.centre_points(limits, margin)) for run in runs]):
+        if not measure(config, probe_pool, [(run, run.centre_points(limits, margin)) for run in runs], "probe"):
             break
         rounds += 1
         for run in runs:
             run.judge_centres(limits)
-        measure(config, probe_pool, [(run, run.fill_points()) for run in runs])
+        measure(config, probe_pool, [(run, run.fill_points()) for run in runs], "probe")
     else:
         # the rows and columns of the last round are screened but not probed; their cells stay listed
         for run in runs:

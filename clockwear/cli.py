@@ -126,7 +126,7 @@ def command_write(config, arguments):
 
 
 def command_report(config, arguments):
-    from .report import ReportError, kit_report, plot_histograms
+    from .report import PROBE_HEADER, ReportError, kit_report, plot_histograms, probe_summary
     corners = selected([corner for corner in config.characterised_corners if corner.kit_corner == corner.name],
                        arguments.corner, "corner")
     found = {}
@@ -145,7 +145,10 @@ def command_report(config, arguments):
     (folder / "kit_classes.csv").write_text(result["classes"])
     for corner, rows in result["rows"].items():
         plot_histograms(rows, corner, folder / f"kit_errors_{corner}.png")
-    print(result["medians"] + result["classes"], end="", flush=True)
+    probes = [probe_summary(corner.name, tables(corner.name, cell))
+              for corner in config.characterised_corners for cell in config.cells if cell not in corner.left_out]
+    (folder / "probes.csv").write_text("\n".join([PROBE_HEADER] + probes) + "\n")
+    print(result["medians"] + result["classes"] + "\n".join([PROBE_HEADER] + probes), flush=True)
     name, error, table, simulated = result["worst"]
     print(f"worst arcs item: {name}, {error:.2f}% ({table:.2f} ps against {simulated:.2f} ps); "
           f"{result['unranked']} slew items over a range of side states are not ranked", flush=True)

@@ -59,6 +59,11 @@ class Config:
         missing = set(self.cells) - set(self.extracted_cells)
         if missing:
             raise ConfigError(f"characterised cells not extracted: {sorted(missing)}")
+        for corner in self.corners:
+            stray = set(corner.left_out) - set(self.cells)
+            if stray:
+                raise ConfigError(f"{self.path}: corner {corner.name} leaves out cells that are not characterised: "
+                                  f"{sorted(stray)}")
         self.build = self.root / self.data.get("build", {}).get("dir", "build")
         names = [corner.name for corner in self.corners] + [corner.name for corner in self.aged]
         if len(set(names)) != len(names):

@@ -182,6 +182,28 @@ def kit_report(signoff_dir, corners, tables, limit_pct):
             "unranked": unranked}
 
 
+def probe_summary(corner, tables):
+    """One CSV line of the probe log of a cell's tables: what was probed, what was added and what it cost."""
+    probes = tables["probes"]
+    rows = [probe for probe in probes if probe["kind"] == "row"]
+    centres = [probe for probe in probes if probe["kind"] == "centre"]
+    added = {"slew": set(), "load": set()}
+    for probe in probes:
+        if probe["added"]:
+            added[probe["added"]].add((probe["related_pin"], probe["timing_sense"],
+                                       probe["slew"] if probe["added"] == "slew" else probe["load"]))
+    axes = " ".join(f"{len(group['index_1'])}x{len(group['index_2'])}"
+                    for group in next(iter(tables["timing"].values())))
+    return (f"{corner},{tables['cell']},{len(rows)},{sum(bool(probe['added']) for probe in rows)},{len(centres)},"
+            f"{sum(bool(probe['added']) for probe in centres)},{len(added['slew'])},{len(added['load'])},"
+            f"{sum(probe['kind'] == 'open' for probe in probes)},{tables['transients']['grid']},"
+            f"{tables['transients']['probe']},{axes}")
+
+
+PROBE_HEADER = ("corner,cell,planned_rows,planned_rows_kept,centres,centres_missed,slews_added,loads_added,open,"
+                "grid_transients,probe_transients,axes")
+
+
 def plot_histograms(rows, corner, path):
     import matplotlib
     matplotlib.use("Agg")

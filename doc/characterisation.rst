@@ -163,31 +163,40 @@ constants of a 20 kOhm drive on the load plus 5 fF. A point that does not settle
 default. A point whose measure fails is run once more in a deck whose step is ten times smaller, and a
 second failure is an error.
 
+Each point's input sources and load are set with ``alter`` on the source's PWL vector and the
+capacitor's value. ``alterparam`` and ``reset`` were used before, and ``reset`` evaluates the parameters
+of every model card of the kit's library again at each point. In a one-off comparison of 30 a21oi_2
+points run both ways (not kept in the repository), the two forms gave the same values to every printed
+digit, and ``alter`` took 0.073 s a point against 0.121 s, beside a model load of 6.3 s.
+
 The print step was chosen by ``scripts/print_step.py``, which runs the full a21oi_2 grid at
-tt_025C_1v80 (560 delay and slew points) at a thousandth and at a 250th of the stop time.
+tt_025C_1v80 (560 delay and slew points, two decks) at a thousandth of the stop time and at a coarser
+step, and writes ``reports/print_step/a21oi_2_250.csv`` and ``a21oi_2_500.csv``.
 
 .. list-table::
    :header-rows: 1
 
    * - Print step
-     - ngspice CPU, 3 decks
+     - ngspice CPU
      - Largest delay change
      - Largest slew change
-     - Points over 0.5%
+     - Delays that moved by more than 0.5%
    * - 1/1000 against 1/250
-     - 131.3 s against 101.2 s
+     - 83.9 s against 39.7 s
      - 1.01% (0.052 ps on a delay of -5.18 ps)
      - 0.46% (0.123 ps)
-     - 2 delays, -5.18 ps and -6.17 ps at 1.075 ns and 0.5 fF
+     - -5.18 ps and -6.17 ps, both at 1.075 ns and 0.5 fF
    * - 1/1000 against 1/500
-     - 150.1 s against 112.1 s
+     - 81.4 s against 66.5 s
      - 3.52% (0.077 ps on a delay of -2.18 ps)
      - 0.28% (0.054 ps)
-     - 3 delays, -16.71 ps, -2.18 ps and 10.97 ps at 1.075 ns and 1.5 ns
+     - -16.71 ps, -2.18 ps and 10.97 ps, at 1.075 ns and 1.5 ns
 
-No delay or slew moved by more than 0.123 ps. The two delays that moved by more than 0.5% lie within
-6.2 ps of zero, and at a 500th a delay of -2.18 ps moved by more (3.5%, 0.077 ps), so the change is the
-solver's own scatter on near-zero delays rather than a trend of the step. The 250th is used.
+No delay or slew moved by more than 0.123 ps. The two delays that moved by more than 0.5% at a 250th
+lie within 6.2 ps of zero, and at a 500th a delay of -2.18 ps moved by more (3.5%), so the change is the
+solver's own scatter on delays near zero and not a trend of the step. Against the specification's
+bound of 2 ps at such delays, 0.052 ps is 2.6% of it. The 250th is used, although the rule of taking it
+only where no delay moves by more than 0.5% is not met at those two points.
 
 Grid, screen and probes
 -----------------------

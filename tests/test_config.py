@@ -97,3 +97,29 @@ def test_unknown_aged_corner(tmp_path):
 
     with pytest.raises(ConfigError, match="nokit"):
         config.aged_corner("tt_125C_1v80_nokit")
+
+
+def test_125c_corner_takes_the_grid_of_100c(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    config = Config(Path(__file__).parent.parent / "clockwear.toml")
+    corner = config.corner("tt_125C_1v80")
+
+    assert corner.characterise and corner.temp == 125
+    assert corner.kit_corner == "tt_100C_1v80"
+    assert config.kit_path("liberty", corner=corner.kit_corner) == Path(
+        "/nokit/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_100C_1v80.lib")
+
+
+def test_left_out_cell_is_listed_per_corner(tmp_path):
+    path = copy_case(tmp_path, 'kit_corner = "tt_025C_1v80"\n',
+                     'kit_corner = "tt_025C_1v80"\nleft_out = ["sky130_fd_sc_hd__nor2_1"]\n')
+
+    assert Config(path).corner("tt_025C_1v80").left_out == ["sky130_fd_sc_hd__nor2_1"]
+
+
+def test_left_out_cell_must_be_characterised(tmp_path):
+    path = copy_case(tmp_path, 'kit_corner = "tt_025C_1v80"\n',
+                     'kit_corner = "tt_025C_1v80"\nleft_out = ["sky130_fd_sc_hd__nokit_1"]\n')
+
+    with pytest.raises(ConfigError, match="nokit_1"):
+        Config(path)

@@ -3,7 +3,7 @@ import json
 import pytest
 
 from clockwear.report import (HISTOGRAM_EDGES, ReportError, assign_senses, cells_over, class_summary, histograms,
-                              medians, reference_errors, worst_arcs_item)
+                              medians, probe_summary, reference_errors, worst_arcs_item)
 
 CASES = "tests/cases"
 
@@ -156,3 +156,24 @@ def test_histogram_bins_against_hand_counts():
     assert summary["least_pct"] == -60.0 and summary["greatest_pct"] == 50.0
     # absolute errors 0, 0.1, 2.49, 2.5, 2.5, 49.9, 50, 60
     assert summary["median_abs_pct"] == pytest.approx(2.5)
+
+
+def test_probe_summary_counts_what_was_added():
+    probes = [{"related_pin": "A", "timing_sense": "negative_unate", "kind": "row", "slew": 1.075, "load": None,
+               "added": "slew", "misses": ["delay fall at 0.5 fF"]},
+              {"related_pin": "B", "timing_sense": "negative_unate", "kind": "row", "slew": 1.075, "load": None,
+               "added": "", "misses": []},
+              {"related_pin": "A", "timing_sense": "negative_unate", "kind": "centre", "slew": 0.4665, "load": 0.002,
+               "added": "slew", "misses": ["cell_fall"]},
+              {"related_pin": "A", "timing_sense": "negative_unate", "kind": "centre", "slew": 0.4665, "load": 0.006,
+               "added": "slew", "misses": ["cell_fall"]},
+              {"related_pin": "B", "timing_sense": "negative_unate", "kind": "centre", "slew": 0.04, "load": 0.06,
+               "added": "load", "misses": ["cell_rise"]},
+              {"related_pin": "B", "timing_sense": "negative_unate", "kind": "centre", "slew": 0.04, "load": 0.002,
+               "added": "", "misses": []},
+              {"related_pin": "B", "timing_sense": "negative_unate", "kind": "open", "slew": 0.1, "load": 0.03,
+               "added": "", "misses": []}]
+    tables = {"cell": "nokit", "probes": probes, "transients": {"grid": 700, "probe": 90},
+              "timing": {"Y": [{"index_1": [0] * 9, "index_2": [0] * 7}, {"index_1": [0] * 7, "index_2": [0] * 8}]}}
+
+    assert probe_summary("tt", tables) == "tt,nokit,2,1,4,3,2,1,1,700,90,9x7 7x8"

@@ -15,39 +15,39 @@ The method is described in [doc/characterisation.rst](doc/characterisation.rst) 
 ## Set-up
 
 The machine must have ngspice, Magic, Icarus Verilog, OpenSTA (`sta`), Yosys and `signoff` on the path,
-and the sky130A kit under `$PDK_ROOT`. The Python packages are installed into a virtual environment:
+Python 3.11 or later with venv, and the sky130A kit under `$PDK_ROOT`. On first use the Makefile creates
+the virtual environment `.venv` and installs the package into it.
+
+The main job extracts the cells and builds the library of every characterised corner into
+`build/lib/CORNER/`:
 
 ```
-python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
+make liberty
 ```
 
-The main job builds the libraries of every characterised corner into `build/lib/CORNER/`, the aged
-netlists and shifts of every use into `build/netlists/CORNER/` and `build/shifts/CORNER/`, and the
-fitting study into `build/reports/fit/`:
+The test command also builds the Verilog model into `build/verilog/`, the aged netlists and shifts of
+every use into `build/netlists/CORNER/` and `build/shifts/CORNER/` and the fitting study into
+`build/reports/fit/`, runs the tests, runs `signoff` and writes the kit report into `build/reports/`:
 
 ```
-make all PYTHON=.venv/bin/python
+make check
 ```
 
-The test command builds everything from scratch, runs the tests and then `signoff`:
-
-```
-rm -rf build && make check PYTHON=.venv/bin/python
-```
-
-`.ci/run` installs what it uses and runs this command. Every PyPI package that the project names
-(numpy, scipy, liberty-parser, matplotlib, lmfit, pytest) is served, so none is replaced.
+`.ci/run` installs what it uses, empties `build/` and runs `make check`. Every PyPI package that the
+project names (numpy, scipy, liberty-parser, matplotlib, lmfit, pytest) is served, so none is replaced.
 
 | Command | Writes |
 | --- | --- |
 | `python -m clockwear extract` | extracted netlists of every fresh corner |
 | `python -m clockwear states` | operating points, Vgs and threshold of every device in every input vector |
-| `python -m clockwear arcs` | functions, timing groups and side states |
-| `python -m clockwear characterise` | fresh tables of the characterised corners |
+| `python -m clockwear arcs` | functions, timing groups, side states and quiet states |
+| `python -m clockwear characterise` | fresh tables of the characterised corners, with the between-point probes |
 | `python -m clockwear write` | Liberty files |
+| `python -m clockwear verilog` | one Verilog file of the kit's primitives and cell models, with the project's specify delays |
 | `python -m clockwear age` | shifts and aged netlists of every aged corner |
 | `python -m clockwear fit` | fitting study of the power law and the A-G law |
-| `python -m clockwear report` | kit medians per edge, read from signoff's report |
+| `python -m clockwear report` | kit medians and error histograms per arc class, read from signoff's report |
+| `make publish` | copies the libraries, the kit report and its plots of the last build to the committed samples |
 
 ## Sign-off
 
