@@ -131,8 +131,8 @@ Transient measurement
 
 A transient deck is the template ``clockwear/decks/cell.sp`` with the corner's model section, the cell
 instance, a source for every input and a capacitor on the output. Its ``.control`` block holds one
-``alterparam``, ``reset``, ``tran``, ``meas`` and ``echo`` sequence per point, so that one model load
-serves up to 400 points. ngspice runs with one thread.
+``alter``, ``tran``, ``meas`` and ``echo`` sequence per point, so that one model load serves up to 400
+points. ngspice runs with one thread.
 
 .. list-table::
    :header-rows: 1
@@ -225,10 +225,48 @@ specification's bound of 5% or 2 ps, whichever is larger.
    round stays in the probe log as open.
 
 The tables of each cell keep the probe log, with each probe's place, the tables that missed and what was
-added. The table below comes from the build of ``make check`` in ``.ci/run`` (commit named in the
-closing note of issue 7).
+added. The table below comes from the ``.ci/run`` of commit ad68f25 on a clean clone with 2
+cores.
 
-PROBE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1.075 ns rows kept
+     - Centres probed
+     - Centres missed
+     - Slews added by the screen
+     - Loads added
+     - Probe transients
+   * - tt_025C_1v80
+     - 8 of 18 groups
+     - 165
+     - 16
+     - 3 (a21oi_2 B1, clkinv_8 A, nor2_1 B, all at 0.4665 ns)
+     - 3 (a21oi_2 B1, clkinv_8 A twice)
+     - 660
+   * - tt_100C_1v80
+     - 4 of 18
+     - 152
+     - 9
+     - 2 (a21oi_2 B1 at 0.4665 ns, clkinv_8 A at 1.0754 ns)
+     - 2 (clkinv_8 A at 59.59 fF and 220.6 fF)
+     - 560
+   * - tt_125C_1v80
+     - 2 of 18
+     - 149
+     - 8
+     - 2 (a21oi_2 B1 at 0.4665 ns, clkinv_8 A at 1.0754 ns)
+     - 2 (clkinv_8 A at 59.59 fF and 220.6 fF)
+     - 546
+
+The probes per cell are in ``reports/kit/probes.csv``. No cell was left open after three rounds. o211ai_1
+needed no point at any corner, and mux2i_1 and xnor2_1 only the planned row at some corners. clkinv_8
+gained the most (a 9 x 9 table at 25 C), because its delay bends along both axes where the load starts to
+dominate. At 125 C the clkinv_8 A rise delay at 466.5 ps and 59.59 fF, which missed by 5.9% on the kit's
+grid, is now on a load index. The screen cost 1,766 transients in 36 model loads over three rounds,
+357 s of ngspice CPU and 192 s wall on 2 cores, beside 10,374 transients, 748 s and 382 s for the
+grids, planned rows and input pin energy.
 
 Input pin energy
 ----------------
@@ -263,7 +301,71 @@ such a cell is left out of that corner's library (the corner's ``left_out`` list
 stands in ``signoff/pending`` as ``sky130hd:liberty:CELL/CORNER/present`` with its median. In this
 build no cell is left out.
 
-KIT_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt_025C_1v80
+     - rise edge
+     - fall edge
+     - tt_100C_1v80
+     - rise edge
+     - fall edge
+   * - nor2_1
+     - 9.26%
+     - 21.87%
+     - 1.06%
+     - 9.80%
+     - 20.45%
+     - 1.03%
+   * - a21oi_2
+     - 3.19%
+     - 1.18%
+     - 5.86%
+     - 3.13%
+     - 2.13%
+     - 6.19%
+   * - o211ai_1
+     - 7.98%
+     - 6.10%
+     - 8.57%
+     - 7.46%
+     - 6.53%
+     - 8.04%
+   * - mux2i_1
+     - 5.10%
+     - 6.87%
+     - 4.70%
+     - 4.89%
+     - 5.91%
+     - 4.70%
+   * - xnor2_1
+     - 1.76%
+     - 2.08%
+     - 1.56%
+     - 1.80%
+     - 1.79%
+     - 1.82%
+   * - clkinv_8
+     - 7.70%
+     - 7.98%
+     - 7.11%
+     - 8.58%
+     - 9.55%
+     - 7.67%
+   * - pooled
+     - 4.28%
+     - 4.55%
+     - 4.13%
+     - 4.38%
+     - 4.65%
+     - 4.13%
+
+By table, the pooled medians are 4.23% (cell_rise), 5.15% (cell_fall), 4.78% (rise_transition) and
+3.53% (fall_transition) at 25 C, and 4.99%, 5.04%, 4.50% and 3.35% at 100 C, over 3,944 and 3,760
+entries. The medians per cell and table are in ``reports/kit/medians.csv``. The figures come from the
+``.ci/run`` of commit ad68f25, and signoff's own reference items agree (4.2787% and 4.3839%, with
+nor2_1 furthest).
 
 The rising output of nor2_1 lies about 20% above the kit's tables at both corners while its falling
 output lies within about 1%, so its median falls between the two edges and leaves little margin.
@@ -278,7 +380,12 @@ Comparison with ngspice
 
 signoff's arcs check runs its own ngspice decks on the extracted netlists, at one grid point and one
 point between grid points of every table, at every corner, with the library's driver waveform.
-WORST_ITEM
+In the ``.ci/run`` of commit ad68f25 it passed all 594 items at the three corners. The worst delay or slew item
+was the mux2i_1 A1 to Y fall delay between grid points at 125 C, 290.06 ps in the table against
+301.46 ps in ngspice for the slower of its two side states (3.78%). Where signoff gives a range over side
+states, the report judges a delay against the slowest, the greatest entry, because the table holds the
+slowest side state. A slew in such a range belongs to a side state that the report does not name, so
+the 60 such slew items are counted and not ranked; signoff passed all of them.
 
 What is not written
 -------------------

@@ -33,13 +33,13 @@ column says so and names the cover that is planned with it.
        beside the pooled median. A cell that misses is left out of the library
        of that corner and listed with its error, and the aged corners do not
        depend on it.
-     - The signoff reference check at tt_025C_1v80 and tt_100C_1v80 in CI.
-       The run ``signoff run signoff/sky130hd.toml`` in ``.ci/run`` gave a
-       median error of 8.35% at tt_025C_1v80 (672 entries, nor2_1 furthest at
-       9.12%) and 9.54% at tt_100C_1v80 (644 entries, nor2_1 furthest at
-       9.69%), against the specification's bound of 10% for extracted
-       netlists. The medians per edge are read from signoff's
-       reference.CORNER.csv, as described under Characterisation.
+     - The signoff reference check at tt_025C_1v80 and tt_100C_1v80 in CI,
+       and the per-cell medians of ``python -m clockwear report``, which
+       fail the build when a written cell passes 10%. With the six cells of
+       release 1, the ``.ci/run`` of commit ad68f25 gave pooled medians of
+       4.28% at tt_025C_1v80 and 4.38% at tt_100C_1v80, with nor2_1
+       furthest at 9.26% and 9.80% (doc/characterisation.rst, Comparison
+       with the kit).
    * - 2
      - Under constant gate voltage with tau = 0.2 ms, AT equals AT_sat from
        10 ms on. Once GD and EAD lower the overdrive, AT_sat falls below AT,
@@ -144,15 +144,20 @@ column says so and names the cover that is planned with it.
        a 4 x 4 sub-grid. The budget uses the measured time of each cell and
        counts the model loads, for a total of about 61 CPU minutes.
      - CI prints the points, the decks (one model load each) and the ngspice
-       CPU time of every stage. The shift-factor sub-grid is not built yet,
-       and neither are the unseen points that will judge it.
+       CPU time of every stage. In the ``.ci/run`` of commit ad68f25 the fresh
+       grids of six cells at three corners took 10,374 transients in 36 model loads (748 s of ngspice CPU, 382 s wall), and the probes
+       1,766 transients in 36 model loads (357 s, 192 s), on 2 cores. The shift-difference sub-grid is not built
+       yet, and neither are the unseen points that will judge it.
    * - 11
      - No tt Liberty at 125 C is shipped, and the load indices differ between
        25 C and 100 C, so the 125 C grid had no defined source.
      - low
      - The indices are taken from the nearest shipped corner (tt_100C_1v80).
-     - Not built yet. A unit test of the grid reader is planned with the
-       125 C corner.
+     - ``tests/test_config.py`` checks that tt_125C_1v80 reads the kit's
+       tt_100C_1v80 file, and ``tests/test_liberty.py`` that its header
+       differs from the 100 C one only in nom_temperature and the operating
+       conditions' temperature. signoff's arcs check judges the 125 C tables
+       against its own ngspice runs in CI.
    * - 12
      - Linear interpolation between the 0.65 ns and 1.5 ns slew indices is
        estimated to miss 5% on 17 of the 36 kit delay tables (nor2_1 A fall at
@@ -160,10 +165,13 @@ column says so and names the cover that is planned with it.
      - low
      - A slew index at 1.075 ns is characterised as a probe and kept only
        where linear interpolation misses 5% or 2 ps.
-     - A unit test of the probe's limits, and signoff's arcs between-points
-       items. In the CI run of this build the probe kept the 1.075 ns index on
-       both nor2_1 arcs at both fresh corners and on clkinv_8 at 25 C, because
-       the fall delay at light loads is non-linear in the last interval.
+     - A unit test of the probe's limits, the screen of every interval of
+       both axes (doc/characterisation.rst, Grid, screen and probes) with its
+       tests in ``tests/test_grid.py``, and signoff's arcs between-points
+       items. In the ``.ci/run`` of commit ad68f25 the 1.075 ns row was kept in
+       14 of 54 groups over the three corners, and the screen added
+       7 slew and 7 load indices. The clkinv_8 A rise case
+       at 125 C (466.5 ps, 59.59 fF) now passes.
 
 Second review
 -------------
@@ -287,8 +295,12 @@ accepted, and the architecture was fixed.
        clkinv_8 transients). Decks hold 400 points. The recounted total is
        about 79 CPU minutes, about 40 minutes on 2 cores, and above 45
        minutes CI rebuilds the shift data of a fixed sample of cells.
-     - Not built yet. CI prints the points, model loads and CPU time of
-       every stage.
+     - The print step of a 250th was measured again on the full a21oi_2
+       grid (doc/characterisation.rst, Transient measurement), decks hold
+       400 points, and each point now sets its sources by ``alter``, so that
+       the model cards are not evaluated again at each point. CI prints the
+       points, model loads and CPU time of every stage, and the whole
+       ``.ci/run`` of commit ad68f25 took 728 s on 2 cores.
    * - 19
      - Under the dVth-in-mV fault the card's shift, a thousand times too
        large, passes the card overdrive (about 0.27 V at 125 C) within the
