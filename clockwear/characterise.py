@@ -293,6 +293,7 @@ class CellRun:
         """Keep each planned slew row where linear interpolation between its neighbours misses."""
         for group_index, group in enumerate(self.groups):
             index_1, index_2 = self.axes[group_index]
+            kept = []
             for slew in self.extra[group_index]:
                 found = []
                 for edge in EDGES:
@@ -305,9 +306,8 @@ class CellRun:
                 self.probes.append({"related_pin": group["related_pin"], "timing_sense": group["timing_sense"],
                                     "kind": "row", "slew": slew, "load": None, "added": "slew" if found else "",
                                     "misses": found})
-            kept = [probe["slew"] for probe in self.probes
-                    if probe["kind"] == "row" and probe["added"] and probe["related_pin"] == group["related_pin"]
-                    and probe["timing_sense"] == group["timing_sense"]]
+                if found:
+                    kept.append(slew)
             self.axes[group_index] = (sorted(index_1 + kept), index_2)
 
     def centre_points(self, limits, margin):

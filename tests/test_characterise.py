@@ -204,3 +204,35 @@ def test_point_control_sets_sources_and_load_by_alter():
     assert lines[2] == "alter @c_y[capacitance] = 2e-15"
     assert tstop_ns == pytest.approx(0.05 + 0.5 + 5 * 20.0e-3 * 7.0)
     assert lines[3] == f"tran {tstop_ns * 0.004:.6g}n {tstop_ns:.6g}n"
+
+
+def curved_run(curvature):
+    """One group whose delay bends along the slew axis; every other quantity is flat."""
+    group = {"related_pin": "A", "timing_sense": "negative_unate", "side_states": [{"B": 0}]}
+    run = make_run([group], ["A"], indices=[([0.0, 1.0, 2.0], [0.001, 0.002, 0.003])])
+
+    def values(point):
+        return {"delay": 0.1 + curvature * point.slew ** 2 + point.load, "slew": 0.05, "energy": 0.01,
+                "input_charge": 0.0036}
+
+    return run, values
+
+
+@pytest.mark.parametrize("curvature, added", [(0.06, True), (0.02, False)])
+def test_a_missed_centre_adds_its_row(curvature, added):
+    # a slew interval's centre lies curvature / 4 below its chord: 15 ps misses 5% of the first centre's
+    # 0.117 ns, and 5 ps stays inside 5% of 0.107 ns
+    run, values = curved_run(curvature)
+    for point in run.first_points():
+        run.values[point.ident] = values(point)
+
+    centres = run.centre_points((5.0, 2.0), 2.0)
+    for point in centres:
+        run.values[point.ident] = values(point)
+    run.judge_centres((5.0, 2.0))
+
+    assert all(point.slew in (0.5, 1.5) for point in centres)
+    assert (0.5 in run.axes[0][0]) is added
+    assert bool(run.fill_points()) is added
+    assert run.axes[0][1] == [0.001, 0.002, 0.003]
+    assert {probe["kind"] for probe in run.probes} == {"centre"}
