@@ -226,8 +226,7 @@ def interpolation_misses(grid_rows, probe_row, index_1, slew, limit_pct, limit_p
     misses = []
     for column, measured in enumerate(probe_row):
         estimate = grid_rows[below][column] + weight * (grid_rows[above][column] - grid_rows[below][column])
-        error_ps = abs(estimate - measured) * 1e3
-        if error_ps > limit_ps and error_ps > abs(measured) * 1e3 * limit_pct / 100.0:
+        if grid.misses(measured, estimate, limit_pct, limit_ps * 1e-3):
             misses.append(column)
     return misses
 

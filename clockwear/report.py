@@ -154,7 +154,7 @@ def kit_report(signoff_dir, corners, tables, limit_pct):
     histogram_lines = ["corner,table,timing_sense,from_pct,to_pct,entries"]
     class_lines = ["corner,table,timing_sense,entries,median_abs_error_pct,median_error_pct,least_pct,greatest_pct"]
     over = []
-    classes = {}
+    rows_by_corner = {}
     for corner in corners:
         rows = reference_errors(Path(signoff_dir) / "models" / f"reference.{corner}.csv")
         summary = medians(rows)
@@ -175,10 +175,10 @@ def kit_report(signoff_dir, corners, tables, limit_pct):
         for (table, sense), figures in class_summary(rows).items():
             class_lines.append(f"{corner},{table},{sense},{figures['entries']},{figures['median_abs_pct']:.2f},"
                                f"{figures['median_pct']:.2f},{figures['least_pct']:.2f},{figures['greatest_pct']:.2f}")
-        classes[corner] = rows
+        rows_by_corner[corner] = rows
     worst, unranked = worst_arcs_item(Path(signoff_dir) / "report.json")
     return {"medians": "\n".join(median_lines) + "\n", "histograms": "\n".join(histogram_lines) + "\n",
-            "classes": "\n".join(class_lines) + "\n", "rows": classes, "over": over, "worst": worst,
+            "classes": "\n".join(class_lines) + "\n", "rows": rows_by_corner, "over": over, "worst": worst,
             "unranked": unranked}
 
 
