@@ -4,9 +4,10 @@ CLOCKWEAR = $(PYTHON) -m clockwear
 SIGNOFF ?= signoff
 INSTALLED = $(VENV)/.installed
 
-.PHONY: all netlists states verilog arcs tables liberty aged fit signoff report test check publish clean
+.PHONY: all netlists states verilog arcs tables liberty aged fit differences calculated validate signoff report test check \
+	publish clean
 
-all: liberty verilog aged fit
+all: liberty verilog aged fit calculated
 
 # the virtual environment is made on first use and again when the package list changes;
 # the commands run from this folder, so they import the sources here and not the installed copy
@@ -40,6 +41,16 @@ aged: states
 fit: aged
 	$(CLOCKWEAR) fit
 
+differences: tables
+	$(CLOCKWEAR) difference
+
+calculated: differences aged
+	$(CLOCKWEAR) calculate
+
+# the unseen-shift gate: direct runs against the calculator, failing on any miss
+validate: differences
+	$(CLOCKWEAR) validate
+
 # signoff's faults check runs the fault commands with the python on the path
 signoff: $(INSTALLED)
 	PATH="$(abspath $(VENV))/bin:$$PATH" $(SIGNOFF) run signoff/sky130hd.toml
@@ -50,7 +61,7 @@ report: $(INSTALLED)
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
-check: liberty verilog aged fit test signoff report
+check: liberty verilog aged fit calculated validate test signoff report
 
 # the committed samples are copies of the files that the last make check built
 publish:
@@ -60,6 +71,10 @@ publish:
 	cp build/reports/kit_classes.csv reports/kit/classes.csv
 	cp build/reports/probes.csv reports/kit/probes.csv
 	cp build/reports/kit_errors_*.png doc/
+	mkdir -p reports/unseen
+	cp build/reports/unseen_classes.csv reports/unseen/classes.csv
+	cp build/reports/unseen_histograms.csv reports/unseen/histograms.csv
+	cp build/reports/unseen_errors_*.png doc/
 
 clean:
 	rm -rf build

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 from . import grid, kitlib
 from .deck import cell_deck
+from .gates import source_name
 from .measure import (MeasureError, Thresholds, check_settled, crossing, internal_energy, ramp_time,
                       stop_time)
 from .netlist import read_subckt
@@ -24,6 +25,8 @@ class Point:
     output_edge: str
     slew: float
     load: float
+    # (device, volts) of each gate source that the point sets
+    sources: tuple = ()
 
 
 def output_edge(sense, input_edge):
@@ -78,6 +81,8 @@ def point_control(point, pin, side, inputs, output, corner, thresholds, measure)
             start = end = vdd * side[other]
         lines.append(f"alter @v_{other.lower()}[pwl] = [ 0 {start:g} {delay:.9g} {start:g} {delay + ramp:.9g} {end:g} ]")
     lines.append(f"alter @c_{output.lower()}[capacitance] = {point.load * 1e-12:.9g}")
+    for device, volts in point.sources:
+        lines.append(f"alter @v.xdut.{source_name(device).lower()}[dc] = {volts:.9g}")
     tstep = tstop_ns * measure["print_fraction"]
     lines.append(f"tran {tstep:.6g}n {tstop_ns:.6g}n")
     return lines, tstop_ns
@@ -119,8 +124,8 @@ def point_side(point, arcs):
     return entry["groups"][point.group]["side_states"][point.side]
 
 
-def build_decks(config, corner, cell, arcs, points, thresholds, step_divider=1, label="tran"):
-    netlist = config.netlist(corner.name, cell)
+def build_decks(config, corner, cell, arcs, points, thresholds, step_divider=1, label="tran", netlist=None):
+    netlist = netlist or config.netlist(corner.name, cell)
     subckt = read_subckt(netlist, cell)
     inputs = arcs["inputs"]
     outputs = list(arcs["outputs"])
@@ -150,27 +155,29 @@ def build_decks(config, corner, cell, arcs, points, thresholds, step_divider=1, 
 def simulate(config, pool, plans):
     """Results of every point of every plan in one pool run.
 
+    A plan is (corner, cell, arcs, points, thresholds, netlist), where a netlist of None is the corner's own.
     A failed measure is retried once with a smaller step; a second failure is an error.
     """
     jobs, owners = [], []
-    for number, (corner, cell, arcs, points, thresholds) in enumerate(plans):
-        decks = build_decks(config, corner, cell, arcs, points, thresholds)
+    for number, (corner, cell, arcs, points, thresholds, netlist) in enumerate(plans):
+        decks = build_decks(config, corner, cell, arcs, points, thresholds, netlist=netlist)
         jobs += decks
         owners += [number] * len(decks)
     results = [{} for _ in plans]
     for number, output in zip(owners, pool.run(jobs)):
         results[number].update(output)
     retry, retry_owners = [], []
-    for number, (corner, cell, arcs, points, thresholds) in enumerate(plans):
+    for number, (corner, cell, arcs, points, thresholds, netlist) in enumerate(plans):
         failed = [point for point in points if results[number][point.ident] is None]
         if failed:
             pool.stats["retries"] = pool.stats.get("retries", 0) + len(failed)
-            decks = build_decks(config, corner, cell, arcs, failed, thresholds, step_divider=10, label="retry")
+            decks = build_decks(config, corner, cell, arcs, failed, thresholds, step_divider=10, label="retry",
+                                netlist=netlist)
             retry += decks
             retry_owners += [number] * len(decks)
     for number, output in zip(retry_owners, pool.run(retry) if retry else []):
         results[number].update(output)
-    for number, (corner, cell, arcs, points, thresholds) in enumerate(plans):
+    for number, (corner, cell, arcs, points, thresholds, _) in enumerate(plans):
         still = [point.ident for point in points if results[number][point.ident] is None]
         if still:
             raise SimulationError(f"{cell} at {corner.name}: measures failed after a retry at {still[:5]}")
@@ -231,6 +238,7 @@ def interpolation_misses(grid_rows, probe_row, index_1, slew, limit_pct, limit_p
     return misses
 
 
+SIDE_QUANTITIES = ("delay", "slew", "energy", "input_charge")
 QUANTITIES = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
               "rise_transition": ("rise", "slew"), "fall_transition": ("fall", "slew")}
 
@@ -265,6 +273,15 @@ class CellRun:
                     raise MeasureError(f"{self.cell} at {self.corner.name}: no value for {ident}")
                 found.append(self.values[ident])
         return slowest(found)
+
+    def side_tables(self, group_index, side_index, edge):
+        """Tables of one side state and output edge on the final grid, before the slowest is taken."""
+        group = self.groups[group_index]
+        input_edge = next(each for each in EDGES if output_edge(group["timing_sense"], each) == edge)
+        index_1, index_2 = self.axes[group_index]
+        values = [[self.values[f"g{group_index}s{side_index}{input_edge[0]}_{slew:.6g}_{load:.6g}"] for load in index_2]
+                  for slew in index_1]
+        return {quantity: [[entry[quantity] for entry in row] for row in values] for quantity in SIDE_QUANTITIES}
 
     def table(self, group_index, name, axes=None):
         edge, quantity = QUANTITIES[name]
@@ -387,6 +404,9 @@ class CellRun:
                                           for slew in index_1]
             if group["related_pin"] in several:
                 entry["power_when"] = sides_label(group["side_states"])
+            entry["sides"] = [{"side": side, **{edge: self.side_tables(group_index, side_index, edge)
+                                                for edge in EDGES}}
+                              for side_index, side in enumerate(group["side_states"])]
             timing.append(entry)
 
         input_power = {}
@@ -439,7 +459,7 @@ def measure(config, pool, work, phase):
     work = [(run, points) for run, points in work if points]
     if not work:
         return 0
-    plans = [(run.corner, run.cell, run.arcs, points, run.thresholds) for run, points in work]
+    plans = [(run.corner, run.cell, run.arcs, points, run.thresholds, None) for run, points in work]
     for (run, points), raw in zip(work, simulate(config, pool, plans)):
         run.transients[phase] += len(points)
         leakage = leakage_by_state(run.states)

@@ -172,6 +172,54 @@ def command_age(config, arguments):
     record_stage(config, "age", {"points": 0, "decks": 0, "cached": 0, "cpu_s": 0.0}, begin)
 
 
+def command_difference(config, arguments):
+    from .difference import run_difference
+    begin = time.monotonic()
+    pool = make_pool(config, arguments)
+    summary = run_difference(config, pool, selected(config.shift_corners, arguments.corner, "corner"),
+                             selected(config.cells, arguments.cell, "cell"))
+    for corner, cell, transients, alone, share, gap in summary:
+        print(f"  shifts {corner} {cell}: {transients} transients, {alone} group edges shifted alone; the zero-shift "
+              f"run furthest from the fresh tables is {gap * 1e3:.3f} ps off, {100 * share:.0f}% of its bound",
+              flush=True)
+    report(config, "difference", pool, begin)
+
+
+def command_calculate(config, arguments):
+    from .calculator import run_calculate
+    begin = time.monotonic()
+    corners = selected(config.aged, arguments.corner, "aged corner")
+    written = run_calculate(config, corners, selected(config.cells, arguments.cell, "cell"))
+    print(f"calculate: {len(written)} aged tables at {len(corners)} aged corners, "
+          f"{time.monotonic() - begin:.0f} s wall", flush=True)
+    record_stage(config, "calculate", {"points": 0, "decks": 0, "cached": 0, "cpu_s": 0.0}, begin)
+
+
+def command_validate(config, arguments):
+    from .unseen import (ROW_HEADER, UnseenError, class_csv, histogram, histogram_csv, plot_histograms, row_csv,
+                         run_unseen)
+    begin = time.monotonic()
+    pool = make_pool(config, arguments)
+    folder = config.build / "reports"
+    folder.mkdir(parents=True, exist_ok=True)
+    missed = []
+    for corner in selected(config.shift_corners, arguments.corner, "corner"):
+        rows = run_unseen(config, pool, corner, selected(config.cells, arguments.cell, "cell"))
+        if not rows:
+            raise UnseenError(f"no unseen point was run at {corner.name}")
+        classes = class_csv(rows)
+        (folder / "unseen_points.csv").write_text("\n".join([ROW_HEADER] + [row_csv(row) for row in rows]) + "\n")
+        (folder / "unseen_classes.csv").write_text(classes)
+        (folder / "unseen_histograms.csv").write_text(histogram_csv(histogram(rows)))
+        plot_histograms(rows, corner.name, folder / f"unseen_errors_{corner.name}.png")
+        print(classes, end="", flush=True)
+        missed += [f"{row['name']} {row['quantity']} {row['error_pct']:+.2f}% ({row['error_ps']:+.2f} ps)"
+                   for row in rows if not row["passed"]]
+    report(config, "validate", pool, begin)
+    if missed:
+        raise UnseenError(f"{len(missed)} unseen-shift values miss the bound: {'; '.join(missed)}")
+
+
 def command_fit(config, arguments):
     from .fit import run_fit
     begin = time.monotonic()
@@ -190,6 +238,9 @@ COMMANDS = {
     "report": command_report,
     "age": command_age,
     "fit": command_fit,
+    "difference": command_difference,
+    "calculate": command_calculate,
+    "validate": command_validate,
 }
 
 

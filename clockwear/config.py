@@ -54,6 +54,8 @@ class Config:
             self.ageing = self.data.get("ageing", {})
             self.fit = self.data.get("fit", {})
             self.report = self.data["report"]
+            self.shift = self.data["shift"]
+            self.validation = self.data["validation"]
         except (KeyError, TypeError) as error:
             raise ConfigError(f"{self.path}: missing or bad entry {error}") from None
         missing = set(self.cells) - set(self.extracted_cells)
@@ -111,6 +113,21 @@ class Config:
 
     def tables(self, corner, cell):
         return self.build / "tables" / corner / f"{cell}.json"
+
+    def source_netlist(self, corner, cell):
+        return self.build / "sources" / corner / f"{cell}.spice"
+
+    def differences(self, corner, cell):
+        return self.build / "differences" / corner / f"{cell}.json"
+
+    def aged_tables(self, corner, cell):
+        return self.build / "aged" / corner / f"{cell}.json"
+
+    @property
+    def shift_corners(self):
+        """Fresh corners that an aged corner is based on, in the order of the configuration."""
+        bases = {aged.base for aged in self.aged}
+        return [corner for corner in self.corners if corner.name in bases]
 
     def shifts(self, corner, cell):
         return self.build / "shifts" / corner / f"{cell}.json"

@@ -19,7 +19,7 @@ def run(config, corner, cell, fraction, workers):
     states = json.loads(config.states(corner.name, cell).read_text())
     run = CellRun(corner, cell, arcs, thresholds, states, indices, config.grid["extra_slew_ns"])
     points = [point for point in run.first_points() if point.output_edge]
-    raw = simulate(config, pool, [(corner, cell, arcs, points, thresholds)])[0]
+    raw = simulate(config, pool, [(corner, cell, arcs, points, thresholds, None)])[0]
     leakage = leakage_by_state(states)
     values = {point.ident: point_values(point, raw[point.ident], corner, arcs, leakage, config.measure, thresholds)
               for point in points}

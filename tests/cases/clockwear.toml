@@ -29,6 +29,24 @@ probe_limit_ps = 2.0
 screen_margin = 2.0
 probe_rounds = 3
 
+[shift]
+# dVn and dVp of the shift runs, on every nFET and every pFET of a cell
+levels_v = [0.0, 0.08, 0.16]
+# fingers of one transistor see the same stress; a wider spread of their shifts is refused, because the
+# group's mean shift then misses (four of the eight clkinv_8 nFETs at 0.15 V and four at 0.01 V: -10.4%)
+finger_spread_v = 0.01
+# the zero-shift runs carry 0 V gate sources and must repeat the fresh tables' values; the solver's
+# scatter between the two netlists reached 0.15% (a21oi_2 rise slew at 0.023 ns and 0.5 fF)
+zero_limit_pct = 0.5
+zero_limit_ps = 0.5
+# loads that join a pin's sub-grid because a check missed at a skipped kit load, in pF
+added_loads = {}
+
+[validation]
+unseen = "tests/cases/unseen_shifts.toml"
+limit_pct = 5.0
+limit_ps = 2.0
+
 [report]
 kit_median_limit_pct = 10.0
 

@@ -1,0 +1,179 @@
+import json
+import math
+
+from . import grid
+from .characterise import EDGES, QUANTITIES, SIDE_QUANTITIES, side_label, slowest
+from .difference import level_key
+
+# a shift written as 0.16 by a use may arrive as 0.16000000000000003
+RANGE_SLACK_V = 1e-12
+
+
+class CalculatorError(Exception):
+    pass
+
+
+def lagrange_weights(levels, value):
+    """Weights of the quadratic through three levels at one value."""
+    weights = []
+    for k, level in enumerate(levels):
+        weight = 1.0
+        for m, other in enumerate(levels):
+            if m != k:
+                weight *= (value - other) / (level - other)
+        weights.append(weight)
+    return weights
+
+
+def read_shifts(path, devices):
+    """{device: dVth in V} from an age step's shifts file; every device of the cell, and only those."""
+    try:
+        data = json.loads(open(path).read())
+        entries = data["devices"]
+        shifts = {name: entry["dvth_v"] for name, entry in entries.items()}
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise CalculatorError(f"{path}: cannot read shifts ({type(error).__name__}: {error})") from None
+    return checked_shifts(shifts, devices, path)
+
+
+def checked_shifts(shifts, devices, where):
+    unknown = sorted(set(shifts) - set(devices))
+    if unknown:
+        raise CalculatorError(f"{where}: devices {unknown} are not in the netlist")
+    missing = sorted(set(devices) - set(shifts))
+    if missing:
+        raise CalculatorError(f"{where}: no shift for devices {missing}")
+    for name, value in shifts.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CalculatorError(f"{where}: shift of {name} is not a number of volts: {value!r}")
+    return {name: float(value) for name, value in shifts.items()}
+
+
+class CellCalculator:
+    """Aged values of one cell from its fresh tables, shift differences and the groups' own differences."""
+
+    def __init__(self, fresh, difference, finger_spread_v):
+        if fresh["cell"] != difference["cell"] or fresh["corner"] != difference["corner"]:
+            raise CalculatorError(f"fresh tables of {fresh['cell']} at {fresh['corner']} against shift runs of "
+                                  f"{difference['cell']} at {difference['corner']}")
+        self.cell = fresh["cell"]
+        self.finger_spread_v = finger_spread_v
+        self.fresh = fresh
+        self.difference = difference
+        self.output = next(iter(fresh["timing"]))
+        self.levels = difference["levels_v"]
+        self.devices = difference["devices"]
+        self.groups = difference["groups"]
+        self.kinds = difference["kinds"]
+        fresh_groups = fresh["timing"][self.output]
+        shift_groups = difference["timing"]
+        if [(group["related_pin"], group["timing_sense"]) for group in fresh_groups] != \
+                [(group["related_pin"], group["timing_sense"]) for group in shift_groups]:
+            raise CalculatorError(f"{self.cell}: the fresh tables and the shift runs hold different timing groups")
+
+    def arc_name(self, group_index, side_index, edge):
+        group = self.difference["timing"][group_index]
+        side = group["sides"][side_index]["side"]
+        return f"{self.cell} {group['related_pin']} to {self.output} {edge} ({side_label(side)})"
+
+    def check_range(self, group_index, side_index, edge, slew, load, shifts):
+        group = self.difference["timing"][group_index]
+        name = self.arc_name(group_index, side_index, edge)
+        low, high = self.levels[0], self.levels[-1]
+        for device, value in sorted(shifts.items()):
+            if not low - RANGE_SLACK_V <= value <= high + RANGE_SLACK_V:
+                raise CalculatorError(f"{name}: shift {value:g} V on {device} lies outside {low:g} to {high:g} V")
+        for what, value, axis in (("slew", slew, group["index_1"]), ("load", load, group["index_2"])):
+            if not axis[0] <= value <= axis[-1]:
+                raise CalculatorError(f"{name}: {what} {value:g} lies outside {axis[0]:g} to {axis[-1]:g}")
+
+    def means(self, taking_part, shifts):
+        """Each group's mean shift, and each type's plain mean over the groups that take part."""
+        for name, members in self.groups.items():
+            values = [shifts[device] for device in members]
+            if max(values) - min(values) > self.finger_spread_v + RANGE_SLACK_V:
+                raise CalculatorError(f"{self.cell}: the fingers of {name} carry shifts from {min(values):g} to "
+                                      f"{max(values):g} V, more than {self.finger_spread_v:g} V apart")
+        group_shift = {name: sum(shifts[device] for device in members) / len(members)
+                       for name, members in self.groups.items()}
+        mean = {}
+        for kind in ("nfet", "pfet"):
+            names = taking_part[kind]
+            if names:
+                mean[kind] = sum(group_shift[name] for name in names) / len(names)
+            else:
+                # the type takes no part; its axis is read where its devices sit
+                values = [shifts[device] for device, found in self.devices.items() if found == kind]
+                mean[kind] = sum(values) / len(values) if values else 0.0
+        return group_shift, mean
+
+    def side_value(self, group_index, side_index, edge, slew, load, shifts):
+        """Delay and slew in ns, energy in pJ and input charge in pC of one side state and output edge."""
+        self.check_range(group_index, side_index, edge, slew, load, shifts)
+        fresh_group = self.fresh["timing"][self.output][group_index]
+        shift_group = self.difference["timing"][group_index]
+        fresh_side = fresh_group["sides"][side_index][edge]
+        side = shift_group["sides"][side_index]
+        tables = side[edge]
+        group_shift, mean = self.means(side["participating"], shifts)
+        weights_n = lagrange_weights(self.levels, mean["nfet"])
+        weights_p = lagrange_weights(self.levels, mean["pfet"])
+        sub_1, sub_2 = shift_group["index_1"], shift_group["index_2"]
+        result = {}
+        for quantity in SIDE_QUANTITIES:
+            value = grid.bilinear(fresh_group["index_1"], fresh_group["index_2"], fresh_side[quantity], slew, load)
+            for weight_n, dvn in zip(weights_n, self.levels):
+                for weight_p, dvp in zip(weights_p, self.levels):
+                    if (dvn, dvp) == (0, 0):
+                        continue
+                    table = tables["difference"][level_key(dvn, dvp)][quantity]
+                    value += weight_n * weight_p * grid.bilinear(sub_1, sub_2, table, slew, load)
+            for name, alone in tables["alone"].items():
+                own = [0.0] + [grid.bilinear(sub_1, sub_2, alone[f"{level:g}"][quantity], slew, load)
+                               for level in self.levels[1:]]
+                at_group = lagrange_weights(self.levels, group_shift[name])
+                at_mean = lagrange_weights(self.levels, mean[self.kinds[name]])
+                value += sum((high - low) * difference for high, low, difference in zip(at_group, at_mean, own))
+            result[quantity] = value
+        return result
+
+    def aged_timing(self, shifts):
+        """Timing groups on the fresh grid with every entry aged, the slowest side state kept per entry."""
+        aged = []
+        for group_index, group in enumerate(self.fresh["timing"][self.output]):
+            entry = {key: group[key] for key in ("related_pin", "timing_sense", "timing_type", "index_1", "index_2")}
+            if "power_when" in group:
+                entry["power_when"] = group["power_when"]
+            index_1, index_2 = group["index_1"], group["index_2"]
+            sides = [{edge: [[self.side_value(group_index, side_index, edge, slew, load, shifts) for load in index_2]
+                             for slew in index_1] for edge in EDGES}
+                     for side_index, _ in enumerate(group["sides"])]
+            values = {edge: [[slowest([side[edge][row][column] for side in sides]) for column, _ in enumerate(index_2)]
+                             for row, _ in enumerate(index_1)] for edge in EDGES}
+            for name, (edge, quantity) in QUANTITIES.items():
+                entry[name] = [[value[quantity] for value in row] for row in values[edge]]
+            for edge in EDGES:
+                entry[f"{edge}_power"] = [[value["energy"] for value in row] for row in values[edge]]
+            entry["sides"] = [{"side": state["side"],
+                               **{edge: {quantity: [[value[quantity] for value in row] for row in side[edge]]
+                                         for quantity in SIDE_QUANTITIES} for edge in EDGES}}
+                              for state, side in zip(group["sides"], sides)]
+            aged.append(entry)
+        return aged
+
+
+def run_calculate(config, aged_corners, cells):
+    written = []
+    for aged in aged_corners:
+        for cell in cells:
+            fresh = json.loads(config.tables(aged.base, cell).read_text())
+            difference = json.loads(config.differences(aged.base, cell).read_text())
+            calculator = CellCalculator(fresh, difference, config.shift["finger_spread_v"])
+            shifts = read_shifts(config.shifts(aged.name, cell), difference["devices"])
+            result = {"cell": cell, "corner": aged.name, "base_corner": aged.base, "use": aged.use,
+                      "shifts_v": shifts, "timing": {calculator.output: calculator.aged_timing(shifts)}}
+            path = config.aged_tables(aged.name, cell)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(result, indent=1))
+            written.append(path)
+    return written

@@ -1,0 +1,212 @@
+import json
+import math
+import tomllib
+
+from . import grid, kitlib
+from .calculator import CellCalculator, checked_shifts
+from .characterise import EDGES, Point, output_edge, point_values, simulate
+from .gates import SIGN
+from .measure import Thresholds
+
+POINT_KEYS = {"name", "cell", "pin", "side", "input_edge", "slew_ns", "load_pf", "shifts_v", "case"}
+JUDGED = ("delay", "slew")
+# signed error bins in percent; the outer two are open
+BINS_PCT = [-5.0 + 0.5 * step for step in range(21)]
+
+
+class UnseenError(Exception):
+    pass
+
+
+def read_points(path):
+    """Unseen points from their list; every key checked, so a garbled entry fails here."""
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise UnseenError(f"{path}: cannot read the unseen points ({error})") from None
+    entries = data.get("point")
+    if not isinstance(entries, list) or not entries:
+        raise UnseenError(f"{path}: no [[point]] entries")
+    points, names = [], set()
+    for number, entry in enumerate(entries):
+        where = f"{path}: point {number + 1}"
+        if not isinstance(entry, dict):
+            raise UnseenError(f"{where} is not a table")
+        missing = POINT_KEYS - {"case"} - set(entry)
+        unknown = set(entry) - POINT_KEYS
+        if missing or unknown:
+            raise UnseenError(f"{where}: missing {sorted(missing)}, unknown {sorted(unknown)}")
+        if entry["name"] in names:
+            raise UnseenError(f"{where}: name {entry['name']!r} is used twice")
+        names.add(entry["name"])
+        if entry["input_edge"] not in EDGES:
+            raise UnseenError(f"{where}: input_edge must be rise or fall, not {entry['input_edge']!r}")
+        for key in ("slew_ns", "load_pf"):
+            value = entry[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise UnseenError(f"{where}: {key} must be a positive number, not {value!r}")
+        if not isinstance(entry["side"], dict) or not isinstance(entry["shifts_v"], dict):
+            raise UnseenError(f"{where}: side and shifts_v must be tables")
+        points.append(entry)
+    return points
+
+
+def locate(arcs, entry):
+    """(group index, side index, output edge) of the arc that a point names."""
+    groups = next(iter(arcs["outputs"].values()))["groups"]
+    for group_index, group in enumerate(groups):
+        if group["related_pin"] != entry["pin"]:
+            continue
+        for side_index, side in enumerate(group["side_states"]):
+            if side == entry["side"]:
+                return group_index, side_index, output_edge(group["timing_sense"], entry["input_edge"])
+    raise UnseenError(f"{entry['name']}: {entry['cell']} has no arc from {entry['pin']} with side state {entry['side']}")
+
+
+def judge(calculated, simulated, limit_pct, limit_ps):
+    """Signed error in ps and percent, the bound in ps, and whether the error is inside it."""
+    error = calculated - simulated
+    allowed = grid.bound(simulated, limit_pct, limit_ps * 1e-3)
+    percent = 100.0 * error / abs(simulated) if simulated else math.inf
+    return {"error_ps": error * 1e3, "error_pct": percent, "bound_ps": allowed * 1e3, "passed": abs(error) <= allowed}
+
+
+def class_name(edge, quantity, sense):
+    return f"{edge} {quantity} {sense}"
+
+
+def worst_by_class(rows):
+    """The row of each class whose error takes the largest share of its bound."""
+    worst = {}
+    for row in rows:
+        share = abs(row["error_ps"]) / row["bound_ps"]
+        held = worst.get(row["class"])
+        if held is None or share > abs(held["error_ps"]) / held["bound_ps"]:
+            worst[row["class"]] = row
+    return worst
+
+
+def histogram(rows):
+    """Counts of signed percent errors per class in BINS_PCT; the outer bins take everything beyond."""
+    counts = {}
+    for row in rows:
+        bins = counts.setdefault(row["class"], [0] * (len(BINS_PCT) + 1))
+        position = sum(row["error_pct"] >= edge for edge in BINS_PCT)
+        bins[position] += 1
+    return counts
+
+
+def histogram_csv(counts):
+    lines = ["class,low_pct,high_pct,count"]
+    for name in sorted(counts):
+        edges = [-math.inf] + BINS_PCT + [math.inf]
+        for position, count in enumerate(counts[name]):
+            lines.append(f"{name},{edges[position]:g},{edges[position + 1]:g},{count}")
+    return "\n".join(lines) + "\n"
+
+
+ROW_HEADER = ("name,cell,pin,side,input_edge,output_edge,timing_sense,slew_ns,load_pf,quantity,"
+              "calculated_ps,simulated_ps,error_ps,error_pct,bound_ps,passed")
+
+
+def row_csv(row):
+    return (f"{row['name']},{row['cell']},{row['pin']},{row['side']},{row['input_edge']},{row['edge']},"
+            f"{row['sense']},{row['slew_ns']:.6g},{row['load_pf']:.6g},{row['quantity']},{row['calculated_ps']:.3f},"
+            f"{row['simulated_ps']:.3f},{row['error_ps']:.3f},{row['error_pct']:.3f},{row['bound_ps']:.3f},"
+            f"{'yes' if row['passed'] else 'no'}")
+
+
+CLASS_HEADER = "class,points,misses,worst_point,worst_error_pct,worst_error_ps,bound_ps"
+
+
+def class_csv(rows):
+    worst = worst_by_class(rows)
+    lines = [CLASS_HEADER]
+    for name in sorted(worst):
+        members = [row for row in rows if row["class"] == name]
+        row = worst[name]
+        lines.append(f"{name},{len(members)},{sum(not member['passed'] for member in members)},{row['name']},"
+                     f"{row['error_pct']:.2f},{row['error_ps']:.2f},{row['bound_ps']:.2f}")
+    return "\n".join(lines) + "\n"
+
+
+def compare(entry, located, sense, calculated, simulated, limits):
+    group_index, side_index, edge = located
+    rows = []
+    for quantity in JUDGED:
+        verdict = judge(calculated[quantity], simulated[quantity], *limits)
+        side = "&".join(f"{pin}={level}" for pin, level in sorted(entry["side"].items())) or "-"
+        rows.append({"name": entry["name"], "cell": entry["cell"], "pin": entry["pin"], "side": side,
+                     "input_edge": entry["input_edge"], "edge": edge, "sense": sense, "slew_ns": entry["slew_ns"],
+                     "load_pf": entry["load_pf"], "quantity": quantity, "class": class_name(edge, quantity, sense),
+                     "calculated_ps": calculated[quantity] * 1e3, "simulated_ps": simulated[quantity] * 1e3,
+                     **verdict})
+    return rows
+
+
+def run_unseen(config, pool, corner, cells):
+    """Direct runs of every unseen point of the given cells, each compared with the calculator."""
+    entries = read_points(config.project_path(config.validation["unseen"]))
+    unknown = sorted({entry["cell"] for entry in entries} - set(config.cells))
+    if unknown:
+        raise UnseenError(f"unseen points name cells that are not characterised: {unknown}")
+    limits = (config.validation["limit_pct"], config.validation["limit_ps"])
+    thresholds = Thresholds.from_header(kitlib.header(config.kit_path("liberty", corner=corner.kit_corner)))
+    plans, members = [], []
+    for cell in cells:
+        chosen = [entry for entry in entries if entry["cell"] == cell]
+        if not chosen:
+            continue
+        arcs = json.loads(config.arcs(cell).read_text())
+        fresh = json.loads(config.tables(corner.name, cell).read_text())
+        difference = json.loads(config.differences(corner.name, cell).read_text())
+        calculator = CellCalculator(fresh, difference, config.shift["finger_spread_v"])
+        points, prepared = [], []
+        for number, entry in enumerate(chosen):
+            shifts = checked_shifts(entry["shifts_v"], difference["devices"], entry["name"])
+            located = locate(arcs, entry)
+            group_index, side_index, edge = located
+            calculated = calculator.side_value(group_index, side_index, edge, entry["slew_ns"], entry["load_pf"],
+                                               shifts)
+            sources = tuple((name, SIGN[difference["devices"][name]] * value) for name, value in sorted(shifts.items()))
+            point = Point(f"u{number}", group_index, side_index, entry["pin"], entry["input_edge"], edge,
+                          entry["slew_ns"], entry["load_pf"], sources)
+            points.append(point)
+            sense = next(iter(arcs["outputs"].values()))["groups"][group_index]["timing_sense"]
+            prepared.append((entry, located, sense, calculated, point))
+        plans.append((corner, cell, arcs, points, thresholds, config.source_netlist(corner.name, cell)))
+        members.append(prepared)
+    rows = []
+    for plan, prepared, raw in zip(plans, members, simulate(config, pool, plans)):
+        corner, cell, arcs, _, _, _ = plan
+        states = json.loads(config.states(corner.name, cell).read_text())
+        leakage = {tuple(sorted(row["inputs"].items())): row["leakage_nw"] for row in states["vectors"]}
+        for entry, located, sense, calculated, point in prepared:
+            simulated = point_values(point, raw[point.ident], corner, arcs, leakage, config.measure, thresholds)
+            rows += compare(entry, located, sense, calculated, simulated, limits)
+    return rows
+
+
+def plot_histograms(rows, corner, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    names = sorted({row["class"] for row in rows})
+    columns = 4
+    lines = -(-len(names) // columns)
+    figure, axes = plt.subplots(lines, columns, figsize=(3.2 * columns, 2.6 * lines), squeeze=False)
+    for place, name in zip(axes.flat, names):
+        values = [min(max(row["error_pct"], BINS_PCT[0] - 0.25), BINS_PCT[-1] + 0.25)
+                  for row in rows if row["class"] == name]
+        place.hist(values, bins=[BINS_PCT[0] - 0.5] + BINS_PCT + [BINS_PCT[-1] + 0.5], color="tab:blue")
+        place.set_title(f"{name} ({len(values)})", fontsize=8)
+        place.set_xlabel("calculator - ngspice (%)", fontsize=7)
+        place.tick_params(labelsize=7)
+    for place in list(axes.flat)[len(names):]:
+        place.axis("off")
+    figure.suptitle(f"Unseen-shift errors at {corner}, per arc class (outer bins open)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
