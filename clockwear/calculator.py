@@ -7,6 +7,7 @@ from .difference import level_key
 
 # a shift written as 0.16 by a use may arrive as 0.16000000000000003
 RANGE_SLACK_V = 1e-12
+OTHER_TYPE = {"nfet": "pfet", "pfet": "nfet"}
 
 
 class CalculatorError(Exception):
@@ -129,11 +130,21 @@ class CellCalculator:
                     table = tables["difference"][level_key(dvn, dvp)][quantity]
                     value += weight_n * weight_p * grid.bilinear(sub_1, sub_2, table, slew, load)
             for name, alone in tables["alone"].items():
-                own = [0.0] + [grid.bilinear(sub_1, sub_2, alone[f"{level:g}"][quantity], slew, load)
-                               for level in self.levels[1:]]
+                kind = self.kinds[name]
+                bottom, middle, top = self.levels
+
+                def own(key):
+                    return grid.bilinear(sub_1, sub_2, alone[key][quantity], slew, load)
+
+                # the group's own difference is quadratic in its shift with the other type at 0, and the other
+                # type's mean adds a term in the product of the two shifts
+                quadratic = [0.0, own(f"{middle:g}~{bottom:g}"), own(f"{top:g}~{bottom:g}")]
+                cross = (own(f"{top:g}~{top:g}") - quadratic[2]) / (top * top)
                 at_group = lagrange_weights(self.levels, group_shift[name])
-                at_mean = lagrange_weights(self.levels, mean[self.kinds[name]])
-                value += sum((high - low) * difference for high, low, difference in zip(at_group, at_mean, own))
+                at_mean = lagrange_weights(self.levels, mean[kind])
+                value += sum((group_weight - mean_weight) * difference
+                             for group_weight, mean_weight, difference in zip(at_group, at_mean, quadratic))
+                value += cross * mean[OTHER_TYPE[kind]] * (group_shift[name] - mean[kind])
             result[quantity] = value
         return result
 

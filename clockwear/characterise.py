@@ -67,8 +67,12 @@ def point_stop_ns(point, thresholds, measure):
                      measure["parasitic_ff"], measure["settle_constants"])
 
 
-def point_control(point, pin, side, inputs, output, corner, thresholds, measure):
-    """Source and load of one point, set by alter so that the model parameters are not evaluated again."""
+def point_control(point, pin, side, inputs, output, corner, thresholds, measure, sources_now=None):
+    """Source and load of one point, set by alter so that the model parameters are not evaluated again.
+
+    sources_now holds the gate source values that the deck has set so far, all 0 V at its start; only the
+    sources that change are altered, because each alter of a source costs about a millisecond.
+    """
     vdd = corner.vdd
     tstop_ns = point_stop_ns(point, thresholds, measure)
     delay = measure["input_delay_ns"] * 1e-9
@@ -81,8 +85,11 @@ def point_control(point, pin, side, inputs, output, corner, thresholds, measure)
             start = end = vdd * side[other]
         lines.append(f"alter @v_{other.lower()}[pwl] = [ 0 {start:g} {delay:.9g} {start:g} {delay + ramp:.9g} {end:g} ]")
     lines.append(f"alter @c_{output.lower()}[capacitance] = {point.load * 1e-12:.9g}")
+    sources_now = {} if sources_now is None else sources_now
     for device, volts in point.sources:
-        lines.append(f"alter @v.xdut.{source_name(device).lower()}[dc] = {volts:.9g}")
+        if sources_now.get(device, 0.0) != volts:
+            lines.append(f"alter @v.xdut.{source_name(device).lower()}[dc] = {volts:.9g}")
+            sources_now[device] = volts
     tstep = tstop_ns * measure["print_fraction"]
     lines.append(f"tran {tstep:.6g}n {tstop_ns:.6g}n")
     return lines, tstop_ns
@@ -114,6 +121,8 @@ def measure_lines(point, pin, output, corner, thresholds, tstop_ns):
     ]
     timing = "delay=$&delay slew=$&slew " if point.output_edge else ""
     lines.append(f'echo "point {point.ident} {timing}qvpwr=$&qvpwr qvpb=$&qvpb qin=$&qin vend=$&vend"')
+    # every tran keeps its plot, and a deck slows down about fourfold by its thousandth point unless they go
+    lines.append("destroy all")
     return lines
 
 
@@ -140,10 +149,10 @@ def build_decks(config, corner, cell, arcs, points, thresholds, step_divider=1, 
     chunks = [points[start:start + size] for start in range(0, len(points), size)]
     jobs = []
     for number, chunk in enumerate(chunks):
-        control = []
+        control, sources_now = [], {}
         for point in chunk:
             lines, tstop_ns = point_control(point, point.pin, point_side(point, arcs), inputs, output, corner,
-                                            thresholds, measure)
+                                            thresholds, measure, sources_now)
             control += lines + measure_lines(point, point.pin, output, corner, thresholds, tstop_ns)
         deck = cell_deck(f"{label}_{corner.name}_{cell}_{number}", "transient deck", cell, corner, netlist,
                          config.models, config.measure["options"], subckt.ports, inputs, outputs, control,

@@ -27,12 +27,23 @@ def level_key(dvn, dvp):
     return f"n{dvn:g}p{dvp:g}"
 
 
-def alone_key(name, level):
-    return f"G{name}@{level:g}"
+def alone_key(name, level, other):
+    return f"G{name}@{level:g}~{other:g}"
+
+
+def base_key(kind, other):
+    """The shift point with a group's own type at 0 and the other type at the given level."""
+    return level_key(0.0, other) if kind == "nfet" else level_key(other, 0.0)
+
+
+def alone_runs(levels):
+    """(own level, other type's level) of the runs that shift one group alone: both upper levels with the other
+    type at 0, and the top level with the other type at the top as well."""
+    return [(level, levels[0]) for level in levels[1:]] + [(levels[-1], levels[-1])]
 
 
 def shift_settings(devices, levels, alone_groups, groups):
-    """(key, {device: dVth}) of every shift point, and of each listed group shifted alone to the upper levels."""
+    """(key, {device: dVth}) of every shift point and of each run that shifts one listed group alone."""
     settings = []
     for dvn in levels:
         for dvp in levels:
@@ -40,9 +51,11 @@ def shift_settings(devices, levels, alone_groups, groups):
             settings.append((level_key(dvn, dvp), {name: level[device["kind"]] for name, device in devices.items()}))
     for name in alone_groups:
         members = set(groups[name])
-        for level in levels[1:]:
-            settings.append((alone_key(name, level), {device: (level if device in members else 0.0)
-                                                       for device in devices}))
+        kind = devices[groups[name][0]]["kind"]
+        for level, other in alone_runs(levels):
+            shifts = {device: (level if device in members else 0.0 if devices[device]["kind"] == kind else other)
+                      for device in devices}
+            settings.append((alone_key(name, level, other), shifts))
     return settings
 
 
@@ -62,13 +75,12 @@ def cell_plan(config, corner, cell, levels, added):
         for side_index, side in enumerate(group["side_states"]):
             taking_part = side_groups(states, pin, side, groups)
             alone = [name for kind in ("nfet", "pfet") if len(taking_part[kind]) > 1 for name in taking_part[kind]]
-            settings = shift_settings(devices, levels, alone, groups)
-            for input_edge in EDGES:
-                for slew in index_1:
-                    for load in index_2:
-                        for key, shifts in settings:
-                            sources = tuple((name, SIGN[devices[name]["kind"]] * value)
-                                            for name, value in sorted(shifts.items()))
+            # the points of one shift setting follow each other, so that a deck alters the sources seldom
+            for key, shifts in shift_settings(devices, levels, alone, groups):
+                sources = tuple((name, SIGN[devices[name]["kind"]] * value) for name, value in sorted(shifts.items()))
+                for input_edge in EDGES:
+                    for slew in index_1:
+                        for load in index_2:
                             ident = f"g{group_index}s{side_index}{input_edge[0]}_{slew:.6g}_{load:.6g}_{key}"
                             points.append(Point(ident, group_index, side_index, pin, input_edge,
                                                 output_edge(group["timing_sense"], input_edge), slew, load, sources))
@@ -79,7 +91,12 @@ def cell_plan(config, corner, cell, levels, added):
 
 
 def assemble(cell, corner, levels, groups, devices, layout, values, transients):
-    """Zero-shift tables, shift differences and each group's own differences, per side state and output edge."""
+    """Zero-shift tables, shift differences and each group's own differences, per side state and output edge.
+
+    A group's own difference is taken from the point with its own type at 0 and the other type at the level
+    that the group's run held it at.
+    """
+    kinds = {name: devices[members[0]]["kind"] for name, members in groups.items()}
     timing = []
     for group_index, group in enumerate(layout):
         sides = []
@@ -92,28 +109,26 @@ def assemble(cell, corner, levels, groups, devices, layout, values, transients):
                     return [[values[f"g{group_index}s{side_index}{input_edge[0]}_{slew:.6g}_{load:.6g}_{key}"][quantity]
                              for load in group["index_2"]] for slew in group["index_1"]]
 
-                zero = {quantity: table(level_key(0, 0), quantity) for quantity in SIDE_QUANTITIES}
+                def minus(key, base):
+                    return {quantity: [[value - low for value, low in zip(row, low_row)]
+                                       for row, low_row in zip(table(key, quantity), table(base, quantity))]
+                            for quantity in SIDE_QUANTITIES}
 
-                def less_zero(key):
-                    found = {}
-                    for quantity in SIDE_QUANTITIES:
-                        rows = table(key, quantity)
-                        found[quantity] = [[value - base for value, base in zip(row, zero_row)]
-                                           for row, zero_row in zip(rows, zero[quantity])]
-                    return found
-
+                zero = level_key(0, 0)
                 entry[edge] = {
-                    "zero": zero,
-                    "difference": {level_key(dvn, dvp): less_zero(level_key(dvn, dvp))
+                    "zero": {quantity: table(zero, quantity) for quantity in SIDE_QUANTITIES},
+                    "difference": {level_key(dvn, dvp): minus(level_key(dvn, dvp), zero)
                                    for dvn in levels for dvp in levels if (dvn, dvp) != (0, 0)},
-                    "alone": {name: {f"{level:g}": less_zero(alone_key(name, level)) for level in levels[1:]}
+                    "alone": {name: {f"{level:g}~{other:g}": minus(alone_key(name, level, other),
+                                                                   base_key(kinds[name], other))
+                                     for level, other in alone_runs(levels)}
                               for name in side["alone"]},
                 }
             sides.append(entry)
         timing.append({key: group[key] for key in ("related_pin", "timing_sense", "index_1", "index_2")} |
                       {"sides": sides})
     return {"cell": cell, "corner": corner, "levels_v": list(levels),
-            "groups": groups, "kinds": {name: devices[members[0]]["kind"] for name, members in groups.items()},
+            "groups": groups, "kinds": kinds,
             "devices": {name: device["kind"] for name, device in devices.items()}, "timing": timing,
             "transients": transients}
 

@@ -52,7 +52,8 @@ with ``python -m clockwear STEP``. The Makefile holds the order.
        input
    * - characterise
      - netlist, arcs, kit table indices
-     - ``tables/CORNER/CELL.json``: delay, slew, energy, pin capacitance, leakage and the probe log
+     - ``tables/CORNER/CELL.json``: delay, slew, energy, pin capacitance, leakage and the probe log, with
+       the tables of each side state beside the slowest
    * - write
      - tables, kit Liberty header, kit LEF
      - ``lib/CORNER/sky130_fd_sc_hd__CORNER.lib``
@@ -63,6 +64,9 @@ with ``python -m clockwear STEP``. The Makefile holds the order.
      - signoff's ``report.json`` and ``reference.CORNER.csv``, tables
      - ``reports/kit_medians.csv``, ``kit_classes.csv``, ``kit_histograms.csv`` and
        ``kit_errors_CORNER.png``
+   * - difference, calculate, validate
+     - tables, states, shifts, ``tests/cases/unseen_shifts.toml``
+     - shift runs, aged tables and the unseen-shift reports (doc/calculator.rst)
 
 Extraction
 ----------
@@ -131,8 +135,10 @@ Transient measurement
 
 A transient deck is the template ``clockwear/decks/cell.sp`` with the corner's model section, the cell
 instance, a source for every input and a capacitor on the output. Its ``.control`` block holds one
-``alter``, ``tran``, ``meas`` and ``echo`` sequence per point, so that one model load serves up to 400
-points. ngspice runs with one thread.
+``alter``, ``tran``, ``meas``, ``echo`` and ``destroy all`` sequence per point, so that one model load
+serves up to 1200 points. ngspice runs with one thread. Each ``tran`` keeps its plot until it is destroyed,
+and without ``destroy all`` a deck of 1200 a21oi_2 shift points ran 3.6 times slower (232 s against 64 s of CPU,
+on one core), with the same printed values.
 
 .. list-table::
    :header-rows: 1

@@ -107,19 +107,26 @@ column says so and names the cover that is planned with it.
      - The devices of each side state are found from its two DC states,
        internal nodes included. Each side state is evaluated on its own table
        and the slowest is kept.
-     - Not built yet. Unseen points on xnor2_1 and mux2i_1 with unequal
-       shifts on every device are planned with the delay calculator.
+     - The named unseen points on xnor2_1 (A rising with B low and with B
+       high) and mux2i_1 (A0 rising, S falling) in
+       ``tests/cases/unseen_shifts.toml``, with a different shift on every
+       device. In the ``.ci/run`` of commit 66478ca the worst of them was -0.89% (mux2i_1 S fall
+       delay, -2.96 ps), and the xnor2_1 A rise case with B low gave
+       -1.06% on delay against the -7.8% of the case. The rule of taking
+       part is in doc/calculator.rst, Taking part and groups, and its tests
+       in ``tests/test_participation.py``.
    * - 8
      - On a21oi_2 (A1 rising, A2 high, 1.5 ns slew), shifts of (0.03, 0.13) V
        read at their plain mean give 177.9 ps against 126.7 ps in ngspice
        (+40%). Shifts of (0.13, 0.03) V give -23%.
      - high
-     - The mean is weighted by the measured delay sensitivity of each device
-       group, taken from runs that shift one group alone at each slew index.
-       With these weights the case gives 126.5 ps.
-     - Not built yet. Unseen a21oi_2 points with (0.03, 0.13) V and
-       (0.13, 0.03) V are planned with the delay calculator and the side-state
-       reduction.
+     - The first fix, a mean weighted by each group's sensitivity, failed on
+       finding 15. The table is read at the plain mean of each type, and each
+       group's own difference from a run that shifts it alone is added
+       (findings 15 and 22).
+     - The named a21oi_2 unseen points with (0.03, 0.13) V and
+       (0.13, 0.03) V on the switching and held pairs. In the ``.ci/run`` of commit 66478ca they gave
+       -0.70% and -1.35% on delay and -1.25% and -1.41% on slew.
    * - 9
      - The quasi-static AC form keeps 0.67 of the DC EAD at 1 kHz and gives a
        GD share of 63% at 10 years, against over 80% in Section V of
@@ -205,8 +212,11 @@ built yet, so the rule stands in the description of that part in
        interpolates it over slew and load and adds it to d0. In the same run
        the difference stays within 0.94 ps (0.45%) at every point. A ratio
        may stay for slew, which is always positive.
-     - Not built yet. The rule is in the calculator's pending row. The case
-       (nor2_1 B fall at 1.5 ns and 1.18 fF) is to join the unseen points.
+     - The calculator adds an interpolated difference to the fresh table
+       (doc/calculator.rst). The named unseen point nor2_1 B rising at
+       1.5 ns and the lightest load (0.5 fF) gave +1.49 ps (1.40%) on delay
+       in the ``.ci/run`` of commit 66478ca, and ``tests/test_calculator.py`` checks the difference
+       form at a point between grid shifts against a hand calculation.
    * - 14
      - The card's threshold shift is not scaled to the sky130 oxide. Equal
        oxide field gives equal trapped charge, and the shift from that charge
@@ -237,8 +247,11 @@ built yet, so the rule stands in the description of that part in
        the same run this gave errors within 2.2 ps (1.1%) on the pFET cases
        and within 0.9 ps on the nFET cases. The sensitivities are measured
        over the sub-grid loads as well as slews.
-     - Not built yet. The rule is in the calculator's pending row. The
-       xnor2_1 and mux2i_1 cases are to join the unseen points.
+     - ``tests/test_calculator.py`` works a two-group case of opposite signs
+       by hand. The named unseen points on xnor2_1 with its pFET groups at
+       0.02 V and 0.15 V gave -1.00% (B rise, A high) and +0.40% (B fall, A
+       low) on delay in the ``.ci/run`` of commit 66478ca. The sensitivity form of this fix was later
+       replaced by each group's own difference (finding 22).
 
 Review of the changed calculator and ageing sections
 ----------------------------------------------------
@@ -270,8 +283,12 @@ accepted, and the architecture was fixed.
        kit slew index and every other kit load index, both ends included
        (7 x 4), from the kit's own seven indices. A skipped load that misses
        joins the sub-grid.
-     - Not built yet. signoff's aged arcs items and the unseen-shift gate are
-       planned with the shift differences.
+     - The unseen-shift gate, whose 120 drawn points all lie between
+       sub-grid loads and slews. In the ``.ci/run`` of commit 66478ca every class passed, and the
+       worst point was clkinv_8 fall delay at 0.811 ns and 20.5 fF, -4.73%
+       (-5.26 ps), of which about -1.9% is the fresh table's own
+       interpolation at that point. No load was added to a sub-grid.
+       signoff's aged arcs items come with the aged libraries.
    * - 17
      - Groups formed by gate node and type merge different transistors. In
        xnor2_1 the nFETs X4 (output stage) and X5 (first stage, stacked on
@@ -282,9 +299,11 @@ accepted, and the architecture was fixed.
      - high
      - A group is the fingers of one logical transistor, of one type and
        with the same gate, source and drain nets.
-     - Not built yet. The case is to join the unseen points in
-       ``tests/cases/unseen_shifts.toml``. The age step already gives X4 and
-       X5 their own duty factors.
+     - Groups are found by net labels (doc/calculator.rst, Taking part and
+       groups), tested in ``tests/test_participation.py`` on the kit's
+       netlists. The named unseen points with the case's shifts gave +0.94%
+       (A low) and +1.43% (A high) on delay in the ``.ci/run`` of commit 66478ca. The age step gives
+       X4 and X5 their own duty factors.
    * - 18
      - By the architecture's own rule the sensitivity runs are about 3,000
        transients, not 1,500, and with findings 16 and 17 the release came to

@@ -163,6 +163,42 @@ def named_cases(config, rng, devices, groups, arcs_of):
     cases.append(point("mux2i_1 A0 rise X3 to a blocked node", mux, "A0", {"A1": 1, "S": 0}, "rise", 1.2,
                        0.0008, only(mux, {"X3": 0.15}, 0.01),
                        "X3 joins Y to a node whose path to ground is off (design review, case 20)"))
+
+    # one type split between its groups while the other type is shifted as well
+    pfets_high = {name: 0.16 for name, device in devices[a21oi].items() if device["kind"] == "pfet"}
+    cases.append(point("a21oi_2 A1 rise held pair high with pFETs", a21oi, "A1", {"A2": 1, "B1": 0}, "rise", 1.5,
+                       lightest_a21oi, only(a21oi, {"X0": 0.16, "X3": 0.16, **pfets_high}),
+                       "held nFET pair and every pFET at 0.16 V, switching pair at 0 (design review, case 23)"))
+    nfets_high = {name: 0.16 for name, device in devices[a21oi].items() if device["kind"] == "nfet"}
+    cases.append(point("a21oi_2 B1 fall pFET split with nFETs", a21oi, "B1", {"A1": 0, "A2": 1}, "fall", 1.5,
+                       lightest_a21oi, only(a21oi, {"X5": 0.16, "X9": 0.16, **nfets_high}),
+                       "X5+X9 and every nFET at 0.16 V, X4+X6 at 0 (design review, case 23)"))
+    stated = {"X0": 0.155, "X3": 0.151, "X2": 0.005, "X10": 0.009, "X1": 0.082, "X11": 0.077, "X4": 0.150,
+              "X6": 0.154, "X5": 0.153, "X9": 0.149, "X7": 0.146, "X8": 0.142}
+    cases.append(point("a21oi_2 A1 rise drawn-style split", a21oi, "A1", {"A2": 1, "B1": 0}, "rise", 1.372, 0.00091,
+                       only(a21oi, stated), "nFET pairs at 0.153 and 0.007 V, pFETs high (design review, case 23)"))
+    stated = {"X1": 0.155, "X11": 0.151, "X0": 0.147, "X3": 0.143, "X2": 0.139, "X10": 0.135, "X4": 0.005,
+              "X6": 0.009, "X5": 0.153, "X9": 0.149, "X7": 0.08, "X8": 0.076}
+    cases.append(point("a21oi_2 B1 fall drawn-style split", a21oi, "B1", {"A1": 0, "A2": 1}, "fall", 1.372, 0.00091,
+                       only(a21oi, stated), "pFET groups at 0.007 and 0.151 V, nFETs high (design review, case 23)"))
+    o211 = "sky130_fd_sc_hd__o211ai_1"
+    stated = {"X4": 0.155, "X5": 0.005, "X7": 0.151, "X1": 0.07, "X0": 0.152, "X2": 0.148, "X3": 0.154, "X6": 0.145}
+    cases.append(point("o211ai_1 B1 rise drawn-style split", o211, "B1", {"A1": 0, "A2": 1, "C1": 1}, "rise", 1.372,
+                       0.00083, only(o211, stated), "nFET stack split, pFETs high (design review, case 23)"))
+
+    # clkinv_8 between sub-grid loads of the heavy end, with both types shifted
+    inverter = "sky130_fd_sc_hd__clkinv_8"
+    nfets = sorted((name for name, device in devices[inverter].items() if device["kind"] == "nfet"),
+                   key=lambda name: (len(name), name))
+    pfets = sorted((name for name, device in devices[inverter].items() if device["kind"] == "pfet"),
+                   key=lambda name: (len(name), name))
+    high_n = {name: round(0.155 - 0.001 * number, 4) for number, name in enumerate(nfets)}
+    high_p = {name: round(0.147 - 0.0008 * number, 4) for number, name in enumerate(pfets)}
+    low_p = {name: round(0.005 + 0.0006 * number, 4) for number, name in enumerate(pfets)}
+    cases.append(point("clkinv_8 A fall heavy load both types high", inverter, "A", {}, "fall", 0.59, 0.30,
+                       only(inverter, {**high_n, **high_p}), "slew difference between loads (design review, case 24)"))
+    cases.append(point("clkinv_8 A rise heavy load nFETs high", inverter, "A", {}, "rise", 0.59, 0.30,
+                       only(inverter, {**high_n, **low_p}), "slew difference between loads (design review, case 24)"))
     return cases
 
 

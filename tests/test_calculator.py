@@ -33,14 +33,16 @@ def side_tables(delay, slew_factor=1.5):
 
 
 def shift_side(side, differences, alone, participating):
-    """alone maps a group to its own delay differences at 0.08 V and 0.16 V, as two tables."""
+    """alone maps a group to its own delay differences at 0.08 V and 0.16 V with the other type at 0, and at
+    0.16 V with the other type at 0.16 V (the third table defaults to the second)."""
     zero = side_tables(constant(0.0))
     edges = {}
     for edge in ("rise", "fall"):
         edges[edge] = {"zero": zero,
                        "difference": {key: side_tables(table) for key, table in differences.items()},
-                       "alone": {name: {"0.08": side_tables(low), "0.16": side_tables(high)}
-                                 for name, (low, high) in alone.items()}}
+                       "alone": {name: {"0.08~0": side_tables(tables[0]), "0.16~0": side_tables(tables[1]),
+                                        "0.16~0.16": side_tables(tables[-1])}
+                                 for name, tables in alone.items()}}
     return {"side": side, "participating": participating, "alone": list(alone), **edges}
 
 
@@ -157,6 +159,21 @@ def test_correction_vanishes_when_every_group_of_a_type_has_one_shift():
                                                              "X3": 0.0})
 
     assert value["delay"] == pytest.approx(0.020 + 0.010, abs=1e-12)
+
+
+def test_cross_term_with_the_other_type_shifted():
+    # X0 alone adds 40 ps at 0.08 V and 100 ps at 0.16 V with the pFETs at 0, and 130 ps at 0.16 V with the
+    # pFETs at 0.16 V; X1+X4 adds nothing in any run
+    alone = {"X0": (constant(0.040), constant(0.100), constant(0.130)),
+             "X1+X4": (constant(0.0), constant(0.0), constant(0.0))}
+    calculator = make_calculator([({"B": 0}, FRESH, differences_of(lambda n, p: 0.0), alone, ALL)])
+    shifts = {"X0": 0.16, "X1": 0.0, "X4": 0.0, "X2": 0.04, "X3": 0.12}
+
+    value = calculator.side_value(0, 0, "rise", 0.1, 0.001, shifts)
+
+    # nFET mean 0.08 V, pFET mean 0.08 V. Own quadratic: 100 - 40 = 60 ps. Cross term: (130 - 100) ps over
+    # 0.16 V x 0.16 V, times 0.08 V x (0.16 - 0.08) V = 7.5 ps. The other group: 0 - 0 and no cross term.
+    assert value["delay"] == pytest.approx(0.020 + 0.060 + 0.0075, abs=1e-12)
 
 
 def test_type_with_no_group_taking_part_is_read_at_its_devices_mean():

@@ -35,7 +35,8 @@ def test_measure_lines_input_rise_output_fall():
     assert lines[0] == "meas tran delay trig v(A) val=0.9 rise=1 targ v(Y) val=0.9 fall=1"
     assert lines[1] == "meas tran slew trig v(Y) val=1.44 fall=1 targ v(Y) val=0.36 fall=1"
     assert lines[2] == "meas tran qvpwr integ i(vpwr) from=0 to=1.5n"
-    assert lines[-1].startswith('echo "point g0s0r_0.1227_0.0017 delay=$&delay slew=$&slew')
+    assert lines[-2].startswith('echo "point g0s0r_0.1227_0.0017 delay=$&delay slew=$&slew')
+    assert lines[-1] == "destroy all"
 
 
 def test_measure_lines_of_a_quiet_point_have_no_delay():
@@ -44,7 +45,7 @@ def test_measure_lines_of_a_quiet_point_have_no_delay():
     lines = measure_lines(point, "A", "Y", CORNER, Thresholds(), 1.5)
 
     assert not any("delay" in line for line in lines)
-    assert lines[-1] == f'echo "point {point.ident} qvpwr=$&qvpwr qvpb=$&qvpb qin=$&qin vend=$&vend"'
+    assert lines[-2] == f'echo "point {point.ident} qvpwr=$&qvpwr qvpb=$&qvpb qin=$&qin vend=$&vend"'
 
 
 def grid(first, second):
@@ -204,6 +205,22 @@ def test_point_control_sets_sources_and_load_by_alter():
     assert lines[2] == "alter @c_y[capacitance] = 2e-15"
     assert tstop_ns == pytest.approx(0.05 + 0.5 + 5 * 20.0e-3 * 7.0)
     assert lines[3] == f"tran {tstop_ns * 0.004:.6g}n {tstop_ns:.6g}n"
+
+
+def test_gate_sources_are_altered_only_where_they_change():
+    measure = {"input_delay_ns": 0.05, "sizing_resistance_kohm": 20.0, "parasitic_ff": 5.0,
+               "settle_constants": 5.0, "print_fraction": 0.004}
+    first = Point("p1", 0, 0, "A", "rise", "fall", 0.3, 0.002, (("X0", 0.08), ("X1", 0.0), ("X2", -0.16)))
+    second = Point("p2", 0, 0, "A", "rise", "fall", 0.5, 0.002, (("X0", 0.08), ("X1", -0.08), ("X2", -0.16)))
+    sources_now = {}
+
+    lines, _ = point_control(first, "A", {}, ["A"], "Y", CORNER, Thresholds(), measure, sources_now)
+    assert [line for line in lines if "vbti" in line] == ["alter @v.xdut.vbti_x0[dc] = 0.08",
+                                                          "alter @v.xdut.vbti_x2[dc] = -0.16"]
+
+    lines, _ = point_control(second, "A", {}, ["A"], "Y", CORNER, Thresholds(), measure, sources_now)
+    assert [line for line in lines if "vbti" in line] == ["alter @v.xdut.vbti_x1[dc] = -0.08"]
+    assert sources_now == {"X0": 0.08, "X1": -0.08, "X2": -0.16}
 
 
 def curved_run(curvature):

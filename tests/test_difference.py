@@ -1,7 +1,7 @@
 import pytest
 
-from clockwear.difference import (DifferenceError, alone_key, assemble, largest_zero_difference, level_key,
-                                  shift_settings, sub_grid)
+from clockwear.difference import (DifferenceError, alone_key, alone_runs, assemble, largest_zero_difference,
+                                  level_key, shift_settings, sub_grid)
 
 KIT_SLEWS = [0.01, 0.02, 0.05, 0.12, 0.3, 0.65, 1.5]
 KIT_LOADS = [0.0005, 0.0012, 0.0034, 0.0088, 0.0231, 0.0605, 0.1585]
@@ -32,10 +32,12 @@ def test_shift_settings_cover_nine_levels_and_each_group_alone():
 
     settings = dict(shift_settings(devices, [0.0, 0.08, 0.16], ["X0", "X1+X3"], groups))
 
-    assert len(settings) == 13
+    assert len(settings) == 15
     assert settings[level_key(0.16, 0.08)] == {"X0": 0.16, "X1": 0.16, "X2": 0.08, "X3": 0.16}
-    assert settings[alone_key("X1+X3", 0.16)] == {"X0": 0.0, "X1": 0.16, "X2": 0.0, "X3": 0.16}
-    assert settings[alone_key("X0", 0.08)] == {"X0": 0.08, "X1": 0.0, "X2": 0.0, "X3": 0.0}
+    assert settings[alone_key("X1+X3", 0.16, 0.0)] == {"X0": 0.0, "X1": 0.16, "X2": 0.0, "X3": 0.16}
+    assert settings[alone_key("X0", 0.08, 0.0)] == {"X0": 0.08, "X1": 0.0, "X2": 0.0, "X3": 0.0}
+    assert settings[alone_key("X0", 0.16, 0.16)] == {"X0": 0.16, "X1": 0.0, "X2": 0.16, "X3": 0.0}
+    assert alone_runs([0.0, 0.08, 0.16]) == [(0.08, 0.0), (0.16, 0.0), (0.16, 0.16)]
 
 
 def test_assemble_takes_differences_from_the_zero_point_of_the_same_deck():
@@ -53,9 +55,10 @@ def test_assemble_takes_differences_from_the_zero_point_of_the_same_deck():
                         delay = offset + 0.1 * dvn + 0.01 * dvp
                         values[f"{stem}_{level_key(dvn, dvp)}"] = {"delay": delay, "slew": 2 * delay,
                                                                     "energy": 0.0, "input_charge": 0.0}
-                for level, extra in ((0.08, 0.004), (0.16, 0.011)):
-                    values[f"{stem}_{alone_key('X0', level)}"] = {"delay": offset + extra, "slew": 2 * offset,
-                                                                  "energy": 0.0, "input_charge": 0.0}
+                for level, other, extra in ((0.08, 0.0, 0.004), (0.16, 0.0, 0.011), (0.16, 0.16, 0.02)):
+                    values[f"{stem}_{alone_key('X0', level, other)}"] = {"delay": offset + extra + 0.01 * other,
+                                                                         "slew": 2 * offset, "energy": 0.0,
+                                                                         "input_charge": 0.0}
     devices = {"X0": {"kind": "nfet"}, "X1": {"kind": "nfet"}}
 
     result = assemble("nokit", "tt_125C_1v80", [0.0, 0.08, 0.16], {"X0": ["X0"], "X1": ["X1"]}, devices, layout,
@@ -65,9 +68,11 @@ def test_assemble_takes_differences_from_the_zero_point_of_the_same_deck():
     fall = result["timing"][0]["sides"][0]["fall"]
     assert fall["zero"]["delay"][1][0] == pytest.approx(0.050 + 0.15 + 0.001)
     assert fall["difference"][level_key(0.16, 0.08)]["delay"][1][0] == pytest.approx(0.016 + 0.0008)
-    assert fall["alone"]["X0"]["0.08"]["delay"][0][1] == pytest.approx(0.004)
-    assert fall["alone"]["X0"]["0.16"]["slew"][0][1] == pytest.approx(0.0)
-    assert fall["alone"]["X0"]["0.16"]["delay"][1][1] == pytest.approx(0.011)
+    assert fall["alone"]["X0"]["0.08~0"]["delay"][0][1] == pytest.approx(0.004)
+    assert fall["alone"]["X0"]["0.16~0"]["slew"][0][1] == pytest.approx(0.0)
+    assert fall["alone"]["X0"]["0.16~0"]["delay"][1][1] == pytest.approx(0.011)
+    # the run with the pFETs at 0.16 V is taken from the point with the nFETs at 0 and the pFETs at 0.16 V
+    assert fall["alone"]["X0"]["0.16~0.16"]["delay"][1][1] == pytest.approx(0.020)
     rise = result["timing"][0]["sides"][0]["rise"]
     assert rise["zero"]["delay"][0][0] == pytest.approx(0.030 + 0.01 + 0.001)
     assert level_key(0, 0) not in rise["difference"]

@@ -39,8 +39,14 @@ finger_spread_v = 0.01
 # scatter between the two netlists reached 0.15% (a21oi_2 rise slew at 0.023 ns and 0.5 fF)
 zero_limit_pct = 0.5
 zero_limit_ps = 0.5
-# loads that join a pin's sub-grid because a check missed at a skipped kit load, in pF
-added_loads = {}
+
+# loads that join a pin's sub-grid, in pF, because the shift difference interpolated across them missed
+# 5% or 2 ps at the 0.16 V shift corners (design review, case 24)
+[shift.added_loads]
+sky130_fd_sc_hd__nor2_1 = { A = [0.0377818], B = [0.0377818] }
+sky130_fd_sc_hd__a21oi_2 = { B1 = [0.00820343, 0.0529678] }
+sky130_fd_sc_hd__o211ai_1 = { B1 = [0.0338856], C1 = [0.0338856] }
+sky130_fd_sc_hd__clkinv_8 = { A = [0.0253516, 0.2205625, 0.347293] }
 
 [validation]
 unseen = "tests/cases/unseen_shifts.toml"

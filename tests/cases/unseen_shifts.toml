@@ -1369,3 +1369,80 @@ slew_ns = 1.2
 load_pf = 0.0008
 side = {A1 = 1, S = 0}
 shifts_v = {X0 = 0.01, X1 = 0.01, X2 = 0.01, X3 = 0.15, X4 = 0.01, X5 = 0.01, X6 = 0.01, X7 = 0.01, X8 = 0.01, X9 = 0.01}
+
+[[point]]
+name = "a21oi_2 A1 rise held pair high with pFETs"
+cell = "sky130_fd_sc_hd__a21oi_2"
+pin = "A1"
+case = "held nFET pair and every pFET at 0.16 V, switching pair at 0 (design review, case 23)"
+input_edge = "rise"
+slew_ns = 1.5
+load_pf = 0.0005
+side = {A2 = 1, B1 = 0}
+shifts_v = {X0 = 0.16, X1 = 0.0, X2 = 0.0, X3 = 0.16, X4 = 0.16, X5 = 0.16, X6 = 0.16, X7 = 0.16, X8 = 0.16, X9 = 0.16, X10 = 0.0, X11 = 0.0}
+
+[[point]]
+name = "a21oi_2 B1 fall pFET split with nFETs"
+cell = "sky130_fd_sc_hd__a21oi_2"
+pin = "B1"
+case = "X5+X9 and every nFET at 0.16 V, X4+X6 at 0 (design review, case 23)"
+input_edge = "fall"
+slew_ns = 1.5
+load_pf = 0.0005
+side = {A1 = 0, A2 = 1}
+shifts_v = {X0 = 0.16, X1 = 0.16, X2 = 0.16, X3 = 0.16, X4 = 0.0, X5 = 0.16, X6 = 0.0, X7 = 0.0, X8 = 0.0, X9 = 0.16, X10 = 0.16, X11 = 0.16}
+
+[[point]]
+name = "a21oi_2 A1 rise drawn-style split"
+cell = "sky130_fd_sc_hd__a21oi_2"
+pin = "A1"
+case = "nFET pairs at 0.153 and 0.007 V, pFETs high (design review, case 23)"
+input_edge = "rise"
+slew_ns = 1.372
+load_pf = 0.00091
+side = {A2 = 1, B1 = 0}
+shifts_v = {X0 = 0.155, X1 = 0.082, X2 = 0.005, X3 = 0.151, X4 = 0.15, X5 = 0.153, X6 = 0.154, X7 = 0.146, X8 = 0.142, X9 = 0.149, X10 = 0.009, X11 = 0.077}
+
+[[point]]
+name = "a21oi_2 B1 fall drawn-style split"
+cell = "sky130_fd_sc_hd__a21oi_2"
+pin = "B1"
+case = "pFET groups at 0.007 and 0.151 V, nFETs high (design review, case 23)"
+input_edge = "fall"
+slew_ns = 1.372
+load_pf = 0.00091
+side = {A1 = 0, A2 = 1}
+shifts_v = {X0 = 0.147, X1 = 0.155, X2 = 0.139, X3 = 0.143, X4 = 0.005, X5 = 0.153, X6 = 0.009, X7 = 0.08, X8 = 0.076, X9 = 0.149, X10 = 0.135, X11 = 0.151}
+
+[[point]]
+name = "o211ai_1 B1 rise drawn-style split"
+cell = "sky130_fd_sc_hd__o211ai_1"
+pin = "B1"
+case = "nFET stack split, pFETs high (design review, case 23)"
+input_edge = "rise"
+slew_ns = 1.372
+load_pf = 0.00083
+side = {A1 = 0, A2 = 1, C1 = 1}
+shifts_v = {X0 = 0.152, X1 = 0.07, X2 = 0.148, X3 = 0.154, X4 = 0.155, X5 = 0.005, X6 = 0.145, X7 = 0.151}
+
+[[point]]
+name = "clkinv_8 A fall heavy load both types high"
+cell = "sky130_fd_sc_hd__clkinv_8"
+pin = "A"
+case = "slew difference between loads (design review, case 24)"
+input_edge = "fall"
+slew_ns = 0.59
+load_pf = 0.3
+side = {}
+shifts_v = {X0 = 0.155, X1 = 0.147, X2 = 0.154, X3 = 0.153, X4 = 0.1462, X5 = 0.1454, X6 = 0.1446, X7 = 0.152, X8 = 0.1438, X9 = 0.151, X10 = 0.143, X11 = 0.1422, X12 = 0.15, X13 = 0.1414, X14 = 0.1406, X15 = 0.149, X16 = 0.1398, X17 = 0.139, X18 = 0.1382, X19 = 0.148}
+
+[[point]]
+name = "clkinv_8 A rise heavy load nFETs high"
+cell = "sky130_fd_sc_hd__clkinv_8"
+pin = "A"
+case = "slew difference between loads (design review, case 24)"
+input_edge = "rise"
+slew_ns = 0.59
+load_pf = 0.3
+side = {}
+shifts_v = {X0 = 0.155, X1 = 0.005, X2 = 0.154, X3 = 0.153, X4 = 0.0056, X5 = 0.0062, X6 = 0.0068, X7 = 0.152, X8 = 0.0074, X9 = 0.151, X10 = 0.008, X11 = 0.0086, X12 = 0.15, X13 = 0.0092, X14 = 0.0098, X15 = 0.149, X16 = 0.0104, X17 = 0.011, X18 = 0.0116, X19 = 0.148}

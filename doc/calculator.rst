@@ -1,0 +1,208 @@
+Delay calculator
+================
+
+The calculator turns the threshold shift of every transistor of a cell into aged delay, slew, internal
+energy and input charge on the Liberty grid of tt_125C_1v80. It adds to the fresh table of each side state
+a shift difference, read from a table over slew, load and one shift of each device type, and a correction
+for each transistor group whose shift differs from the mean of its type:
+
+.. code-block:: text
+
+   value = fresh(s, c) + D(s, c, m_n, m_p)
+           + sum over g of [E_g(s, c, dV_g) - E_g(s, c, m_g) + K_g(s, c) m_o (dV_g - m_g)]
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Meaning
+   * - s, c
+     - input slew (ns) and output load (pF)
+   * - fresh
+     - the fresh table of the side state at tt_125C_1v80, bilinear over its full axes
+   * - D
+     - the shift difference d(dVn, dVp) - d(0, 0) with dVn on every nFET and dVp on every pFET, bilinear
+       over the sub-grid and quadratic along each shift axis
+   * - m_n, m_p
+     - the plain mean of the group shifts of each type over the groups that take part in the side state
+   * - dV_g
+     - the mean shift of the devices of group g
+   * - m_g, m_o
+     - the mean of the type of group g, and of the other type
+   * - E_g
+     - the own difference of group g, d(g alone at x) - d(0, 0) with the other type at 0, a quadratic through
+       0, 0.08 and 0.16 V and bilinear over the sub-grid
+   * - K_g
+     - the change of E_g(0.16 V) when the other type is at 0.16 V as well, divided by (0.16 V)^2
+
+Every side state of a timing group is evaluated on its own tables, and the slowest (largest delay) is kept
+in each entry, with its slew and energy, as in the fresh tables. Where every group of a type carries the
+same shift the correction vanishes. Where the groups of a type act additively it is exact at the shift
+levels, and K_g carries the dependence of a group's own difference on the other type's shift to first order
+in each. The correction is taken only for the groups of a type that has two or more groups taking part in
+the side state.
+
+Shift runs
+----------
+
+``python -m clockwear difference`` runs the shift points of every cell at tt_125C_1v80, the fresh corner
+that the aged corners are based on. The netlist is the extracted one with a gate source in series with
+every device (doc/ageing.rst, Gate sources), written at 0 V to ``build/sources/CORNER/CELL.spice``. Each
+point sets every source with ``alter @v.xdut.vbti_xN[dc]``, next to the input ramps and the load, so that
+one deck of up to 1200 points and one model load serve many shift points. Stop time, print step, measures
+and the settle check are those of the fresh points (doc/characterisation.rst, Transient measurement).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Shifts
+     - Points of every side state and input edge
+   * - shift difference
+     - dVn and dVp in 0, 0.08 and 0.16 V, (0, 0) included
+     - sub-grid x 9
+   * - own difference
+     - one group at 0.08 V and at 0.16 V with the rest at 0 V, and at 0.16 V with the other type at 0.16 V
+     - sub-grid x 3 for each group of a type with two or more groups taking part
+
+The sub-grid holds every slew index and every other load index of the kit's table of the same arc at
+tt_100C_1v80, both ends kept (indices 0, 2, 4 and 6 of seven). It is taken from the kit's indices, never
+from the fresh axes with their added rows, so its ends are the table's ends. The loads listed under
+``[shift.added_loads]`` in clockwear.toml join a pin's sub-grid. Each was found by a run at every skipped
+load at the 0.16 V corners, where the shift difference interpolated across it missed 5% or 2 ps (design
+review, case 24).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and pin
+     - Added loads (pF)
+   * - nor2_1 A and B
+     - 0.0377818
+   * - a21oi_2 B1
+     - 0.00820343, 0.0529678
+   * - o211ai_1 B1 and C1
+     - 0.0338856
+   * - clkinv_8 A
+     - 0.0253516, 0.2205625 (a load that the probes added to the fresh table), 0.347293
+
+The points of one shift setting follow each other in a deck, and a source is altered only when its value
+changes, because each ``alter`` of a source costs about a millisecond. 300 a21oi_2 points took 36.3 s of
+CPU when every source was set at every point and 31.6 s when none was.
+
+D and E_g are formed from points of one deck at the same slew and load, so D(0, 0) is zero. E_g with the
+other type at 0.16 V is taken from the point with its own type at 0 and the other type at 0.16 V. The zero-shift
+run of each point must repeat the fresh table's value within 0.5% or 0.5 ps (``zero_limit_pct`` and
+``zero_limit_ps``), and the step fails otherwise. The furthest point is printed for every cell. Delay, slew,
+internal energy and input charge are kept, so that the aged corners' internal power and pin capacitance can
+be read like delay. The result is ``build/differences/CORNER/CELL.json``.
+
+Taking part and groups
+----------------------
+
+Whether a device takes part in a side state is read from the two DC states of the states step, with the
+related pin low and high, by logic level (a net above vdd/2 is high).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Rule
+   * - active device
+     - its gate changes level between the two states, or it conducts in both (nFET gate high, pFET gate low)
+   * - switching node
+     - the output, or an internal net that drives a gate, whose level changes
+   * - taking part
+     - an active device reached from a switching node through active devices, stopping at rails, ports and
+       other stage nodes
+
+Conduction is judged by the gate level and not by Vgs, because a device in a floating stack has almost no
+Vgs in the DC state (xnor2_1 X4 with A and B low) and conducts as soon as its partner turns on. A reached
+device whose far end is blocked by an off device takes part as well, because it carries that node's charge
+(mux2i_1 X3, with A0 rising, A1 high and S low, joins Y to a node whose path to ground is off). A device whose
+gate toggles but which is reached from no switching node takes no part (xnor2_1 X5 and X6 when A toggles
+with B low).
+
+A group is one logical transistor: the devices of one type whose gate, source and drain nets are the same.
+Two internal nets count as the same where they connect alike. The nets are labelled by refinement: ports
+keep their names, and an internal net's label is formed from the type, gate label and far-end label of
+every device whose channel touches it and the type and channel labels of every device it gates, until the
+number of labels stops changing. The two A1 nFETs of a21oi_2 end on ``a_114_47#`` and ``a_285_47#``, both
+the middle of an A1-A2 stack, so X2 and X10 form one group. The B-gated nFETs of xnor2_1, X3 in the output
+stage and X2 in the first stage, form two.
+
+A group's shift is the mean of its devices' shifts. The fingers of one transistor see the same stress, and
+the age step gives them the same shift. A group whose devices' shifts lie more than 0.01 V apart
+(``finger_spread_v``) is refused, because the mean then misses (four clkinv_8 nFETs at 0.15 V and four at
+0.01 V gave -10.4%).
+
+Interpolation and range
+-----------------------
+
+The fresh value is bilinear over the full fresh axes of the side state, as OpenSTA interpolates. D and E_g
+are bilinear over the sub-grid. D is quadratic along each shift axis, through 0, 0.08 and 0.16 V, and the
+two axes form a tensor product over the nine points. Nothing is extrapolated. A shift outside 0 to 0.16 V,
+or a slew or load outside the table, is an error that names the cell, the arc with its side state, and the
+value.
+
+Command
+-------
+
+``python -m clockwear calculate`` reads, for every aged corner, the shifts that the age step wrote for its
+use (``build/shifts/CORNER/CELL.json``), and writes the aged tables on the fresh grid of its base corner to
+``build/aged/CORNER/CELL.json``. A shifts file must name exactly the devices of the cell, each with a number
+of volts. A missing, unread or garbled file is an error.
+
+Unseen shifts
+-------------
+
+``python -m clockwear validate`` runs every point of ``tests/cases/unseen_shifts.toml`` in ngspice with
+every device's own gate source, and compares delay and slew with the calculator for the same side state.
+A point passes when the error is at most 5% of the ngspice value or 2 ps, whichever is larger. The worst
+point of every arc class (output edge, quantity and timing sense) is written, and the step fails when any
+point misses. This gate is never put on signoff's pending list.
+
+The list was written once by ``scripts/draw_unseen.py`` with seed 20261220 and is committed with it. Each
+cell has 20 drawn points, spread over its arcs, with a slew and a load between 15% and 85% of a random
+sub-grid interval. Every group gets a shift from 0.005 to 0.155 V (none within 4 mV of 0.08 V), the
+fingers of a group within 8 mV of it, and no two devices of a point share a value. The named cases hold the
+shifts of the design review:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Named case
+     - Shifts
+     - Design review case
+   * - a21oi_2 A1 rise (A2 high, B1 low), 1.5 ns
+     - switching pair X2, X10 and held pair X0, X3 at (0.03, 0.13) V and (0.13, 0.03) V
+     - 8
+   * - xnor2_1 B rise, 1.5 ns, 2.8 fF, A low and A high
+     - the kit's X3, X4, X5, X8, X9 (X5, X3, X2, X9, X4 extracted) at 0.06, 0.13, 0.03, 0.11, 0.09 V
+     - 17
+   * - xnor2_1 A rise with B low and B high, mux2i_1 A0 rise, mux2i_1 S fall
+     - drawn
+     - 7
+   * - xnor2_1 B rise with A high, B fall with A low
+     - the two pFET groups at 0.02 V and 0.15 V
+     - 15
+   * - nor2_1 B rise (A low), 1.5 ns, 0.5 fF
+     - drawn; the fresh fall delay is near zero
+     - 13
+   * - a21oi_2 A1 fall and rise, mux2i_1 S fall, 1.5 ns, lightest load
+     - one group at 0.16 V, every other device at 0
+     - 22
+   * - mux2i_1 A0 rise (A1 high, S low), 1.2 ns, 0.8 fF
+     - X3 at 0.15 V, every other device at 0.01 V
+     - 20
+   * - a21oi_2 A1 rise and B1 fall, o211ai_1 B1 rise, at 1.5 ns or 1.372 ns and light loads
+     - one type split between its groups, the other type near 0.16 V
+     - 23
+   * - clkinv_8 A fall and rise, 0.59 ns, 0.3 pF
+     - nFETs near 0.15 V, pFETs near 0.14 V or near 0.01 V
+     - 24
+
+Results
+-------
+
+@RESULTS@

@@ -4,12 +4,14 @@ clock-wear is a delay calculator for aged standard cells of the sky130_fd_sc_hd 
 cell from the kit's layout with Magic, characterises it in ngspice with the kit's combined device models,
 and writes Liberty files whose header is read from the kit's own. The ageing laws of a model card turn a
 use profile into a threshold shift on every transistor, which the aged netlists carry as a source in
-series with each gate. Later releases add the aged arc delays, one Liberty file per use, and an SDF and
-SPEF for the ring oscillator path. Every number in a written table comes from the project's own ngspice
-runs.
+series with each gate. The delay calculator turns those shifts into aged arc delays and slews at 125 C,
+from shift differences and each transistor group's own differences that the project runs in ngspice, and
+a fixed list of unseen shift points judges it against direct runs. Later releases add one Liberty file per
+use and an SDF and SPEF for the ring oscillator path. Every number in a written table comes from the
+project's own ngspice runs.
 
-The method is described in [doc/characterisation.rst](doc/characterisation.rst) and
-[doc/ageing.rst](doc/ageing.rst), and the findings of the design review with their fixes and tests in
+The method is described in [doc/characterisation.rst](doc/characterisation.rst),
+[doc/ageing.rst](doc/ageing.rst) and [doc/calculator.rst](doc/calculator.rst), and the findings of the design review with their fixes and tests in
 [doc/design_review.rst](doc/design_review.rst).
 
 ## Set-up
@@ -26,8 +28,10 @@ make liberty
 ```
 
 The test command also builds the Verilog model into `build/verilog/`, the aged netlists and shifts of
-every use into `build/netlists/CORNER/` and `build/shifts/CORNER/` and the fitting study into
-`build/reports/fit/`, runs the tests, runs `signoff` and writes the kit report into `build/reports/`:
+every use into `build/netlists/CORNER/` and `build/shifts/CORNER/`, the fitting study into
+`build/reports/fit/`, the shift runs into `build/differences/` and the aged tables of every use into
+`build/aged/`, runs the unseen-shift gate, the tests and `signoff`, and writes the reports into
+`build/reports/`:
 
 ```
 make check
@@ -46,8 +50,11 @@ project names (numpy, scipy, liberty-parser, matplotlib, lmfit, pytest) is serve
 | `python -m clockwear verilog` | one Verilog file of the kit's primitives and cell models, with the project's specify delays |
 | `python -m clockwear age` | shifts and aged netlists of every aged corner |
 | `python -m clockwear fit` | fitting study of the power law and the A-G law |
+| `python -m clockwear difference` | shift differences and each group's own differences at 125 C |
+| `python -m clockwear calculate` | aged tables of every aged corner from the shifts of its use |
+| `python -m clockwear validate` | the unseen-shift gate: direct runs against the calculator, with histograms per arc class |
 | `python -m clockwear report` | kit medians and error histograms per arc class, read from signoff's report |
-| `make publish` | copies the libraries, the kit report and its plots of the last build to the committed samples |
+| `make publish` | copies the libraries, the kit and unseen-shift reports and their plots of the last build to the committed samples |
 
 ## Sign-off
 
