@@ -1,7 +1,8 @@
 import json
 
 from . import grid, kitlib
-from .characterise import EDGES, SIDE_QUANTITIES, Point, output_edge, plan_cell, point_values, simulate
+from .characterise import (EDGES, SIDE_QUANTITIES, Point, leakage_by_state, output_edge, plan_cell, point_values,
+                           simulate)
 from .deck import SUPPLIES
 from .gates import SIGN, add_gate_sources
 from .measure import Thresholds
@@ -186,7 +187,7 @@ def run_difference(config, pool, corners, cells):
     results = simulate(config, pool, plans)
     summary = []
     for (corner, cell, arcs, points, thresholds, _), (states, groups, layout), raw in zip(plans, layouts, results):
-        leakage = {tuple(sorted(row["inputs"].items())): row["leakage_nw"] for row in states["vectors"]}
+        leakage = leakage_by_state(states)
         values = {point.ident: point_values(point, raw[point.ident], corner, arcs, leakage, config.measure, thresholds)
                   for point in points}
         result = assemble(cell, corner.name, levels, groups, states["devices"], layout, values,

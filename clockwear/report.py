@@ -88,14 +88,19 @@ def assign_senses(rows, tables):
     return rows
 
 
-def histograms(rows):
-    """Counts of signed errors per arc class (table and timing sense) in 2.5% bins; the outer bins are open."""
+def binned(rows, key, value, edges):
+    """Counts per class of the values between increasing edges; the two outer bins take everything beyond."""
     classes = {}
     for row in rows:
-        counts = classes.setdefault((row["table"], row["timing_sense"]), [0] * (len(HISTOGRAM_EDGES) + 1))
-        position = sum(row["signed_pct"] >= edge for edge in HISTOGRAM_EDGES)
-        counts[position] += 1
+        counts = classes.setdefault(key(row), [0] * (len(edges) + 1))
+        counts[sum(value(row) >= edge for edge in edges)] += 1
     return classes
+
+
+def histograms(rows):
+    """Counts of signed errors per arc class (table and timing sense) in 2.5% bins; the outer bins are open."""
+    return binned(rows, lambda row: (row["table"], row["timing_sense"]), lambda row: row["signed_pct"],
+                  HISTOGRAM_EDGES)
 
 
 def class_summary(rows):

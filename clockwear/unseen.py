@@ -4,9 +4,10 @@ import tomllib
 
 from . import grid, kitlib
 from .calculator import CellCalculator, checked_shifts
-from .characterise import EDGES, Point, output_edge, point_values, simulate
+from .characterise import EDGES, Point, leakage_by_state, output_edge, point_values, simulate
 from .gates import SIGN
 from .measure import Thresholds
+from .report import binned
 
 POINT_KEYS = {"name", "cell", "pin", "side", "input_edge", "slew_ns", "load_pf", "shifts_v", "case"}
 JUDGED = ("delay", "slew")
@@ -89,12 +90,7 @@ def worst_by_class(rows):
 
 def histogram(rows):
     """Counts of signed percent errors per class in BINS_PCT; the outer bins take everything beyond."""
-    counts = {}
-    for row in rows:
-        bins = counts.setdefault(row["class"], [0] * (len(BINS_PCT) + 1))
-        position = sum(row["error_pct"] >= edge for edge in BINS_PCT)
-        bins[position] += 1
-    return counts
+    return binned(rows, lambda row: row["class"], lambda row: row["error_pct"], BINS_PCT)
 
 
 def histogram_csv(counts):
@@ -181,7 +177,7 @@ def run_unseen(config, pool, corner, cells):
     for plan, prepared, raw in zip(plans, members, simulate(config, pool, plans)):
         corner, cell, arcs, _, _, _ = plan
         states = json.loads(config.states(corner.name, cell).read_text())
-        leakage = {tuple(sorted(row["inputs"].items())): row["leakage_nw"] for row in states["vectors"]}
+        leakage = leakage_by_state(states)
         for entry, located, sense, calculated, point in prepared:
             simulated = point_values(point, raw[point.ident], corner, arcs, leakage, config.measure, thresholds)
             rows += compare(entry, located, sense, calculated, simulated, limits)
@@ -208,5 +204,5 @@ def plot_histograms(rows, corner, path):
         place.axis("off")
     figure.suptitle(f"Unseen-shift errors at {corner}, per arc class (outer bins open)", fontsize=9)
     figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    figure.savefig(path, dpi=100, metadata={"Software": None})
     plt.close(figure)

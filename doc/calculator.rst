@@ -205,4 +205,137 @@ shifts of the design review:
 Results
 -------
 
-@RESULTS@
+The figures come from the ``.ci/run`` of commit d4631ec on a clean clone with an empty HOME on 2 cores
+(``taskset -c 0,1``, 1,564 s wall). Every one of the 142 points passed. The worst point of each class:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class (output edge, quantity, sense)
+     - Points
+     - Worst point
+     - Error
+     - Bound
+   * - fall delay negative_unate
+     - 65
+     - mux2i_1 A0 rise X3 to a blocked node
+     - -4.83% (-3.43 ps)
+     - 3.55 ps
+   * - fall delay positive_unate
+     - 9
+     - xnor2_1 drawn 12
+     - -1.70% (-3.78 ps)
+     - 11.10 ps
+   * - fall slew negative_unate
+     - 65
+     - nor2_1 drawn 15
+     - +3.87% (+2.07 ps)
+     - 2.67 ps
+   * - fall slew positive_unate
+     - 9
+     - xnor2_1 drawn 19
+     - -1.74% (-0.97 ps)
+     - 2.79 ps
+   * - rise delay negative_unate
+     - 59
+     - clkinv_8 drawn 17
+     - -3.44% (-1.78 ps)
+     - 2.59 ps
+   * - rise delay positive_unate
+     - 9
+     - xnor2_1 B rise A=1 kit nFETs
+     - -1.22% (-3.26 ps)
+     - 13.40 ps
+   * - rise slew negative_unate
+     - 59
+     - clkinv_8 drawn 3
+     - +3.69% (+23.39 ps)
+     - 31.70 ps
+   * - rise slew positive_unate
+     - 9
+     - xnor2_1 B rise A=1 pFET spread
+     - +0.35% (+0.37 ps)
+     - 5.33 ps
+
+The worst point of each cell, as a share of its bound:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Points
+     - Worst point
+     - Error
+     - Share of the bound
+   * - nor2_1
+     - 21
+     - nor2_1 drawn 16, delay
+     - -4.04% (-7.64 ps)
+     - 0.81
+   * - a21oi_2
+     - 28
+     - a21oi_2 A1 rise drawn-style split, delay
+     - -3.34% (-2.64 ps)
+     - 0.67
+   * - o211ai_1
+     - 21
+     - o211ai_1 drawn 15, delay
+     - -2.87% (-8.33 ps)
+     - 0.57
+   * - mux2i_1
+     - 24
+     - mux2i_1 A0 rise X3 to a blocked node, delay
+     - -4.83% (-3.43 ps)
+     - 0.97
+   * - xnor2_1
+     - 26
+     - xnor2_1 drawn 1, delay
+     - -2.20% (-4.05 ps)
+     - 0.44
+   * - clkinv_8
+     - 22
+     - clkinv_8 drawn 3, slew
+     - +3.69% (+23.39 ps)
+     - 0.74
+
+The mux2i_1 case of design review case 20 has the least margin. Part of every error is the fresh table's
+own interpolation at the point, which the drawn points, lying between grid points, include. The histograms
+per class are ``doc/unseen_errors_tt_125C_1v80.png``, and the counts in 0.5% bins are in
+``reports/unseen/histograms.csv`` beside the class summary ``reports/unseen/classes.csv``. Both are copies
+of that build made by ``make publish``.
+
+.. image:: unseen_errors_tt_125C_1v80.png
+
+In the same run the shift runs took 35,658 transients in 31 model loads, 1,783 s of ngspice CPU and 929 s
+wall on 2 cores. The zero-shift runs stayed within 24% of their bound of the fresh tables (a21oi_2,
+0.121 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Transients
+     - Group edges run alone
+   * - nor2_1
+     - 2,100
+     - 8
+   * - a21oi_2
+     - 6,888
+     - 34
+   * - o211ai_1
+     - 11,508
+     - 68
+   * - mux2i_1
+     - 8,400
+     - 64
+   * - xnor2_1
+     - 5,880
+     - 46
+   * - clkinv_8
+     - 882
+     - 0
+
+The shifts that the three library uses give are far smaller than the grid. In the same build the age step
+gives every nFET of nor2_1 at most 4.83 mV after ten years and every pFET none. At the middle index of
+each nor2_1 table the calculator then moves the fall delay by +0.57 ps (A, 0.122 ns, 6.7 fF) and +1.18 ps
+(B, 0.282 ns, 6.7 fF), and the rise delay by +0.02 ps and -0.16 ps.

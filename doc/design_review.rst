@@ -110,8 +110,8 @@ column says so and names the cover that is planned with it.
      - The named unseen points on xnor2_1 (A rising with B low and with B
        high) and mux2i_1 (A0 rising, S falling) in
        ``tests/cases/unseen_shifts.toml``, with a different shift on every
-       device. In the ``.ci/run`` of commit 66478ca the worst of them was -0.89% (mux2i_1 S fall
-       delay, -2.96 ps), and the xnor2_1 A rise case with B low gave
+       device. In the ``.ci/run`` of commit d4631ec the worst of them was -1.24% (mux2i_1 S fall
+       delay, -4.14 ps), and the xnor2_1 A rise case with B low gave
        -1.06% on delay against the -7.8% of the case. The rule of taking
        part is in doc/calculator.rst, Taking part and groups, and its tests
        in ``tests/test_participation.py``.
@@ -125,8 +125,8 @@ column says so and names the cover that is planned with it.
        group's own difference from a run that shifts it alone is added
        (findings 15 and 22).
      - The named a21oi_2 unseen points with (0.03, 0.13) V and
-       (0.13, 0.03) V on the switching and held pairs. In the ``.ci/run`` of commit 66478ca they gave
-       -0.70% and -1.35% on delay and -1.25% and -1.41% on slew.
+       (0.13, 0.03) V on the switching and held pairs. In the ``.ci/run`` of commit d4631ec they gave
+       -2.37% and -1.28% on delay and -1.49% and -1.40% on slew.
    * - 9
      - The quasi-static AC form keeps 0.67 of the DC EAD at 1 kHz and gives a
        GD share of 63% at 10 years, against over 80% in Section V of
@@ -153,8 +153,9 @@ column says so and names the cover that is planned with it.
      - CI prints the points, the decks (one model load each) and the ngspice
        CPU time of every stage. In the ``.ci/run`` of commit ad68f25 the fresh
        grids of six cells at three corners took 10,374 transients in 36 model loads (748 s of ngspice CPU, 382 s wall), and the probes
-       1,766 transients in 36 model loads (357 s, 192 s), on 2 cores. The shift-difference sub-grid is not built
-       yet, and neither are the unseen points that will judge it.
+       1,766 transients in 36 model loads (357 s, 192 s), on 2 cores. The shift difference was later built
+       on a 7 x 4 sub-grid of every slew and every other load (finding 16), and its CPU time is in
+       finding 25.
    * - 11
      - No tt Liberty at 125 C is shipped, and the load indices differ between
        25 C and 100 C, so the 125 C grid had no defined source.
@@ -214,8 +215,8 @@ built yet, so the rule stands in the description of that part in
        may stay for slew, which is always positive.
      - The calculator adds an interpolated difference to the fresh table
        (doc/calculator.rst). The named unseen point nor2_1 B rising at
-       1.5 ns and the lightest load (0.5 fF) gave +1.49 ps (1.40%) on delay
-       in the ``.ci/run`` of commit 66478ca, and ``tests/test_calculator.py`` checks the difference
+       1.5 ns and the lightest load (0.5 fF) gave -0.55 ps (-0.52%) on delay
+       in the ``.ci/run`` of commit d4631ec, and ``tests/test_calculator.py`` checks the difference
        form at a point between grid shifts against a hand calculation.
    * - 14
      - The card's threshold shift is not scaled to the sky130 oxide. Equal
@@ -249,8 +250,8 @@ built yet, so the rule stands in the description of that part in
        over the sub-grid loads as well as slews.
      - ``tests/test_calculator.py`` works a two-group case of opposite signs
        by hand. The named unseen points on xnor2_1 with its pFET groups at
-       0.02 V and 0.15 V gave -1.00% (B rise, A high) and +0.40% (B fall, A
-       low) on delay in the ``.ci/run`` of commit 66478ca. The sensitivity form of this fix was later
+       0.02 V and 0.15 V gave -1.02% (B rise, A high) and +0.30% (B fall, A
+       low) on delay in the ``.ci/run`` of commit d4631ec. The sensitivity form of this fix was later
        replaced by each group's own difference (finding 22).
 
 Review of the changed calculator and ageing sections
@@ -284,11 +285,9 @@ accepted, and the architecture was fixed.
        (7 x 4), from the kit's own seven indices. A skipped load that misses
        joins the sub-grid.
      - The unseen-shift gate, whose 120 drawn points all lie between
-       sub-grid loads and slews. In the ``.ci/run`` of commit 66478ca every class passed, and the
-       worst point was clkinv_8 fall delay at 0.811 ns and 20.5 fF, -4.73%
-       (-5.26 ps), of which about -1.9% is the fresh table's own
-       interpolation at that point. No load was added to a sub-grid.
-       signoff's aged arcs items come with the aged libraries.
+       sub-grid loads and slews, and the loads that finding 24 added. In the
+       ``.ci/run`` of commit d4631ec every class passed (doc/calculator.rst,
+       Results). signoff's aged arcs items come with the aged libraries.
    * - 17
      - Groups formed by gate node and type merge different transistors. In
        xnor2_1 the nFETs X4 (output stage) and X5 (first stage, stacked on
@@ -301,8 +300,8 @@ accepted, and the architecture was fixed.
        with the same gate, source and drain nets.
      - Groups are found by net labels (doc/calculator.rst, Taking part and
        groups), tested in ``tests/test_participation.py`` on the kit's
-       netlists. The named unseen points with the case's shifts gave +0.94%
-       (A low) and +1.43% (A high) on delay in the ``.ci/run`` of commit 66478ca. The age step gives
+       netlists. The named unseen points with the case's shifts gave -0.11%
+       (A low) and -1.22% (A high) on delay in the ``.ci/run`` of commit d4631ec. The age step gives
        X4 and X5 their own duty factors.
    * - 18
      - By the architecture's own rule the sensitivity runs are about 3,000
@@ -319,7 +318,8 @@ accepted, and the architecture was fixed.
        400 points, and each point now sets its sources by ``alter``, so that
        the model cards are not evaluated again at each point. CI prints the
        points, model loads and CPU time of every stage, and the whole
-       ``.ci/run`` of commit ad68f25 took 728 s on 2 cores.
+       ``.ci/run`` of commit ad68f25 took 728 s on 2 cores. With the shift
+       runs, the ``.ci/run`` of commit d4631ec took 1,564 s (finding 25).
    * - 19
      - Under the dVth-in-mV fault the card's shift, a thousand times too
        large, passes the card overdrive (about 0.27 V at 125 C) within the
@@ -334,3 +334,107 @@ accepted, and the architecture was fixed.
      - ``tests/test_stress.py`` runs a shift past the overdrive to its stop
        and a case just short of it. The ``[[fault]]`` entry mv_for_v is
        caught by ``tests/test_age.py``.
+
+Review of the rules of taking part, groups and the correction
+--------------------------------------------------------------
+
+Building the calculator changed the architecture in four places: which devices take part in a side state,
+how fingers form one group, the correction for groups away from their type's mean, and the shift runs that
+feed it. Two reviews followed, each by one reviewer who had only the specification and the changed
+architecture and worked cases in ngspice on the project's netlists at 125 C. The first found cases 20 to
+22 in the version with a linear correction. The second found cases 23 to 25 in the version with each
+group's own quadratic difference. All six were accepted and fixed as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Taking part was limited to paths from a switching node to a rail. On
+       mux2i_1 (A0 rising, A1 high, S low, 1.5 ns, 0.5 fF) X3 conducts and
+       joins Y to a node whose path to ground is off. With X3 alone at
+       0.16 V ngspice gives 45.06 ps and the calculator 53.76 ps (+19.3%).
+       The sweep of every left-out device found eight more such devices in
+       mux2i_1, a21oi_2, o211ai_1 and xnor2_1.
+     - high
+     - Every active device reached from a switching node through active
+       devices takes part, also where its far end is blocked
+       (doc/calculator.rst, Taking part and groups).
+     - ``tests/test_participation.py`` (a21oi_2 B1 with the A1 nFETs on a
+       blocked node). The named unseen point with X3 at 0.15 V and every
+       other device at 0.01 V (1.2 ns, 0.8 fF) gave -4.83% (-3.43 ps) in the
+       ``.ci/run`` of commit d4631ec. The second review ran every device
+       left out alone at 0.16 V (960 transients) and found none past half
+       the bound.
+   * - 21
+     - The mean shift of a group misses where its fingers carry very
+       different shifts. Four of the eight clkinv_8 nFETs at 0.15 V and four
+       at 0.01 V gave 43.18 ps against 48.22 ps (-10.4%) at 1.2 ns and
+       0.8 fF.
+     - medium
+     - Fingers of one transistor see the same stress, and the age step gives
+       them equal shifts (0 mV apart in all three uses). The calculator
+       refuses a group whose shifts lie more than 0.01 V apart, and the
+       drawn unseen points keep a group's fingers within 8 mV.
+     - ``tests/test_calculator.py``, a spread just past 0.01 V must fail.
+   * - 22
+     - A first-order correction, each group's sensitivity from 0 to 0.08 V
+       times its deviation from the mean, missed at the ends of the shift
+       range: a21oi_2 A1 fall with the switching pair at 0.16 V and the held
+       pair at 0 gave -6.2%, the pFET pair -5.2%, mux2i_1 S fall with X8
+       alone at 0.16 V -5.1%, and mux2i_1 X3 of case 20 -11.3%.
+     - medium
+     - Each group is run alone at 0.08 V and 0.16 V, and its own difference
+       enters as a quadratic at the group's shift less the same at its type's
+       mean.
+     - Named unseen points with one group at 0.16 V and every other device
+       at 0. In the ``.ci/run`` of commit d4631ec they gave +0.14%, +0.62%
+       and -0.12% on delay.
+   * - 23
+     - The own differences were measured with the other device type at 0.
+       On a21oi_2 A1 rising (1.5 ns, 0.5 fF) with the held nFET pair and
+       every pFET at 0.16 V and the switching pair at 0, the calculator gave
+       64.18 ps against 55.49 ps (+15.7%). B1 falling with every nFET and
+       X5+X9 at 0.16 V and X4+X6 at 0 gave +10.5%, and points the drawing
+       rule could give missed by up to +8.7% (o211ai_1 B1).
+     - high
+     - Each group is also run at 0.16 V with the other type at 0.16 V, and
+       the change enters as a term in the product of the group's deviation
+       and the other type's mean.
+     - ``tests/test_calculator.py`` works the term by hand. The five cases
+       are named unseen points, and in the ``.ci/run`` of commit d4631ec
+       they gave -1.03%, -1.30%, -3.34%, -1.55% and -1.98% on delay.
+   * - 24
+     - The shift difference is linear in load across a skipped kit load,
+       but the slew difference is not. On clkinv_8 (A falling, 0.65 ns,
+       220.6 fF, every device at 0.16 V) the fresh table is exact and the
+       aged slew misses by +9.0%. Over every skipped load at the 0.16 V
+       corners, 38 of 6,720 values missed, on nine loads of clkinv_8,
+       a21oi_2, o211ai_1 and nor2_1.
+     - high
+     - The nine loads join the sub-grids of their pins (doc/calculator.rst,
+       Shift runs). The rule that a load which misses joins the sub-grid
+       stands for later checks.
+     - Two named unseen points on clkinv_8 at 0.59 ns and 0.3 pF gave
+       +1.49% and +1.28% on slew in the ``.ci/run`` of commit d4631ec,
+       against +7.7% and +5.1% before.
+   * - 25
+     - The shift runs had grown to 25,424 transients, and the architecture's
+       budget still counted 18,648. With the fixes of 23 and 24 the count
+       came to 35,658, over the 45 minutes on 2 cores at which the
+       architecture samples the cells.
+     - medium
+     - Every point now ends with ``destroy all``, because the plots of
+       earlier points slowed a deck of 1200 points 3.6 times, and a source
+       is altered only when its value changes. Decks hold 1200 points.
+     - CI prints the transients, model loads and CPU time of every stage.
+       In the ``.ci/run`` of commit d4631ec the shift runs took 35,658
+       transients in 31 model loads (1,783 s of ngspice CPU, 929 s wall),
+       the fresh grids 10,374 in 21 (545 s, 277 s) and the whole run
+       1,564 s on 2 cores, so every cell is built in CI and none is
+       sampled.
