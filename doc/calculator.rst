@@ -48,7 +48,7 @@ Shift runs
 ``python -m clockwear difference`` runs the shift points of every cell at tt_125C_1v80, the fresh corner
 that the aged corners are based on. The netlist is the extracted one with a gate source in series with
 every device (doc/ageing.rst, Gate sources), written at 0 V to ``build/sources/CORNER/CELL.spice``. Each
-point sets every source with ``alter @v.xdut.vbti_xN[dc]``, next to the input ramps and the load, so that
+point sets its sources with ``alter @v.xdut.vbti_xN[dc]``, next to the input ramps and the load, so that
 one deck of up to 1200 points and one model load serve many shift points. Stop time, print step, measures
 and the settle check are those of the fresh points (doc/characterisation.rst, Transient measurement).
 
@@ -87,8 +87,9 @@ review, case 24).
      - 0.0253516, 0.2205625 (a load that the probes added to the fresh table), 0.347293
 
 The points of one shift setting follow each other in a deck, and a source is altered only when its value
-changes, because each ``alter`` of a source costs about a millisecond. 300 a21oi_2 points took 36.3 s of
-CPU when every source was set at every point and 31.6 s when none was.
+changes, because each ``alter`` of a source costs about a millisecond. In a one-off measurement on one
+core, not kept in the repository, 300 a21oi_2 points took 36.3 s of CPU when every source was set at every
+point and 31.6 s when none was.
 
 D and E_g are formed from points of one deck at the same slew and load, so D(0, 0) is zero. E_g with the
 other type at 0.16 V is taken from the point with its own type at 0 and the other type at 0.16 V. The zero-shift
@@ -101,7 +102,8 @@ Taking part and groups
 ----------------------
 
 Whether a device takes part in a side state is read from the two DC states of the states step, with the
-related pin low and high, by logic level (a net above vdd/2 is high).
+related pin low and high, by logic level (a net above vdd/2 is high). Devices are named as Magic extracts
+them.
 
 .. list-table::
    :header-rows: 1

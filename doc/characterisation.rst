@@ -138,7 +138,7 @@ instance, a source for every input and a capacitor on the output. Its ``.control
 ``alter``, ``tran``, ``meas``, ``echo`` and ``destroy all`` sequence per point, so that one model load
 serves up to 1200 points. ngspice runs with one thread. Each ``tran`` keeps its plot until it is destroyed,
 and without ``destroy all`` a deck of 1200 a21oi_2 shift points ran 3.6 times slower (232 s against 64 s of CPU,
-on one core), with the same printed values.
+on one core, in a one-off measurement not kept in the repository), with the same printed values.
 
 .. list-table::
    :header-rows: 1

@@ -248,8 +248,8 @@ built yet, so the rule stands in the description of that part in
        the same run this gave errors within 2.2 ps (1.1%) on the pFET cases
        and within 0.9 ps on the nFET cases. The sensitivities are measured
        over the sub-grid loads as well as slews.
-     - ``tests/test_calculator.py`` works a two-group case of opposite signs
-       by hand. The named unseen points on xnor2_1 with its pFET groups at
+     - ``tests/test_calculator.py`` compares a two-group case of opposite
+       signs with a hand calculation. The named unseen points on xnor2_1 with its pFET groups at
        0.02 V and 0.15 V gave -1.02% (B rise, A high) and +0.30% (B fall, A
        low) on delay in the ``.ci/run`` of commit d4631ec. The sensitivity form of this fix was later
        replaced by each group's own difference (finding 22).
@@ -406,7 +406,8 @@ group's own quadratic difference. All six were accepted and fixed as below.
      - Each group is also run at 0.16 V with the other type at 0.16 V, and
        the change enters as a term in the product of the group's deviation
        and the other type's mean.
-     - ``tests/test_calculator.py`` works the term by hand. The five cases
+     - ``tests/test_calculator.py`` compares the term with a hand
+       calculation. The five cases
        are named unseen points, and in the ``.ci/run`` of commit d4631ec
        they gave -1.03%, -1.30%, -3.34%, -1.55% and -1.98% on delay.
    * - 24

@@ -115,6 +115,17 @@ def test_quadratic_surface_is_exact_on_a_product_of_quadratics():
     assert value["delay"] - 0.245 == pytest.approx(2.0 * surface(0.05, 0.13), abs=1e-12)
 
 
+def test_difference_interpolation_off_the_grid_in_the_last_interval():
+    # D at 0.16 V on the nFETs is 20 ps times the per-point factors 1.3, 1.7, 1.6 and 2.0 around the point
+    calculator = make_calculator([({"B": 0}, FRESH, differences_of(lambda n, p: 0.125 * n), {}, ALL)])
+    shifts = {"X0": 0.16, "X1": 0.16, "X4": 0.16, "X2": 0.0, "X3": 0.0}
+
+    value = calculator.side_value(0, 0, "rise", 1.0, 0.03, shifts)
+
+    fresh = ((0.066 + 0.190) / 2 + (0.104 + 0.245) / 2) / 2
+    assert value["delay"] - fresh == pytest.approx(0.020 * (1.3 + 1.7 + 1.6 + 2.0) / 4, abs=1e-12)
+
+
 def test_shift_past_the_range_fails():
     calculator = make_calculator([({"B": 0}, FRESH, differences_of(lambda n, p: 0.0), {}, ALL)])
 
