@@ -2,6 +2,7 @@ import json
 import math
 
 from . import grid
+from .grid import lagrange_weights
 from .characterise import EDGES, QUANTITIES, SIDE_QUANTITIES, side_label, slowest
 from .difference import level_key
 
@@ -12,18 +13,6 @@ OTHER_TYPE = {"nfet": "pfet", "pfet": "nfet"}
 
 class CalculatorError(Exception):
     pass
-
-
-def lagrange_weights(levels, value):
-    """Weights of the quadratic through three levels at one value."""
-    weights = []
-    for k, level in enumerate(levels):
-        weight = 1.0
-        for m, other in enumerate(levels):
-            if m != k:
-                weight *= (value - other) / (level - other)
-        weights.append(weight)
-    return weights
 
 
 def read_shifts(path, devices):
@@ -119,6 +108,15 @@ class CellCalculator:
         group_shift, mean = self.means(side["participating"], shifts)
         weights_n = lagrange_weights(self.levels, mean["nfet"])
         weights_p = lagrange_weights(self.levels, mean["pfet"])
+        bottom, middle, top = self.levels
+        # each group's own difference is quadratic in its shift with the other type at 0, and the other type's
+        # mean adds a term in the product of the two shifts
+        own_weights = {name: [at_group - at_mean for at_group, at_mean in
+                              zip(lagrange_weights(self.levels, group_shift[name]),
+                                  lagrange_weights(self.levels, mean[self.kinds[name]]))]
+                       for name in tables["alone"]}
+        cross_shift = {name: mean[OTHER_TYPE[self.kinds[name]]] * (group_shift[name] - mean[self.kinds[name]])
+                       for name in tables["alone"]}
         sub_1, sub_2 = shift_group["index_1"], shift_group["index_2"]
         result = {}
         for quantity in SIDE_QUANTITIES:
@@ -130,21 +128,11 @@ class CellCalculator:
                     table = tables["difference"][level_key(dvn, dvp)][quantity]
                     value += weight_n * weight_p * grid.bilinear(sub_1, sub_2, table, slew, load)
             for name, alone in tables["alone"].items():
-                kind = self.kinds[name]
-                bottom, middle, top = self.levels
-
-                def own(key):
-                    return grid.bilinear(sub_1, sub_2, alone[key][quantity], slew, load)
-
-                # the group's own difference is quadratic in its shift with the other type at 0, and the other
-                # type's mean adds a term in the product of the two shifts
-                quadratic = [0.0, own(f"{middle:g}~{bottom:g}"), own(f"{top:g}~{bottom:g}")]
-                cross = (own(f"{top:g}~{top:g}") - quadratic[2]) / (top * top)
-                at_group = lagrange_weights(self.levels, group_shift[name])
-                at_mean = lagrange_weights(self.levels, mean[kind])
-                value += sum((group_weight - mean_weight) * difference
-                             for group_weight, mean_weight, difference in zip(at_group, at_mean, quadratic))
-                value += cross * mean[OTHER_TYPE[kind]] * (group_shift[name] - mean[kind])
+                own = {key: grid.bilinear(sub_1, sub_2, alone[key][quantity], slew, load) for key in alone}
+                quadratic = [0.0, own[f"{middle:g}~{bottom:g}"], own[f"{top:g}~{bottom:g}"]]
+                cross = (own[f"{top:g}~{top:g}"] - quadratic[2]) / (top * top)
+                value += sum(weight * difference for weight, difference in zip(own_weights[name], quadratic))
+                value += cross * cross_shift[name]
             result[quantity] = value
         return result
 

@@ -25,15 +25,20 @@ def bilinear(index_1, index_2, table, slew, load):
     return low + across * (high - low)
 
 
-def _quadratic(xs, ys, x):
-    total = 0.0
-    for k in range(3):
-        term = ys[k]
-        for m in range(3):
+def lagrange_weights(levels, value):
+    """Weights of the quadratic through three levels at one value."""
+    weights = []
+    for k, level in enumerate(levels):
+        weight = 1.0
+        for m, other in enumerate(levels):
             if m != k:
-                term *= (x - xs[m]) / (xs[k] - xs[m])
-        total += term
-    return total
+                weight *= (value - other) / (level - other)
+        weights.append(weight)
+    return weights
+
+
+def _quadratic(xs, ys, x):
+    return sum(weight * y for weight, y in zip(lagrange_weights(xs, x), ys))
 
 
 def midpoint_errors(axis, values):

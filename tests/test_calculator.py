@@ -2,7 +2,8 @@ import json
 
 import pytest
 
-from clockwear.calculator import CalculatorError, CellCalculator, lagrange_weights, read_shifts
+from clockwear.calculator import CalculatorError, CellCalculator, read_shifts
+from clockwear.grid import lagrange_weights
 from clockwear.difference import level_key
 
 CELL = "sky130_fd_sc_hd__nokit_cell"
