@@ -4,8 +4,8 @@ CLOCKWEAR = $(PYTHON) -m clockwear
 SIGNOFF ?= signoff
 INSTALLED = $(VENV)/.installed
 
-.PHONY: all netlists states verilog arcs tables liberty aged fit differences calculated validate signoff report test check \
-	publish clean
+.PHONY: all netlists states verilog arcs tables liberty aged fit differences calculated trend validate signoff report test \
+	check publish clean
 
 all: liberty verilog aged fit calculated
 
@@ -32,7 +32,8 @@ arcs: states
 tables: arcs
 	$(CLOCKWEAR) characterise
 
-liberty: tables
+# the aged libraries need the calculator's tables, so the main job runs the shift runs as well
+liberty: tables calculated
 	$(CLOCKWEAR) write
 
 aged: states
@@ -46,6 +47,9 @@ differences: tables
 
 calculated: differences aged
 	$(CLOCKWEAR) calculate
+
+trend: calculated
+	$(CLOCKWEAR) trend
 
 # the unseen-shift gate: direct runs against the calculator, failing on any miss
 validate: differences
@@ -61,7 +65,7 @@ report: $(INSTALLED)
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
-check: liberty verilog aged fit calculated validate test signoff report
+check: liberty verilog aged fit calculated trend validate test signoff report
 
 # the committed samples are copies of the files that the last make check built
 publish:
@@ -75,6 +79,9 @@ publish:
 	cp build/reports/unseen_classes.csv reports/unseen/classes.csv
 	cp build/reports/unseen_histograms.csv reports/unseen/histograms.csv
 	cp build/reports/unseen_errors_*.png doc/
+	mkdir -p reports/aged
+	cp build/reports/aged_devices.csv build/reports/aged_arcs.csv build/reports/age_trend.csv reports/aged/
+	cp build/reports/age_trend_*.png doc/
 
 clean:
 	rm -rf build

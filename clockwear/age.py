@@ -6,6 +6,7 @@ from .ageing.stress import Stress, run
 from .ageing.use import read_use
 from .gates import add_gate_sources
 from .kitmodels import oxide_thickness_nm
+from .states import run_states
 
 
 class AgeError(Exception):
@@ -118,3 +119,8 @@ def run_age(config, aged_corners, cells):
             path = config.netlist(aged.name, cell)
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(header + text)
+
+
+def run_aged_states(config, pool, aged_corners, cells):
+    """Operating points of the aged netlists in every input state, for the leakage of the aged libraries."""
+    run_states(config, pool, [config.operating(aged) for aged in aged_corners], cells)

@@ -3,8 +3,11 @@ import math
 
 from . import grid
 from .grid import lagrange_weights
-from .characterise import EDGES, QUANTITIES, SIDE_QUANTITIES, side_label, slowest
+from .characterise import EDGES, QUANTITIES, SIDE_QUANTITIES, output_edge, side_label, slowest
 from .difference import level_key
+from .ageing.use import read_use
+from .gates import check_gate_sources
+from .states import netlist_digest
 
 # a shift written as 0.16 by a use may arrive as 0.16000000000000003
 RANGE_SLACK_V = 1e-12
@@ -136,6 +139,62 @@ class CellCalculator:
             result[quantity] = value
         return result
 
+    def type_means(self, shifts):
+        """The plain mean shift of every device of each type, at which a quiet state's difference is read."""
+        means = {}
+        for kind in ("nfet", "pfet"):
+            values = [shifts[device] for device, found in self.devices.items() if found == kind]
+            means[kind] = sum(values) / len(values) if values else 0.0
+        low, high = self.levels[0], self.levels[-1]
+        for device, value in sorted(shifts.items()):
+            if not low - RANGE_SLACK_V <= value <= high + RANGE_SLACK_V:
+                raise CalculatorError(f"{self.cell}: shift {value:g} V on {device} lies outside {low:g} to {high:g} V")
+        return means
+
+    def input_power(self, pin, shifts):
+        """Each quiet state's input pin energy in pJ over slew, at the cell's mean nFET and pFET shifts."""
+        fresh_groups = self.fresh["pins"][pin].get("internal_power", [])
+        if not fresh_groups:
+            return []
+        quiet = self.difference.get("quiet", {}).get(pin)
+        if quiet is None:
+            raise CalculatorError(f"{self.cell}: pin {pin} has quiet states but no quiet shift runs")
+        labels = [side_label(state["side"]) for state in quiet["states"]]
+        if [group["when"] for group in fresh_groups] != labels:
+            raise CalculatorError(f"{self.cell} pin {pin}: quiet states {labels} against the fresh tables' "
+                                  f"{[group['when'] for group in fresh_groups]}")
+        means = self.type_means(shifts)
+        weights_n = lagrange_weights(self.levels, means["nfet"])
+        weights_p = lagrange_weights(self.levels, means["pfet"])
+        aged = []
+        for group, state in zip(fresh_groups, quiet["states"]):
+            entry = {"when": group["when"], "index_1": group["index_1"]}
+            for edge in EDGES:
+                values = []
+                for slew, value in zip(group["index_1"], group[f"{edge}_power"]):
+                    for weight_n, dvn in zip(weights_n, self.levels):
+                        for weight_p, dvp in zip(weights_p, self.levels):
+                            if (dvn, dvp) != (0, 0):
+                                table = state["difference"][level_key(dvn, dvp)][edge]
+                                value += weight_n * weight_p * grid.linear(quiet["index_1"], table, slew)
+                    values.append(value)
+                entry[f"{edge}_power"] = values
+            aged.append(entry)
+        return aged
+
+    def aged_pins(self, shifts, timing, vdd):
+        """Input capacitance and input pin energy at the shifts, and the output pin as the fresh tables state it."""
+        pins = {}
+        for pin, data in self.fresh["pins"].items():
+            if data["direction"] != "input":
+                pins[pin] = {key: data[key] for key in ("direction", "function", "max_capacitance")}
+                continue
+            pins[pin] = {"direction": "input", **pin_capacitance(timing, pin, vdd)}
+            power = self.input_power(pin, shifts)
+            if power:
+                pins[pin]["internal_power"] = power
+        return pins
+
     def aged_timing(self, shifts):
         """Timing groups on the fresh grid with every entry aged, the slowest side state kept per entry."""
         aged = []
@@ -161,18 +220,72 @@ class CellCalculator:
         return aged
 
 
+def pin_capacitance(timing, pin, vdd):
+    """Rise and fall capacitance of an input pin by the rule of the fresh tables: the median input charge of each
+    timing group and side state over its table, the largest of those medians, over the supply."""
+    medians = {edge: [] for edge in EDGES}
+    for group in timing:
+        if group["related_pin"] != pin:
+            continue
+        for side in group["sides"]:
+            for edge in EDGES:
+                found = sorted(abs(value) for row in side[edge]["input_charge"] for value in row)
+                # the input edge of an output edge, since output_edge maps either way
+                medians[output_edge(group["timing_sense"], edge)].append(found[len(found) // 2])
+    if not medians["rise"] or not medians["fall"]:
+        raise CalculatorError(f"no timing group drives pin {pin}")
+    return {f"{edge}_capacitance": max(medians[edge]) / vdd for edge in EDGES}
+
+
+def aged_leakage(states, netlist):
+    """Leakage of every input state from the operating points of the aged netlist itself."""
+    if states.get("netlist_sha256") != netlist_digest(netlist):
+        raise CalculatorError(f"the operating points of {states.get('cell')} at {states.get('corner')} were not "
+                              f"run on {netlist} as it stands; run clockwear age again")
+    return [{"when": side_label(row["inputs"]), "value": row["leakage_nw"]} for row in states["vectors"]]
+
+
 def run_calculate(config, aged_corners, cells):
     written = []
     for aged in aged_corners:
+        corner = config.operating(aged)
         for cell in cells:
             fresh = json.loads(config.tables(aged.base, cell).read_text())
             difference = json.loads(config.differences(aged.base, cell).read_text())
             calculator = CellCalculator(fresh, difference, config.shift["finger_spread_v"])
             shifts = read_shifts(config.shifts(aged.name, cell), difference["devices"])
+            states = json.loads(config.states(aged.name, cell).read_text())
+            timing = calculator.aged_timing(shifts)
             result = {"cell": cell, "corner": aged.name, "base_corner": aged.base, "use": aged.use,
-                      "shifts_v": shifts, "timing": {calculator.output: calculator.aged_timing(shifts)}}
+                      "shifts_v": shifts, "pins": calculator.aged_pins(shifts, timing, corner.vdd),
+                      "leakage": aged_leakage(states, config.netlist(aged.name, cell)),
+                      "timing": {calculator.output: timing}}
             path = config.aged_tables(aged.name, cell)
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(result, indent=1))
             written.append(path)
     return written
+
+
+def aged_cell_tables(config, aged, cell):
+    """The aged tables of one cell, after their shifts, the shifts file and the aged netlist's gate sources agree."""
+    path = config.aged_tables(aged.name, cell)
+    if not path.is_file():
+        raise CalculatorError(f"no aged tables at {path}; run clockwear calculate first")
+    tables = json.loads(path.read_text())
+    if tables.get("corner") != aged.name or tables.get("cell") != cell:
+        raise CalculatorError(f"{path}: tables of {tables.get('cell')} at {tables.get('corner')}")
+    shifts = read_shifts(config.shifts(aged.name, cell), tables["shifts_v"])
+    stated = read_use(config.project_path(aged.use))
+    written = json.loads(config.shifts(aged.name, cell).read_text())
+    for key, value in (("use", stated.name), ("age_s", stated.age_s), ("frequency_hz", stated.frequency_hz),
+                       ("base_corner", aged.base)):
+        if written.get(key) != value:
+            raise CalculatorError(f"{config.shifts(aged.name, cell)}: {key} is {written.get(key)!r}, and corner "
+                                  f"{aged.name} states {value!r}; run clockwear age again")
+    if shifts != tables["shifts_v"]:
+        raise CalculatorError(f"{path}: calculated at other shifts than {config.shifts(aged.name, cell)} gives; "
+                              f"run clockwear calculate again")
+    netlist = config.netlist(aged.name, cell)
+    check_gate_sources(netlist.read_text(), cell, shifts, str(netlist))
+    return tables

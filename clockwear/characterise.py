@@ -134,6 +134,8 @@ def point_side(point, arcs):
 
 
 def build_decks(config, corner, cell, arcs, points, thresholds, step_divider=1, label="tran", netlist=None):
+    if not points:
+        return []
     netlist = netlist or config.netlist(corner.name, cell)
     subckt = read_subckt(netlist, cell)
     inputs = arcs["inputs"]
@@ -169,7 +171,8 @@ def simulate(config, pool, plans):
     """
     jobs, owners = [], []
     for number, (corner, cell, arcs, points, thresholds, netlist) in enumerate(plans):
-        decks = build_decks(config, corner, cell, arcs, points, thresholds, netlist=netlist)
+        # two plans may hold the same cell, so a failed deck is kept under its plan's number
+        decks = build_decks(config, corner, cell, arcs, points, thresholds, label=f"tran{number}", netlist=netlist)
         jobs += decks
         owners += [number] * len(decks)
     results = [{} for _ in plans]
@@ -180,8 +183,8 @@ def simulate(config, pool, plans):
         failed = [point for point in points if results[number][point.ident] is None]
         if failed:
             pool.stats["retries"] = pool.stats.get("retries", 0) + len(failed)
-            decks = build_decks(config, corner, cell, arcs, failed, thresholds, step_divider=10, label="retry",
-                                netlist=netlist)
+            decks = build_decks(config, corner, cell, arcs, failed, thresholds, step_divider=10,
+                                label=f"retry{number}", netlist=netlist)
             retry += decks
             retry_owners += [number] * len(decks)
     for number, output in zip(retry_owners, pool.run(retry) if retry else []):

@@ -7,11 +7,17 @@ import time
 from .config import Config, ConfigError
 
 
+def name_of(item):
+    if isinstance(item, tuple):
+        item = item[0]
+    return getattr(item, "name", item)
+
+
 def selected(items, wanted, kind):
     if not wanted:
         return items
-    chosen = [item for item in items if getattr(item, "name", item) in wanted]
-    unknown = set(wanted) - {getattr(item, "name", item) for item in chosen}
+    chosen = [item for item in items if name_of(item) in wanted]
+    unknown = set(wanted) - {name_of(item) for item in chosen}
     if unknown:
         raise ConfigError(f"unknown {kind}: {sorted(unknown)}")
     return chosen
@@ -110,10 +116,16 @@ def command_characterise(config, arguments):
 
 
 def command_write(config, arguments):
+    from .calculator import aged_cell_tables
     from .liberty import write_library
-    for corner in selected(config.characterised_corners, arguments.corner, "corner"):
+    fresh = [(corner, None) for corner in config.characterised_corners]
+    aged = [(config.operating(corner), corner) for corner in config.aged]
+    for corner, aged_corner in selected(fresh + aged, arguments.corner, "corner"):
         cells = []
         for cell in [cell for cell in config.cells if cell not in corner.left_out]:
+            if aged_corner:
+                cells.append(aged_cell_tables(config, aged_corner, cell))
+                continue
             path = config.tables(corner.name, cell)
             if not path.is_file():
                 raise ConfigError(f"no tables at {path}; run clockwear characterise first")
@@ -158,18 +170,21 @@ def command_report(config, arguments):
 
 
 def command_age(config, arguments):
-    from .age import run_age
+    from .age import run_age, run_aged_states
     begin = time.monotonic()
     corners = selected(config.aged, arguments.corner, "aged corner")
     cells = selected(config.extracted_cells, arguments.cell, "cell")
     run_age(config, corners, cells)
+    pool = make_pool(config, arguments)
+    run_aged_states(config, pool, corners, cells)
     for corner in corners:
         for cell in cells:
             shifts = json.loads(config.shifts(corner.name, cell).read_text())["devices"]
             listed = " ".join(f"{name}={entry['dvth_v'] * 1e3:.2f}" for name, entry in shifts.items())
             print(f"age: {corner.name} {cell} dVth (mV) {listed}", flush=True)
-    print(f"age: {len(cells)} cells at {len(corners)} aged corners, {time.monotonic() - begin:.0f} s wall", flush=True)
-    record_stage(config, "age", {"points": 0, "decks": 0, "cached": 0, "cpu_s": 0.0}, begin)
+    print(f"age: {len(cells)} cells at {len(corners)} aged corners, with the operating points of their netlists",
+          flush=True)
+    report(config, "age", pool, begin)
 
 
 def command_difference(config, arguments):
@@ -220,6 +235,14 @@ def command_validate(config, arguments):
         raise UnseenError(f"{len(missed)} unseen-shift values miss the bound: {'; '.join(missed)}")
 
 
+def command_trend(config, arguments):
+    from .trend import run_trend
+    cells = selected(config.cells, arguments.cell, "cell")
+    folder = run_trend(config, cells, "sky130_fd_sc_hd__nor2_1")
+    print(f"trend: device shifts and arc delays of {len(cells)} cells at {len(config.aged)} aged corners, and the "
+          f"nor2_1 delays against age, in {folder.relative_to(config.root)}", flush=True)
+
+
 def command_fit(config, arguments):
     from .fit import run_fit
     begin = time.monotonic()
@@ -241,6 +264,7 @@ COMMANDS = {
     "difference": command_difference,
     "calculate": command_calculate,
     "validate": command_validate,
+    "trend": command_trend,
 }
 
 

@@ -1,6 +1,6 @@
 import os
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 
@@ -25,6 +25,8 @@ class AgedCorner:
     name: str
     base: str
     use: str
+    # cells whose aged tables miss signoff's direct runs
+    left_out: tuple = ()
 
 
 def expand(text, **fields):
@@ -61,7 +63,7 @@ class Config:
         missing = set(self.cells) - set(self.extracted_cells)
         if missing:
             raise ConfigError(f"characterised cells not extracted: {sorted(missing)}")
-        for corner in self.corners:
+        for corner in self.corners + self.aged:
             stray = set(corner.left_out) - set(self.cells)
             if stray:
                 raise ConfigError(f"{self.path}: corner {corner.name} leaves out cells that are not characterised: "
@@ -84,6 +86,11 @@ class Config:
             if corner.name == name:
                 return corner
         raise ConfigError(f"unknown aged corner {name}")
+
+    def operating(self, aged):
+        """The process, supply and temperature of an aged corner's base, under the aged corner's name."""
+        return replace(self.corner(aged.base), name=aged.name, characterise=False,
+                       left_out=tuple(aged.left_out))
 
     def project_path(self, text):
         path = Path(expand(text))

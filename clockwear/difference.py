@@ -88,7 +88,53 @@ def cell_plan(config, corner, cell, levels, added):
             sides.append({"side": side, "participating": taking_part, "alone": alone})
         layout.append({"related_pin": pin, "timing_sense": group["timing_sense"], "index_1": index_1,
                        "index_2": index_2, "sides": sides})
-    return arcs, states, groups, points, layout
+    quiet_points, quiet_layout = quiet_plan(arcs, kit_indices, devices, levels)
+    return arcs, states, groups, points, layout, quiet_points, quiet_layout
+
+
+def quiet_plan(arcs, kit_indices, devices, levels):
+    """Points of every quiet state of every input pin at the nine shift points, each kit slew, the first load.
+
+    The input pins' own energy of an aged library is read from these.
+    """
+    entry = next(iter(arcs["outputs"].values()))
+    points, layout = [], {}
+    for pin, quiet in entry.get("quiet", {}).items():
+        if not quiet:
+            continue
+        group_index = next(index for index, group in enumerate(entry["groups"]) if group["related_pin"] == pin)
+        index_1, index_2 = kit_indices[group_index]
+        layout[pin] = {"index_1": list(index_1), "load": index_2[0], "sides": [state["side"] for state in quiet]}
+        for key, shifts in shift_settings(devices, levels, [], {}):
+            sources = tuple((name, SIGN[devices[name]["kind"]] * value) for name, value in sorted(shifts.items()))
+            for side_index, _ in enumerate(quiet):
+                for input_edge in EDGES:
+                    for slew in index_1:
+                        ident = f"q{pin}s{side_index}{input_edge[0]}_{slew:.6g}_{key}"
+                        points.append(Point(ident, -1, side_index, pin, input_edge, "", slew, index_2[0], sources))
+    return points, layout
+
+
+def assemble_quiet(levels, layout, values):
+    """Each quiet state's energy at zero shift and its shift differences, per input edge, over slew."""
+    quiet = {}
+    for pin, plan in layout.items():
+        states = []
+        for side_index, side in enumerate(plan["sides"]):
+            def energies(key, input_edge):
+                return [values[f"q{pin}s{side_index}{input_edge[0]}_{slew:.6g}_{key}"]["energy"]
+                        for slew in plan["index_1"]]
+
+            zero = level_key(0, 0)
+            states.append({"side": side,
+                           "zero": {edge: energies(zero, edge) for edge in EDGES},
+                           "difference": {level_key(dvn, dvp): {edge: [value - low for value, low in
+                                                                       zip(energies(level_key(dvn, dvp), edge),
+                                                                           energies(zero, edge))]
+                                                                for edge in EDGES}
+                                          for dvn in levels for dvp in levels if (dvn, dvp) != (0, 0)}})
+        quiet[pin] = {"index_1": plan["index_1"], "load": plan["load"], "states": states}
+    return quiet
 
 
 def assemble(cell, corner, levels, groups, devices, layout, values, transients):
@@ -176,22 +222,29 @@ def run_difference(config, pool, corners, cells):
     for corner in corners:
         thresholds = Thresholds.from_header(kitlib.header(config.kit_path("liberty", corner=corner.kit_corner)))
         for cell in cells:
-            arcs, states, groups, points, layout = cell_plan(config, corner, cell, levels, added)
+            arcs, states, groups, points, layout, quiet_points, quiet_layout = cell_plan(config, corner, cell,
+                                                                                         levels, added)
             netlist = config.source_netlist(corner.name, cell)
             netlist.parent.mkdir(parents=True, exist_ok=True)
             fresh = config.netlist(corner.name, cell).read_text()
             header = f"* {cell} with a gate source at 0 V on every device, for the shift runs (clockwear difference)\n"
             netlist.write_text(header + add_gate_sources(fresh, cell, {name: 0.0 for name in states["devices"]}))
-            plans.append((corner, cell, arcs, points, thresholds, netlist))
-            layouts.append((states, groups, layout))
+            # the quiet points go into decks of their own, so that the timing decks keep their cache keys
+            plans += [(corner, cell, arcs, points, thresholds, netlist),
+                      (corner, cell, arcs, quiet_points, thresholds, netlist)]
+            layouts.append((states, groups, layout, quiet_layout))
     results = simulate(config, pool, plans)
     summary = []
-    for (corner, cell, arcs, points, thresholds, _), (states, groups, layout), raw in zip(plans, layouts, results):
+    for number, (states, groups, layout, quiet_layout) in enumerate(layouts):
+        corner, cell, arcs, points, thresholds, _ = plans[2 * number]
+        quiet_points = plans[2 * number + 1][3]
+        raw = {**results[2 * number], **results[2 * number + 1]}
         leakage = leakage_by_state(states)
         values = {point.ident: point_values(point, raw[point.ident], corner, arcs, leakage, config.measure, thresholds)
-                  for point in points}
+                  for point in points + quiet_points}
         result = assemble(cell, corner.name, levels, groups, states["devices"], layout, values,
-                          len(points))
+                          len(points) + len(quiet_points))
+        result["quiet"] = assemble_quiet(levels, quiet_layout, values)
         fresh = json.loads(config.tables(corner.name, cell).read_text())
         share, gap, where = largest_zero_difference(fresh, result, settings["zero_limit_pct"],
                                                     settings["zero_limit_ps"])
@@ -202,5 +255,5 @@ def run_difference(config, pool, corners, cells):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(result, indent=1))
         alone = sum(len(side["alone"]) for group in layout for side in group["sides"]) * 2
-        summary.append((corner.name, cell, len(points), alone, share, gap))
+        summary.append((corner.name, cell, len(points) + len(quiet_points), alone, share, gap))
     return summary

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -50,6 +51,19 @@ def reorder_ports(text, cell, ports):
     raise ExtractionError(f"{cell}: no .subckt line in the extracted netlist")
 
 
+def ordered_capacitors(text):
+    """Capacitors sorted by their nets and numbered afresh.
+
+    Magic writes them in another order on every run, and every deck's cache key holds the netlist.
+    """
+    lines = text.splitlines()
+    positions = [index for index, line in enumerate(lines) if re.match(r"^C\d+\s", line)]
+    entries = sorted((sorted(lines[index].split()[1:3]), lines[index].split()[3:]) for index in positions)
+    for number, (index, (nets, rest)) in enumerate(zip(positions, entries)):
+        lines[index] = " ".join([f"C{number}", *nets, *rest])
+    return "\n".join(lines) + "\n"
+
+
 def extract_cell(cell, mag, magicrc, kit_spice, workdir):
     """Extract one cell, check it against the kit netlist and return the netlist text."""
     raw = run_magic(mag, magicrc, workdir).read_text()
@@ -63,6 +77,6 @@ def extract_cell(cell, mag, magicrc, kit_spice, workdir):
     problems = compare_devices(extracted, reference)
     if problems:
         raise ExtractionError(f"{cell}: extraction differs from the kit netlist:\n  " + "\n  ".join(problems))
-    body = reorder_ports(raw, cell, reference.ports)
+    body = ordered_capacitors(reorder_ports(raw, cell, reference.ports))
     header = f"* {cell}, extracted from {Path(mag).name} by Magic, C only (clockwear extract)\n"
     return header + "\n".join(line for line in body.splitlines() if not line.startswith("* NGSPICE")) + "\n"

@@ -65,3 +65,20 @@ def read_gate_sources(text, cell):
     if sources:
         raise NetlistError(f"{cell}: sources {sorted(sources)} belong to no device")
     return found
+
+
+def check_gate_sources(text, cell, shifts, where):
+    """Every gate source of an aged netlist against its device's shift, so that a netlist aged for another use fails."""
+    subckt = parse_subckts(text, only=cell).get(cell)
+    if subckt is None:
+        raise NetlistError(f"{where}: no subcircuit {cell}")
+    found = read_gate_sources(text, cell)
+    if set(found) != set(shifts):
+        raise NetlistError(f"{where}: gate sources on {sorted(found)} against shifts of {sorted(shifts)}")
+    for device in subckt.devices:
+        expected = SIGN[device.kind] * shifts[device.name]
+        _, value = found[device.name]
+        # the netlist holds nine significant digits
+        if abs(value - expected) > 1e-12 + 1e-8 * abs(expected):
+            raise NetlistError(f"{where}: the gate source of {device.name} is {value:.9g} V, and its shift of "
+                               f"{shifts[device.name]:.9g} V needs {expected:.9g} V")

@@ -25,6 +25,18 @@ def bilinear(index_1, index_2, table, slew, load):
     return low + across * (high - low)
 
 
+def linear(axis, values, value):
+    """Linear interpolation along one axis; a value outside it is an error."""
+    _check_axis(axis, "axis")
+    if len(values) != len(axis):
+        raise GridError(f"{len(values)} values on an axis of {len(axis)}")
+    if not axis[0] <= value <= axis[-1]:
+        raise GridError(f"{value} lies outside {axis[0]} to {axis[-1]}")
+    position = min(bisect.bisect_right(axis, value) - 1, len(axis) - 2)
+    weight = (value - axis[position]) / (axis[position + 1] - axis[position])
+    return values[position] + weight * (values[position + 1] - values[position])
+
+
 def lagrange_weights(levels, value):
     """Weights of the quadratic through three levels at one value."""
     weights = []

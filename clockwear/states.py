@@ -1,5 +1,7 @@
+import hashlib
 import itertools
 import json
+from pathlib import Path
 
 from .deck import SUPPLIES, Deck, level_param, render
 from .netlist import read_subckt, spice_number
@@ -11,12 +13,14 @@ class StatesError(Exception):
 
 
 def signal_pins(subckt):
-    """Inputs drive only gates; outputs connect to a channel. Both keep the port order."""
+    """Inputs drive only gates, directly or through a gate source; outputs connect to a channel. Both keep the
+    port order."""
     channel = set()
     gates = set()
     for device in subckt.devices:
         channel.update((device.drain, device.source))
         gates.add(device.gate)
+    gates.update(driving for _, gate, driving, _ in subckt.sources if gate in gates)
     inputs = [port for port in subckt.ports if port not in SUPPLIES and port in gates and port not in channel]
     outputs = [port for port in subckt.ports if port not in SUPPLIES and port in channel]
     floating = [port for port in subckt.ports if port not in SUPPLIES and port not in gates | channel]
@@ -127,6 +131,10 @@ def build_states(corner, cell, prefix, subckt, inputs, outputs, results):
             "outputs": outputs, "devices": device_table(subckt), "vectors": rows}
 
 
+def netlist_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
 def run_states(config, pool, corners, cells):
     jobs, members = [], []
     for corner in corners:
@@ -136,6 +144,7 @@ def run_states(config, pool, corners, cells):
     for (corner, cell_members), results in zip(members, pool.run(jobs)):
         for cell, prefix, subckt, inputs, outputs in cell_members:
             states = build_states(corner, cell, prefix, subckt, inputs, outputs, results)
+            states["netlist_sha256"] = netlist_digest(config.netlist(corner.name, cell))
             path = config.states(corner.name, cell)
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(states, indent=1))

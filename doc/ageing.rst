@@ -183,6 +183,133 @@ periodic steady state at 50 ns off phases discharges them almost completely. The
 estimate of about 14 mV at ten years kept the EAD that the steady state removes. Across the six cells
 the largest nFET shift at ten years is 4.83 mV, and the step takes about 2 s for all three uses.
 
+Library uses
+------------
+
+Each library use gives an aged corner of its own at 125 C and an aged Liberty file named after it
+(doc/calculator.rst, Aged libraries). The figures in this section come from the ``.ci/run`` of commit
+RUNREF on a clean clone with an empty HOME on 2 cores. ``python -m clockwear trend`` writes them to
+``build/reports/``, and ``make publish`` copies them to ``reports/aged/`` (every cell) and the plot to
+``doc/age_trend_nor2_1.png``.
+
+.. list-table:: Device shifts (mV) of the three library uses
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Type
+     - Gate
+     - Duty factor
+     - day1
+     - year1
+     - year10
+   * - nor2_1
+     - X1, X3
+     - nfet
+     - A, B
+     - 0.50
+     - 0.378
+     - 2.343
+     - 4.826
+   * - nor2_1
+     - X0
+     - pfet
+     - A
+     - 0.50
+     - 0
+     - 0
+     - 0
+   * - nor2_1
+     - X2
+     - pfet
+     - B
+     - 0.25
+     - 0
+     - 0
+     - 0
+   * - clkinv_8
+     - X0, X2, X3, X7, X9, X12, X15, X19
+     - nfet
+     - A
+     - 0.50
+     - 0.365
+     - 2.260
+     - 4.655
+   * - clkinv_8
+     - X1, X4, X5, X6, X8, X10, X11, X13, X14, X16, X17, X18
+     - pfet
+     - A
+     - 0.50
+     - 0
+     - 0
+     - 0
+
+The clkinv_8 nFETs carry less than those of nor2_1 because their threshold at 125 C is higher, so their
+overdrive is lower. Every pFET keeps its threshold, since no NBTI card is stated.
+
+The delay of each arc at the middle entry of its table (the middle slew and load index) changes from the
+fresh tt_125C_1v80 table as below. Each value is the aged library's own entry, the slowest side state.
+
+.. list-table:: Delay change from fresh at the middle table entry (ps)
+   :header-rows: 1
+
+   * - Arc
+     - Slew (ns), load (fF)
+     - Fresh (ps)
+     - day1
+     - year1
+     - year10
+   * - nor2_1 A to Y, fall
+     - 0.122, 6.70
+     - 84.49
+     - +0.044
+     - +0.275
+     - +0.567 (+0.67%)
+   * - nor2_1 A to Y, rise
+     - 0.122, 6.70
+     - 177.03
+     - +0.001
+     - +0.007
+     - +0.015
+   * - nor2_1 B to Y, fall
+     - 0.282, 6.70
+     - 105.51
+     - +0.092
+     - +0.573
+     - +1.181 (+1.12%)
+   * - nor2_1 B to Y, rise
+     - 0.282, 6.70
+     - 224.11
+     - -0.012
+     - -0.076
+     - -0.157
+   * - clkinv_8 A to Y, fall
+     - 0.282, 59.59
+     - 141.67
+     - +0.087
+     - +0.537
+     - +1.107 (+0.78%)
+   * - clkinv_8 A to Y, rise
+     - 0.282, 59.59
+     - 133.02
+     - -0.009
+     - -0.054
+     - -0.111
+
+A slower nFET slows every falling output. It speeds a rising output slightly, because the nFET that is
+turning off leaves the output sooner. The B fall arc of nor2_1 moves most, since its tables carry the
+added 1.075 ns slew row and their middle entry lies at the slower 0.282 ns slew. The largest change in
+any of the six cells at ten years is that of nor2_1 B fall. The leakage of the states in which the nFETs
+are off falls with the shift: nor2_1 with both inputs low leaks 106.7 pW fresh and 98.7 pW at ten years,
+and clkinv_8 with its input low 201.6 pW and 189.0 pW. The other states leak through the unaged pFETs and
+keep their values.
+
+.. image:: age_trend_nor2_1.png
+
+The plot steps the year10 use through every age from 1 s to ten years, four points a decade, and reads
+the calculator at the middle entry of each nor2_1 table. ``clockwear trend`` fails unless its last point
+equals the entry of the year10 library.
+
 Fitting study
 -------------
 
@@ -349,11 +476,31 @@ project. Each patch says in its first lines that it is a deliberate test bug.
      - the card reader takes millivolts as volts
      - ``tests/test_age.py``, the gate source of one aged nor2_1 netlist against a hand calculation,
        after the age step has completed
+   * - pbti_on_pfet
+     - the card reader gives a PBTI card to the pFETs, whatever device the card names
+     - ``tests/test_pbti_nfets.py``, the aged nor2_1 fall delay from the calculator against a
+       hand-written deck
 
 Under mv_for_v every card shift is a thousand times too large. The age step still completes, because
 stress stops where the overdrive reaches zero, and the test fails on the value: the X3 source reads
 -0.813 V against the hand value of -3.69 mV. With the library use at ten years the same patch gives the
 nor2_1 nFETs 466 mV.
+
+The library uses shift a delay by about 1%, which no bound can tell from a misplaced shift, so
+pbti_on_pfet is caught with a test card. ``tests/cases/ageing/pbti_nfet_fault.toml`` states a power law
+with A = 4.3 mV, m = 0 and n = 0.25 for nFETs. With m = 0 the overdrive feedback drops out of the hand
+value, and under the use of ``tests/cases/ageing/hand.toml`` (1e4 s, 10 MHz, every input at 0.5) the two
+nor2_1 nFETs carry 4.3 mV x (0.5 x 1e4 s)^0.25 x 4.148 = 0.150 V. The test reads the card through the
+card reader, ages nor2_1 from its tt_125C_1v80 states, and compares the calculator's A to Y fall delay at
+0.2 ns and 10 fF, off the grid in both axes, with ``tests/cases/nor2_1_nfet_aged_hand.sp``. That deck holds
+the extracted nor2_1 with its two nFET sources set to -0.150 V by hand. It must agree within 5% or 2 ps.
+The deck also runs with its sources at 0 V, and the test fails unless the shift moves the delay by more
+than twice the bound there, so that the point can tell a shifted nFET from an unshifted one.
+
+In the build of commit RUNREF the hand deck gives 148.3 ps with the sources and 120.8 ps without them
+(+22.8%), and the calculator 144.8 ps (-2.4%, inside the bound of 7.4 ps). Under the patch the nFETs keep
+no shift and the pFETs carry 0.153 V (X0) and 0.129 V (X2), inside the shift range, so the calculator
+completes and gives 114.8 ps (-22.6%), and the test fails on the value.
 
 Limits
 ------

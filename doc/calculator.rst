@@ -155,6 +155,72 @@ use (``build/shifts/CORNER/CELL.json``), and writes the aged tables on the fresh
 ``build/aged/CORNER/CELL.json``. A shifts file must name exactly the devices of the cell, each with a number
 of volts. A missing, unread or garbled file is an error.
 
+Aged libraries
+--------------
+
+``python -m clockwear write`` writes one Liberty file per aged corner of clockwear.toml next to the fresh
+ones, named after its use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Use
+     - Library and file
+   * - tt_125C_1v80_day1
+     - ``uses/day1.toml``, 86,400 s
+     - ``build/lib/tt_125C_1v80_day1/sky130_fd_sc_hd__tt_125C_1v80_day1.lib``
+   * - tt_125C_1v80_year1
+     - ``uses/year1.toml``, 31,557,600 s
+     - ``build/lib/tt_125C_1v80_year1/sky130_fd_sc_hd__tt_125C_1v80_year1.lib``
+   * - tt_125C_1v80_year10
+     - ``uses/year10.toml``, 315,576,000 s
+     - ``build/lib/tt_125C_1v80_year10/sky130_fd_sc_hd__tt_125C_1v80_year10.lib``
+
+The header is that of the tt_125C_1v80 library: the kit's tt_100C_1v80 header with the operating
+conditions and nom values of 125 C and 1.8 V, and the aged corner's name as the default operating
+conditions. Every figure of an aged cell comes from the aged netlists or the shift runs, and none is taken
+over from the fresh library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty entry
+     - Source
+   * - cell_rise, cell_fall, rise_transition, fall_transition, output internal_power
+     - the calculator at every entry of the fresh grid, the slowest side state kept (energy goes with the
+       delay)
+   * - rise_capacitance, fall_capacitance
+     - the input charge from the calculator, by the rule of the fresh tables: the median over the table of
+       each timing group and side state of the pin, the largest of those medians, divided by vdd
+   * - input pin internal_power
+     - the fresh quiet energy plus its shift difference, linear in slew and quadratic in shift, read at the
+       plain mean shift of all nFETs and of all pFETs of the cell
+   * - leakage_power, cell_leakage_power
+     - an operating point of the aged netlist in every input state, and their mean
+
+The quiet states, in which an input toggles and the output holds, have no side state to take part in, so
+their difference is read at the cell's mean shifts. For the shift runs every quiet state of every pin is
+run at the nine shift points, at each kit slew and the table's first load, in decks of their own, so that
+the timing decks keep their cache keys. ``clockwear age`` runs the operating points of every aged netlist
+in one deck an aged corner, right after writing the netlists, and the states file keeps the SHA-256 of the
+netlist it ran.
+
+The write step refuses an aged cell whose parts do not belong together. Each gate source of the aged
+netlist must equal its own device's shift in the shifts file (-dVth on nFETs, +dVth on pFETs, to nine
+significant digits). The shifts file must name the corner's use, its age and frequency and the base
+corner. The aged tables must have been calculated at exactly those shifts, and the leakage taken on
+exactly that netlist. A netlist written for another use therefore fails on its source values, and a
+netlist and shifts file of another use fail together on the use they name.
+
+signoff's own decks judge every aged corner on the aged netlists with the same gate sources, as they judge
+the fresh corners: delay and slew within 5% or 2 ps on and between grid points, and pin capacitance,
+leakage and energy within a factor of 1.35. No kit library is shipped at 125 C, so the aged corners have no
+kit reference. At the library uses the shifts move delays by less than 1.2%, well inside the 5% bound, so
+these runs show that the aged tables match their own netlists but cannot tell an aged table from a fresh
+one. The calculator's own accuracy is shown at shifts up to 0.16 V by the unseen-shift gate and by the
+pbti_on_pfet fault (doc/ageing.rst, Planted faults).
+
 Unseen shifts
 -------------
 

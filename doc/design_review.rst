@@ -439,3 +439,81 @@ group's own quadratic difference. All six were accepted and fixed as below.
        the fresh grids 10,374 in 21 (545 s, 277 s) and the whole run
        1,564 s on 2 cores, so every cell is built in CI and none is
        sampled.
+
+Review of the aged libraries
+----------------------------
+
+The aged libraries added to the architecture an operating point of every aged netlist for leakage,
+quiet-state shift runs for the input pins' energy, pin capacitance from the calculator's input charge, and
+a check in the write step that an aged cell's netlist, shifts and tables belong to one use. One reviewer
+had only the specification and that plan, and worked cases in ngspice on the kit's netlists at 125 C with
+series gate sources. Five cases were reported. The project numbers them from 32, because the ring and
+model-subset reviews of the architecture hold 26 to 31. Two were faults of the plan as written, two
+describe what signoff can and cannot judge at the library uses, and one concerns a rule that the plan
+did not state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - A netlist and a shifts file of the year1 use, both under the year10
+       corner, agree with each other and with tables calculated from them,
+       so the write check passes them. The wrong library differs by 0.27%
+       (nor2_1 fall at 0.2 ns and 25 fF, 0.44 ps against 0.93 ps of
+       ageing), which signoff's 5% cannot see.
+     - medium
+     - The write step also compares the use, age, frequency and base corner
+       that the shifts file names with the corner's use.
+     - ``tests/test_aged.py``: a shifts file and netlist of another use,
+       age, frequency or base corner fail together, and a netlist of
+       another use fails on its sources.
+   * - 33
+     - Leakage depends on gmin. o211ai_1 with A1, A2 and B1 low and C1 high
+       leaks 18.2 pW at ngspice's default gmin and 9.3 pW at 1e-15 (1.96
+       times), and nor2_1 with both inputs high 1.29 times.
+     - medium
+     - None in this release. The aged operating points use the deck of the
+       fresh corners, and signoff's leakage items compare at the same
+       configured gmin. They report the value at 1e-15 beside it (nor2_1
+       at year10, both inputs low: 98.7 pW against 92.2 pW). Moving both
+       to a lower gmin changes the fresh corners as well and is left to a
+       later issue.
+     - signoff's leakage items at every corner; the gap is named in this
+       row.
+   * - 34
+     - signoff's direct runs of an aged corner cannot tell an aged table
+       from a fresh one. The library uses move a delay by less than 1.2%,
+       against a bound of 5%.
+     - medium
+     - None in signoff. The calculator is judged where the shifts are
+       large: the unseen-shift gate at up to 0.16 V, and the pbti_on_pfet
+       test at 0.150 V against a hand-written deck. doc/calculator.rst
+       (Aged libraries) states the limit.
+     - ``make validate``; [[fault]] pbti_on_pfet.
+   * - 35
+     - If each source were compared with the mean shift that a table was
+       read at, a21oi_2, o211ai_1, mux2i_1 and xnor2_1 would be refused,
+       because their stacked nFETs have other duty factors (a21oi_2 A1
+       against A2 and B1, up to about 20%).
+     - low
+     - None needed. Each source is compared with its own device's shift in
+       the shifts file, and the tables record every device's shift.
+     - ``make check`` writes all six cells at the three aged corners;
+       ``tests/test_aged.py`` compares every source.
+   * - 36
+     - With m = 0 the plan did not say what counts as stressed. Averaging
+       Vgov^m over every vector would count 0^0 = 1 and give the nor2_1
+       nFETs a duty factor of 1 and 0.178 V, past the shift range, so the
+       fault's test would fail on the range check and not on the value.
+     - low
+     - None needed. A device is stressed in a vector where its Vgs passes
+       its threshold, and the duty factor is summed apart from the law
+       (Use profiles).
+     - ``tests/test_pbti_nfets.py`` checks the card's nFET shifts against
+       the hand value 0.150 V.

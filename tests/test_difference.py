@@ -1,7 +1,7 @@
 import pytest
 
 from clockwear.difference import (DifferenceError, alone_key, alone_runs, assemble, largest_zero_difference,
-                                  level_key, shift_settings, sub_grid)
+                                  assemble_quiet, level_key, quiet_plan, shift_settings, sub_grid)
 
 KIT_SLEWS = [0.01, 0.02, 0.05, 0.12, 0.3, 0.65, 1.5]
 KIT_LOADS = [0.0005, 0.0012, 0.0034, 0.0088, 0.0231, 0.0605, 0.1585]
@@ -118,3 +118,42 @@ def test_zero_point_off_the_fresh_grid_fails():
     result["timing"][0]["sides"][0]["side"] = {"B": 1}
     with pytest.raises(DifferenceError, match="side state"):
         largest_zero_difference(fresh, result, 1.0, 0.1)
+
+
+QUIET_ARCS = {"outputs": {"Y": {"groups": [{"related_pin": "A"}, {"related_pin": "B"}],
+                                "quiet": {"A": [{"side": {"B": 1}, "level": 0}], "B": []}}}}
+QUIET_DEVICES = {"X0": {"kind": "pfet"}, "X1": {"kind": "nfet"}}
+
+
+def test_quiet_points_take_every_kit_slew_at_the_first_load_and_nine_shifts():
+    indices = [([0.01, 0.5, 1.5], [0.0005, 0.002]), ([0.02, 1.5], [0.0007, 0.003])]
+
+    points, layout = quiet_plan(QUIET_ARCS, indices, QUIET_DEVICES, [0.0, 0.08, 0.16])
+
+    # pin B holds no quiet state, so only pin A's one state is run, two edges at three slews, nine times
+    assert len(points) == 9 * 2 * 3
+    assert layout == {"A": {"index_1": [0.01, 0.5, 1.5], "load": 0.0005, "sides": [{"B": 1}]}}
+    point = next(point for point in points if point.ident == f"qAs0f_1.5_{level_key(0.08, 0.16)}")
+    assert (point.group, point.pin, point.input_edge, point.output_edge, point.load) == (-1, "A", "fall", "", 0.0005)
+    # an nFET source sits below its net and a pFET source above it
+    assert dict(point.sources) == {"X0": 0.16, "X1": -0.08}
+
+
+def test_quiet_differences_are_taken_from_the_zero_point():
+    layout = {"A": {"index_1": [0.01, 1.5], "load": 0.0005, "sides": [{"B": 1}]}}
+    values = {}
+    for dvn in (0.0, 0.08, 0.16):
+        for dvp in (0.0, 0.08, 0.16):
+            for edge, base in (("r", 0.004), ("f", 0.007)):
+                for slew in (0.01, 1.5):
+                    energy = base + slew * 0.001 + 0.02 * dvn - 0.01 * dvp
+                    values[f"qAs0{edge}_{slew:.6g}_{level_key(dvn, dvp)}"] = {"energy": energy, "input_charge": 0.0}
+
+    quiet = assemble_quiet([0.0, 0.08, 0.16], layout, values)["A"]
+
+    assert quiet["index_1"] == [0.01, 1.5]
+    state = quiet["states"][0]
+    assert state["side"] == {"B": 1}
+    assert state["zero"]["fall"] == pytest.approx([0.007 + 0.00001, 0.007 + 0.0015])
+    assert state["difference"][level_key(0.16, 0.08)]["rise"] == pytest.approx([0.0032 - 0.0008] * 2)
+    assert level_key(0, 0) not in state["difference"]

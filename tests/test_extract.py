@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from clockwear.extract import ExtractionError, extract_cell
+from clockwear.extract import ExtractionError, extract_cell, ordered_capacitors
 from clockwear.netlist import parse_subckts
 
 CELL = "sky130_fd_sc_hd__nor2_1"
@@ -49,3 +49,14 @@ def test_layout_missing_a_device(tmp_path):
 
     with pytest.raises(ExtractionError, match="3 devices against 4"):
         extract_cell(CELL, mag, paths["magicrc"], paths["spice"], tmp_path / "work")
+
+
+def test_capacitors_come_out_in_one_order():
+    first = "\n".join([".subckt c A B Y", "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+                       "C0 Y B 0.08765f", "C1 A VGND 0.05098f", "C2 B A 0.05841f", ".ends"])
+    second = "\n".join([".subckt c A B Y", "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+                        "C0 A B 0.05841f", "C1 B Y 0.08765f", "C2 A VGND 0.05098f", ".ends"])
+
+    assert ordered_capacitors(first) == ordered_capacitors(second)
+    assert ordered_capacitors(first).splitlines()[2:5] == ["C0 A B 0.05841f", "C1 A VGND 0.05098f",
+                                                            "C2 B Y 0.08765f"]

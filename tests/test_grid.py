@@ -1,6 +1,6 @@
 import pytest
 
-from clockwear.grid import GridError, bilinear, midpoint_errors, misses, screen
+from clockwear.grid import GridError, bilinear, linear, midpoint_errors, misses, screen
 
 SLEWS = [0.01, 0.1, 1.5]
 LOADS = [0.0005, 0.005, 0.09]
@@ -104,3 +104,27 @@ def test_garbled_table_fails(index_1, index_2, table, message):
 def test_values_that_do_not_fit_the_axis_fail():
     with pytest.raises(GridError, match="3 values on an axis of 4"):
         midpoint_errors([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 4.0])
+
+
+AXIS = [0.01, 0.1, 1.5]
+VALUES = [0.2, 0.5, 0.3]
+
+
+def test_linear_off_the_grid_in_the_last_interval():
+    # 0.5 + (1.2 - 0.1) / 1.4 * (0.3 - 0.5)
+    assert linear(AXIS, VALUES, 1.2) == pytest.approx(0.5 - 0.2 * 1.1 / 1.4)
+
+
+def test_linear_off_the_grid_in_the_first_interval():
+    assert linear(AXIS, VALUES, 0.04) == pytest.approx(0.2 + 0.3 * 0.03 / 0.09)
+
+
+@pytest.mark.parametrize("value", [0.0099, 1.5001])
+def test_linear_just_outside_the_axis_fails(value):
+    with pytest.raises(GridError, match="outside"):
+        linear(AXIS, VALUES, value)
+
+
+def test_linear_with_too_few_values_fails():
+    with pytest.raises(GridError, match="2 values on an axis of 3"):
+        linear(AXIS, VALUES[:2], 0.5)

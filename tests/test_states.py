@@ -5,7 +5,8 @@ import pytest
 from clockwear.config import Config
 from clockwear.netlist import parse_subckts
 from clockwear.pool import SimulationError
-from clockwear.states import build_states, states_deck, threshold_probe
+from clockwear.gates import add_gate_sources
+from clockwear.states import build_states, signal_pins, states_deck, threshold_probe
 from test_netlist import CASE, CELL, EXTRACTED
 
 CORNER = SimpleNamespace(name="tt_125C_1v80", vdd=1.8, temp=125)
@@ -63,3 +64,10 @@ def test_deck_probes_every_threshold(tmp_path):
     for device in subckt.devices:
         assert f"vth_{device.name}=$&{threshold_probe(device, 'c0')}" in deck.text
     assert expected == ["c0_0", "c0_1", "c0_2", "c0_3"]
+
+
+def test_inputs_of_an_aged_netlist_drive_their_gates_through_sources():
+    shifts = {"X0": 0.0, "X1": 0.00483, "X2": 0.0, "X3": 0.00483}
+    subckt = parse_subckts(add_gate_sources(EXTRACTED, CELL, shifts))[CELL]
+
+    assert signal_pins(subckt) == (["A", "B"], ["Y"])

@@ -6,9 +6,10 @@ and writes Liberty files whose header is read from the kit's own. The ageing law
 use profile into a threshold shift on every transistor, which the aged netlists carry as a source in
 series with each gate. The delay calculator turns those shifts into aged arc delays and slews at 125 C,
 from shift differences and each transistor group's own differences that the project runs in ngspice, and
-a fixed list of unseen shift points judges it against direct runs. One Liberty file per use and an SDF
-and SPEF for the ring oscillator path are not built yet and stand in `signoff/pending`. Every number in a
-written table comes from the project's own ngspice runs.
+a fixed list of unseen shift points judges it against direct runs. One Liberty file is written per use
+(ten years at 125 C, for example), beside the fresh ones. The SDF and SPEF for the ring oscillator path are
+not built yet and stand in `signoff/pending`. Every number in a written table comes from the project's own
+ngspice runs.
 
 The method is described in [doc/characterisation.rst](doc/characterisation.rst),
 [doc/ageing.rst](doc/ageing.rst) and [doc/calculator.rst](doc/calculator.rst), and the findings of the
@@ -20,18 +21,17 @@ The machine must have ngspice, Magic, Icarus Verilog, OpenSTA (`sta`), Yosys and
 Python 3.11 or later with venv, and the sky130A kit under `$PDK_ROOT`. On first use the Makefile creates
 the virtual environment `.venv` and installs the package into it.
 
-The main job extracts the cells and builds the library of every characterised corner into
-`build/lib/CORNER/`:
+The main job extracts the cells and builds the library of every characterised corner and every aged
+corner into `build/lib/CORNER/`. The aged libraries need the shift runs at 125 C, so the main job runs
+them as well:
 
 ```
 make liberty
 ```
 
-The test command also builds the Verilog model into `build/verilog/`, the aged netlists and shifts of
-every use into `build/netlists/CORNER/` and `build/shifts/CORNER/`, the fitting study into
-`build/reports/fit/`, the shift runs into `build/differences/` and the aged tables of every use into
-`build/aged/`, runs the unseen-shift gate, the tests and `signoff`, and writes the reports into
-`build/reports/`:
+The test command also builds the Verilog model into `build/verilog/` and the fitting study into
+`build/reports/fit/`, writes the aged reports, runs the unseen-shift gate, the tests and `signoff`, and
+writes the reports into `build/reports/`:
 
 ```
 make check
@@ -46,15 +46,16 @@ project names (numpy, scipy, liberty-parser, matplotlib, lmfit, pytest) is serve
 | `python -m clockwear states` | operating points, Vgs and threshold of every device in every input vector |
 | `python -m clockwear arcs` | functions, timing groups, side states and quiet states |
 | `python -m clockwear characterise` | fresh tables of the characterised corners, with the between-point probes |
-| `python -m clockwear write` | Liberty files |
+| `python -m clockwear write` | Liberty files of the fresh and the aged corners |
 | `python -m clockwear verilog` | one Verilog file of the kit's primitives and cell models, with the project's specify delays |
-| `python -m clockwear age` | shifts and aged netlists of every aged corner |
+| `python -m clockwear age` | shifts, aged netlists and their operating points of every aged corner |
 | `python -m clockwear fit` | fitting study of the power law and the A-G law |
 | `python -m clockwear difference` | shift differences and each group's own differences at 125 C |
-| `python -m clockwear calculate` | aged tables of every aged corner from the shifts of its use |
+| `python -m clockwear calculate` | aged tables, pin capacitance, input pin energy and leakage of every aged corner |
+| `python -m clockwear trend` | device shifts and arc delay changes of the uses, and nor2_1 delay against age |
 | `python -m clockwear validate` | the unseen-shift gate: direct runs against the calculator, with histograms per arc class |
 | `python -m clockwear report` | kit medians and error histograms per arc class, read from signoff's report |
-| `make publish` | copies the libraries, the kit and unseen-shift reports and their plots of the last build to the committed samples |
+| `make publish` | copies the libraries, the kit, unseen-shift and aged reports and their plots of the last build to the committed samples |
 
 ## Sign-off
 
@@ -64,7 +65,9 @@ for delay, slew, capacitance, leakage and energy, and compares the tables with t
 configuration is `signoff/sky130hd.toml`, which includes the locked `signoff/sky130hd.limits.toml`. Only a
 last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, which lists every cell, corner, arc class, fault and report of the specification that
-is not built yet.
+is not built yet. The rows under the key `clockwear` name parts that signoff does not judge (the ring
+oscillator path and the mapping among them). signoff prints them and passes over them, so a
+`SIGNOFF PASS` with such rows left signs off what is built, and no release is made while any row stands.
 
 ## Results
 
