@@ -136,9 +136,11 @@ with every gate moved to a new node and a source from it to the driving net::
 The source is -dVth on an nFET and +dVth on a pFET, so a positive dVth always makes a device slower.
 Each source is named after its device, and ``clockwear.gates.read_gate_sources`` reads the values
 back. The source is placed whatever the model card, so signoff's direct runs of an aged corner
-simulate the same shifts.
+simulate the same shifts. The step then runs the operating points of every aged netlist in every input
+state, one deck an aged corner, into ``build/states/CORNER/CELL.json``, and the aged libraries take their
+leakage from them.
 
-.. list-table:: nor2_1 at tt_125C_1v80_year10 (from ``make aged`` on this build)
+.. list-table:: nor2_1 at tt_125C_1v80_year10 (the ``.ci/run`` of commit 8c8e301)
    :header-rows: 1
 
    * - Device
@@ -188,7 +190,7 @@ Library uses
 
 Each library use gives an aged corner of its own at 125 C and an aged Liberty file named after it
 (doc/calculator.rst, Aged libraries). The figures in this section come from the ``.ci/run`` of commit
-RUNREF on a clean clone with an empty HOME on 2 cores. ``python -m clockwear trend`` writes them to
+8c8e301 on a clean clone with an empty HOME on 2 cores. ``python -m clockwear trend`` writes them to
 ``build/reports/``, and ``make publish`` copies them to ``reports/aged/`` (every cell) and the plot to
 ``doc/age_trend_nor2_1.png``.
 
@@ -497,10 +499,10 @@ the extracted nor2_1 with its two nFET sources set to -0.150 V by hand. It must 
 The deck also runs with its sources at 0 V, and the test fails unless the shift moves the delay by more
 than twice the bound there, so that the point can tell a shifted nFET from an unshifted one.
 
-In the build of commit RUNREF the hand deck gives 148.3 ps with the sources and 120.8 ps without them
-(+22.8%), and the calculator 144.8 ps (-2.4%, inside the bound of 7.4 ps). Under the patch the nFETs keep
-no shift and the pFETs carry 0.153 V (X0) and 0.129 V (X2), inside the shift range, so the calculator
-completes and gives 114.8 ps (-22.6%), and the test fails on the value.
+On the build of the ``.ci/run`` of commit 8c8e301 the hand deck gives 148.3 ps with the sources and
+120.8 ps without them (+22.8%), and the calculator 144.8 ps (-2.4%, inside the bound of 7.4 ps). Under
+the patch the nFETs keep no shift and the pFETs carry 0.153 V (X0) and 0.129 V (X2), inside the shift
+range, so the calculator completes and gives 114.8 ps (-22.6%), and the test fails on the value.
 
 Limits
 ------

@@ -403,6 +403,12 @@ wall on 2 cores. The zero-shift runs stayed within 24% of their bound of the fre
      - 882
      - 0
 
+The aged libraries added the quiet states to the shift runs (4,914 transients, see Aged
+libraries). In the ``.ci/run`` of commit 8c8e301 the shift runs took 40,572 transients in 37 model loads,
+1,227 s of ngspice CPU and 618 s wall. The worst point of every class gave the same error as above to the
+printed digit, except the last class (+0.38 ps against +0.37 ps), and the zero-shift runs again stayed
+within 24% of their bound.
+
 The shifts that the three library uses give are far smaller than the grid. In the same build the age step
 gives every nFET of nor2_1 at most 4.83 mV after ten years and every pFET none. At the middle index of
 each nor2_1 table the calculator then moves the fall delay by +0.57 ps (A, 0.122 ns, 6.7 fF) and +1.18 ps

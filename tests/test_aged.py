@@ -161,6 +161,17 @@ def test_gate_sources_of_another_use_fail():
         check_gate_sources(add_gate_sources(EXTRACTED, CELL, DAY1), CELL, YEAR10, "aged")
 
 
+@pytest.mark.parametrize("factor, passes", [(1 + 0.5e-8, True), (1 + 2e-8, False), (1 - 2e-8, False)])
+def test_gate_source_within_nine_digits_of_its_shift(factor, passes):
+    text = add_gate_sources(EXTRACTED, CELL, dict(YEAR10, X1=0.00483 * factor))
+
+    if passes:
+        check_gate_sources(text, CELL, YEAR10, "aged")
+    else:
+        with pytest.raises(NetlistError, match="the gate source of X1"):
+            check_gate_sources(text, CELL, YEAR10, "aged")
+
+
 def test_gate_source_of_the_wrong_sign_fails():
     text = add_gate_sources(EXTRACTED, CELL, YEAR10).replace("Vbti_x3 g_x3 B -0.00483", "Vbti_x3 g_x3 B 0.00483")
 

@@ -71,23 +71,29 @@ oscillator path and the mapping among them). signoff prints them and passes over
 
 ## Results
 
-The figures come from the `.ci/run` of commit d4631ec on a clean clone with an empty HOME on 2 cores
-(`taskset -c 0,1`, 1,564 s wall): `signoff run signoff/sky130hd.toml` (signoff 1.6c) on the build of
-`make check`, with the medians per edge from `python -m clockwear report` and the unseen-shift gate of
-`python -m clockwear validate`.
+The figures come from the `.ci/run` of commit 8c8e301 on a clean clone with an empty HOME on 2 cores
+(`taskset -c 0,1`, 1,122 s wall): `signoff run signoff/sky130hd.toml` (signoff 1.6c) on the build of
+`make check`, with the medians per edge from `python -m clockwear report`, the unseen-shift gate of
+`python -m clockwear validate` and the aged reports of `python -m clockwear trend`. The run ended in
+`SIGNOFF PASS`.
 
 | Corner | Cells written | Kit median, pooled | Rise edge | Fall edge | signoff arcs items |
 | --- | --- | --- | --- | --- | --- |
 | tt_025C_1v80 | all six | 4.28% | 4.55% | 4.13% | 199 of 199 passed |
 | tt_100C_1v80 | all six | 4.38% | 4.65% | 4.13% | 198 of 198 passed |
 | tt_125C_1v80 | all six | none shipped | | | 197 of 197 passed |
+| tt_125C_1v80_day1 | all six | none (aged) | | | 199 of 199 passed |
+| tt_125C_1v80_year1 | all six | none (aged) | | | 199 of 199 passed |
+| tt_125C_1v80_year10 | all six | none (aged) | | | 197 of 197 passed |
 
 The specification bounds the pooled median at 10% for extracted netlists, and signoff's delay and slew
-items at 5% or 2 ps against its own ngspice runs. No kit library is shipped at 125 C, so that corner is
-judged by signoff's direct runs alone. The worst delay or slew item was the mux2i_1 A1 to Y fall delay
-between grid points at 125 C, at 3.78% against the slower of its two side states. The cell furthest from
-the kit is nor2_1 (9.26% at 25 C and 9.80% at 100 C), whose rising output lies about 20% above the kit's
-tables. The per-cell medians are in doc/characterisation.rst.
+items at 5% or 2 ps against its own ngspice runs. No kit library is shipped at 125 C, so that corner and
+the three aged corners are judged by signoff's direct runs alone, the aged ones on the aged netlists with
+their gate sources. The worst delay or slew item was the clkinv_8 A to Y rise delay between grid points at
+tt_125C_1v80_year1 (1.288 ns, 816 fF), 932.1 ps in the table against 976.3 ps in ngspice (-4.52%), in the
+last interval of both axes of the fresh grid. The cell furthest from the kit is nor2_1 (9.26% at 25 C and
+9.80% at 100 C), whose rising output lies about 20% above the kit's tables. The per-cell medians are in
+doc/characterisation.rst.
 
 The delay calculator was judged at 142 unseen shift points at tt_125C_1v80, each run in ngspice with
 every device's own gate source. Every point passed the bound of 5% or 2 ps.
@@ -101,30 +107,32 @@ every device's own gate source. Every point passed the bound of 5% or 2 ps.
 | rise delay negative_unate | 59 | clkinv_8 drawn 17 | -3.44% (-1.78 ps) |
 | rise delay positive_unate | 9 | xnor2_1 B rise A=1 kit nFETs | -1.22% (-3.26 ps) |
 | rise slew negative_unate | 59 | clkinv_8 drawn 3 | +3.69% (+23.39 ps) |
-| rise slew positive_unate | 9 | xnor2_1 B rise A=1 pFET spread | +0.35% (+0.37 ps) |
+| rise slew positive_unate | 9 | xnor2_1 B rise A=1 pFET spread | +0.35% (+0.38 ps) |
 
-The three aged corners have their netlists and aged tables, but no Liberty yet, and stand in
-`signoff/pending`.
-
-In the same build the age step gives the nFETs of nor2_1 0.38 mV after one day, 2.34 mV after one year
-and 4.83 mV after ten years of the library use (125 C, 1.8 V, 10 MHz, every input at probability 0.5),
-and the pFETs no shift, since release 1 states no NBTI law. The fitting study finds that the power law
-fitted at accelerated bias predicts 0.59 times the A-G shift at the paper's use bias after ten years,
-and a lifetime to 30 mV sixteen times longer (doc/ageing.rst). signoff's faults check plants the two faults of
-the ageing laws, exponents_swapped and mv_for_v, and each is caught by its own test.
+The age step gives the nFETs of nor2_1 0.38 mV after one day, 2.34 mV after one year and 4.83 mV after
+ten years of the library use (125 C, 1.8 V, 10 MHz, every input at probability 0.5), and the pFETs no
+shift, since release 1 states no NBTI law. At the middle entry of its tables the year10 library is slower
+than the fresh one by 0.57 ps on the nor2_1 A fall arc and 1.18 ps (1.1%) on the B fall arc, the largest
+change of the six cells (doc/ageing.rst, Library uses). The fitting study finds that the power law fitted
+at accelerated bias predicts 0.59 times the A-G shift at the paper's use bias after ten years, and a
+lifetime to 30 mV sixteen times longer. signoff's faults check plants the three faults of the
+specification, exponents_swapped, mv_for_v and pbti_on_pfet, and each is caught by its own test.
 
 | Stage | Transients | Model loads | ngspice CPU | Wall |
 | --- | --- | --- | --- | --- |
-| states | 126 operating points | 3 | 39 s | 25 s |
-| characterise (three corners) | 10,374 | 21 | 545 s | 277 s |
-| probes (three rounds) | 1,766 | 36 | 327 s | 174 s |
-| shift runs at 125 C | 35,658 | 31 | 1,783 s | 929 s |
-| unseen shifts | 142 | 6 | 46 s | 26 s |
+| states | 126 operating points | 3 | 35 s | 24 s |
+| characterise (three corners) | 10,374 | 21 | 357 s | 182 s |
+| probes (three rounds) | 1,766 | 36 | 227 s | 122 s |
+| shift runs at 125 C, quiet states included | 40,572 | 37 | 1,227 s | 618 s |
+| age (operating points of the aged netlists) | 126 operating points | 3 | 27 s | 18 s |
+| unseen shifts | 142 | 6 | 30 s | 16 s |
 
 ## Committed samples
 
-`liberty/` holds the three written fresh libraries as small samples, and signoff's rebuilt check compares
-them with the libraries of each build. `reports/kit/` holds the kit medians, the error summary per arc
+`liberty/` holds the three written fresh libraries and the three aged ones as small samples, and signoff's
+rebuilt check compares them with the libraries of each build. `reports/aged/` holds the device shifts of
+every use, the delay change of every arc at its middle table entry, and the nor2_1 delays against age, and
+`doc/age_trend_nor2_1.png` their plot. `reports/kit/` holds the kit medians, the error summary per arc
 class and the probe log summary, and `doc/kit_errors_CORNER.png` the error histograms. `reports/unseen/`
 holds the worst unseen-shift point of every class and the histogram counts, and
 `doc/unseen_errors_tt_125C_1v80.png` the histograms. These are copies of the last build that
