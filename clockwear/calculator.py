@@ -3,7 +3,8 @@ import math
 
 from . import grid
 from .grid import lagrange_weights
-from .characterise import EDGES, QUANTITIES, SIDE_QUANTITIES, output_edge, side_label, slowest
+from .characterise import (EDGES, QUANTITIES, SIDE_QUANTITIES, output_edge, pin_capacitance, side_label,
+                           slowest)
 from .difference import level_key
 from .ageing.use import read_use
 from .gates import check_gate_sources
@@ -69,13 +70,16 @@ class CellCalculator:
         side = group["sides"][side_index]["side"]
         return f"{self.cell} {group['related_pin']} to {self.output} {edge} ({side_label(side)})"
 
-    def check_range(self, group_index, side_index, edge, slew, load, shifts):
-        group = self.difference["timing"][group_index]
-        name = self.arc_name(group_index, side_index, edge)
+    def check_shifts(self, shifts, name):
         low, high = self.levels[0], self.levels[-1]
         for device, value in sorted(shifts.items()):
             if not low - RANGE_SLACK_V <= value <= high + RANGE_SLACK_V:
                 raise CalculatorError(f"{name}: shift {value:g} V on {device} lies outside {low:g} to {high:g} V")
+
+    def check_range(self, group_index, side_index, edge, slew, load, shifts):
+        group = self.difference["timing"][group_index]
+        name = self.arc_name(group_index, side_index, edge)
+        self.check_shifts(shifts, name)
         for what, value, axis in (("slew", slew, group["index_1"]), ("load", load, group["index_2"])):
             if not axis[0] <= value <= axis[-1]:
                 raise CalculatorError(f"{name}: {what} {value:g} lies outside {axis[0]:g} to {axis[-1]:g}")
@@ -145,10 +149,7 @@ class CellCalculator:
         for kind in ("nfet", "pfet"):
             values = [shifts[device] for device, found in self.devices.items() if found == kind]
             means[kind] = sum(values) / len(values) if values else 0.0
-        low, high = self.levels[0], self.levels[-1]
-        for device, value in sorted(shifts.items()):
-            if not low - RANGE_SLACK_V <= value <= high + RANGE_SLACK_V:
-                raise CalculatorError(f"{self.cell}: shift {value:g} V on {device} lies outside {low:g} to {high:g} V")
+        self.check_shifts(shifts, self.cell)
         return means
 
     def input_power(self, pin, shifts):
@@ -189,7 +190,7 @@ class CellCalculator:
             if data["direction"] != "input":
                 pins[pin] = {key: data[key] for key in ("direction", "function", "max_capacitance")}
                 continue
-            pins[pin] = {"direction": "input", **pin_capacitance(timing, pin, vdd)}
+            pins[pin] = {"direction": "input", **pin_capacitance(aged_charges(timing), pin, vdd, self.cell)}
             power = self.input_power(pin, shifts)
             if power:
                 pins[pin]["internal_power"] = power
@@ -220,21 +221,17 @@ class CellCalculator:
         return aged
 
 
-def pin_capacitance(timing, pin, vdd):
-    """Rise and fall capacitance of an input pin by the rule of the fresh tables: the median input charge of each
-    timing group and side state over its table, the largest of those medians, over the supply."""
-    medians = {edge: [] for edge in EDGES}
-    for group in timing:
-        if group["related_pin"] != pin:
-            continue
-        for side in group["sides"]:
+def aged_charges(timing):
+    """Input charge magnitudes of every timing group and side state over the aged table, keyed as the fresh
+    tables key them, by related pin, input edge, group and side state."""
+    charges = {}
+    for group_index, group in enumerate(timing):
+        for side_index, side in enumerate(group["sides"]):
             for edge in EDGES:
-                found = sorted(abs(value) for row in side[edge]["input_charge"] for value in row)
                 # the input edge of an output edge, since output_edge maps either way
-                medians[output_edge(group["timing_sense"], edge)].append(found[len(found) // 2])
-    if not medians["rise"] or not medians["fall"]:
-        raise CalculatorError(f"no timing group drives pin {pin}")
-    return {f"{edge}_capacitance": max(medians[edge]) / vdd for edge in EDGES}
+                key = (group["related_pin"], output_edge(group["timing_sense"], edge), group_index, side_index)
+                charges[key] = [abs(value) for row in side[edge]["input_charge"] for value in row]
+    return charges
 
 
 def aged_leakage(states, netlist):

@@ -442,15 +442,7 @@ class CellRun:
             charges.setdefault(key, []).append(abs(values["input_charge"]))
         pins = {}
         for pin in self.arcs["inputs"]:
-            capacitance = {}
-            for edge in EDGES:
-                medians = [sorted(found)[len(found) // 2] for (name, input_edge, _, _), found in charges.items()
-                           if name == pin and input_edge == edge]
-                if not medians:
-                    raise MeasureError(f"{self.cell}: no transient drives pin {pin} {edge}")
-                capacitance[edge] = max(medians) / self.corner.vdd
-            pins[pin] = {"direction": "input", "rise_capacitance": capacitance["rise"],
-                         "fall_capacitance": capacitance["fall"]}
+            pins[pin] = {"direction": "input", **pin_capacitance(charges, pin, self.corner.vdd, self.cell)}
             if input_power.get(pin):
                 pins[pin]["internal_power"] = input_power[pin]
         pins[self.output] = {"direction": "output", "function": self.entry["function"],
@@ -458,6 +450,22 @@ class CellRun:
         leakage = [{"when": side_label(row["inputs"]), "value": row["leakage_nw"]} for row in self.states["vectors"]]
         return {"cell": self.cell, "corner": self.corner.name, "pins": pins, "leakage": leakage,
                 "timing": {self.output: timing}, "probes": self.probes, "transients": self.transients}
+
+
+def pin_capacitance(charges, pin, vdd, cell):
+    """Rise and fall capacitance of an input pin: the median input charge of each timing group and side state,
+    the largest of those medians, over the supply.
+
+    charges maps (related pin, input edge, group, side state) to the magnitudes of its input charges.
+    """
+    capacitance = {}
+    for edge in EDGES:
+        medians = [sorted(found)[len(found) // 2] for (name, input_edge, _, _), found in charges.items()
+                   if name == pin and input_edge == edge]
+        if not medians:
+            raise MeasureError(f"{cell}: no transient drives pin {pin} {edge}")
+        capacitance[f"{edge}_capacitance"] = max(medians) / vdd
+    return capacitance
 
 
 def _ident_parts(ident):

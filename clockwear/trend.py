@@ -5,7 +5,7 @@ from dataclasses import replace
 from .age import age_cell, read_cards
 from .ageing.use import read_use
 from .calculator import CellCalculator
-from .characterise import EDGES
+from .characterise import EDGES, slowest
 from .kitmodels import oxide_thickness_nm
 
 YEAR_S = 31557600
@@ -79,8 +79,8 @@ def delay_against_age(calculator, states, use, cards, oxide, ages):
             row, column = mid_point(group)
             slew, load = group["index_1"][row], group["index_2"][column]
             for edge in EDGES:
-                delay = max(calculator.side_value(position, side, edge, slew, load, shifts)["delay"]
-                            for side, _ in enumerate(group["sides"]))
+                delay = slowest([calculator.side_value(position, side, edge, slew, load, shifts)
+                                 for side, _ in enumerate(group["sides"])])["delay"]
                 start = group[f"cell_{edge}"][row][column]
                 rows.append({"age_s": age, "related_pin": group["related_pin"], "timing_sense": group["timing_sense"],
                              "edge": edge, "delay_ps": delay * 1e3,

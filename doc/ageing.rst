@@ -183,7 +183,9 @@ The same nFETs carry 0.38 mV after one day and 2.34 mV after one year. At 10 MHz
 shift is GD: at ten years EAD and AT add 3.8 uV and 2.1 uV to the card's 1.158 mV of GD, because the
 periodic steady state at 50 ns off phases discharges them almost completely. The architecture's
 estimate of about 14 mV at ten years kept the EAD that the steady state removes. Across the six cells
-the largest nFET shift at ten years is 4.83 mV, and the step takes about 2 s for all three uses.
+the largest nFET shift at ten years is 4.83 mV. The shifts of all three uses take about 2 s, and the
+operating points of the aged netlists took 27 s of ngspice CPU and 18 s wall in the ``.ci/run`` of
+commit 8c8e301.
 
 Library uses
 ------------

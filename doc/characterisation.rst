@@ -76,7 +76,9 @@ Magic reads the kit's ``.mag`` view with the kit's magicrc and extracts it with 
 port order of the ``.subckt`` line is set to that of the kit's SPICE subcircuit. The devices of the
 extracted netlist are compared with the kit's netlist by model, width, length, gate net, channel nets and
 bulk net. Any difference is an error, and the cell is not written. Device names keep Magic's numbering,
-which differs from the kit's.
+which differs from the kit's. Magic writes the capacitors in another order on every run, so they are
+sorted by their nets and numbered afresh, and the same layout always gives the same netlist and the same
+cache keys.
 
 The extracted netlist is the one that signoff simulates, because ``signoff/sky130hd.toml`` names it with
 ``netlist = "build/netlists/{corner}/{cell}.spice"``.

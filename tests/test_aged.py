@@ -8,7 +8,9 @@ from liberty.parser import parse_liberty
 
 from clockwear.age import run_age
 from clockwear.ageing.use import UseError
-from clockwear.calculator import (CalculatorError, aged_cell_tables, aged_leakage, pin_capacitance)
+from clockwear.calculator import CalculatorError, aged_cell_tables, aged_charges, aged_leakage
+from clockwear.characterise import pin_capacitance
+from clockwear.measure import MeasureError
 from clockwear.config import Config
 from clockwear.difference import level_key
 from clockwear.gates import add_gate_sources, check_gate_sources
@@ -46,9 +48,9 @@ def test_pin_capacitance_takes_the_largest_median_in_both_orders(order):
     first, second = order
     timing = [charge_group("negative_unate", [{"rise": 0.001, "fall": first}, {"rise": 0.002, "fall": second}])]
 
-    found = pin_capacitance(timing, "A", 1.8)
+    found = pin_capacitance(aged_charges(timing), "A", 1.8, "nokit")
 
-    # a falling output is a rising input here; the medians of |q| are the second of four sorted values, q itself
+    # a falling output is a rising input here; the median of |q| (the upper middle of four values) is q itself
     assert found["rise_capacitance"] == pytest.approx(0.006 / 1.8)
     assert found["fall_capacitance"] == pytest.approx(0.002 / 1.8)
 
@@ -56,15 +58,17 @@ def test_pin_capacitance_takes_the_largest_median_in_both_orders(order):
 def test_pin_capacitance_of_a_positive_unate_group_keeps_the_edge():
     timing = [charge_group("positive_unate", [{"rise": 0.001, "fall": 0.005}])]
 
-    found = pin_capacitance(timing, "A", 1.8)
+    found = pin_capacitance(aged_charges(timing), "A", 1.8, "nokit")
 
     assert found["rise_capacitance"] == pytest.approx(0.001 / 1.8)
     assert found["fall_capacitance"] == pytest.approx(0.005 / 1.8)
 
 
 def test_pin_capacitance_of_a_pin_with_no_group_fails():
-    with pytest.raises(CalculatorError, match="no timing group drives pin B"):
-        pin_capacitance([charge_group("negative_unate", [{"rise": 0.001, "fall": 0.005}])], "B", 1.8)
+    timing = [charge_group("negative_unate", [{"rise": 0.001, "fall": 0.005}])]
+
+    with pytest.raises(MeasureError, match="no transient drives pin B rise"):
+        pin_capacitance(aged_charges(timing), "B", 1.8, "nokit")
 
 
 # input pin energy
