@@ -51,7 +51,8 @@ calculated: differences aged
 trend: calculated
 	$(CLOCKWEAR) trend
 
-# the unseen-shift gate: direct runs against the calculator, failing on any miss
+# the unseen-shift gate: direct runs against the calculator, failing on any miss; the review draws beside it
+# are a score, held against signoff/pending
 validate: differences
 	$(CLOCKWEAR) validate
 
@@ -78,6 +79,7 @@ publish:
 	mkdir -p reports/unseen
 	cp build/reports/unseen_classes.csv reports/unseen/classes.csv
 	cp build/reports/unseen_histograms.csv reports/unseen/histograms.csv
+	cp build/reports/review_draws.csv reports/unseen/review_draws.csv
 	cp build/reports/unseen_errors_*.png doc/
 	mkdir -p reports/aged
 	cp build/reports/aged_devices.csv build/reports/aged_arcs.csv build/reports/age_trend.csv reports/aged/

@@ -258,8 +258,10 @@ QUANTITIES = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
 class CellRun:
     """The growing grid of one cell at one corner, and the values measured on it."""
 
-    def __init__(self, corner, cell, arcs, thresholds, states, indices, extra_slews):
+    def __init__(self, corner, cell, arcs, thresholds, states, indices, extra_slews, limits):
         self.corner, self.cell, self.arcs, self.thresholds, self.states = corner, cell, arcs, thresholds, states
+        # the screen's and probes' bound at this corner, (percent, ps)
+        self.limits = limits
         self.output = next(iter(arcs["outputs"]))
         self.entry = arcs["outputs"][self.output]
         self.groups = self.entry["groups"]
@@ -317,7 +319,7 @@ class CellRun:
                 return group_index
         raise MeasureError(f"{self.cell}: pin {pin} has no timing group")
 
-    def judge_rows(self, limits):
+    def judge_rows(self):
         """Keep each planned slew row where linear interpolation between its neighbours misses."""
         for group_index, group in enumerate(self.groups):
             index_1, index_2 = self.axes[group_index]
@@ -329,7 +331,7 @@ class CellRun:
                         rows = [[self.merged(group_index, row, load, edge)[quantity] for load in index_2]
                                 for row in index_1]
                         probe = [self.merged(group_index, slew, load, edge)[quantity] for load in index_2]
-                        misses = interpolation_misses(rows, probe, index_1, slew, *limits)
+                        misses = interpolation_misses(rows, probe, index_1, slew, *self.limits)
                         found += [f"{quantity} {edge} at {index_2[column] * 1e3:.4g} fF" for column in misses]
                 self.probes.append({"related_pin": group["related_pin"], "timing_sense": group["timing_sense"],
                                     "kind": "row", "slew": slew, "load": None, "added": "slew" if found else "",
@@ -338,7 +340,7 @@ class CellRun:
                     kept.append(slew)
             self.axes[group_index] = (sorted(index_1 + kept), index_2)
 
-    def centre_points(self, limits, margin):
+    def centre_points(self, margin):
         """Centres of the cells that the screen cannot clear, each side state and edge, not probed before."""
         points = []
         self.pending = []
@@ -346,8 +348,8 @@ class CellRun:
             index_1, index_2 = self.axes[group_index]
             flagged = {}
             for name in QUANTITIES:
-                for row, column, axis in grid.screen(index_1, index_2, self.table(group_index, name), limits[0],
-                                                     limits[1] * 1e-3, margin):
+                for row, column, axis in grid.screen(index_1, index_2, self.table(group_index, name),
+                                                     self.limits[0], self.limits[1] * 1e-3, margin):
                     flagged.setdefault((row, column), axis)
             for (row, column), axis in sorted(flagged.items()):
                 slew = (index_1[row] + index_1[row + 1]) / 2
@@ -359,7 +361,7 @@ class CellRun:
                 points += arc_points(group_index, group, [slew], [load])
         return points
 
-    def judge_centres(self, limits):
+    def judge_centres(self):
         """Split the axis of each centre that misses, so that its row or column joins the table.
 
         Every centre of a round is judged on the grid that the round screened.
@@ -373,7 +375,7 @@ class CellRun:
             for name, (edge, quantity) in QUANTITIES.items():
                 measured = self.merged(group_index, slew, load, edge)[quantity]
                 estimate = grid.bilinear(index_1, index_2, self.table(group_index, name, screened), slew, load)
-                if grid.misses(measured, estimate, limits[0], limits[1] * 1e-3):
+                if grid.misses(measured, estimate, self.limits[0], self.limits[1] * 1e-3):
                     found.append(f"{name} {estimate * 1e3:.2f} ps against {measured * 1e3:.2f} ps")
             if found:
                 added[group_index][0 if axis == "slew" else 1].add(slew if axis == "slew" else load)
@@ -449,7 +451,8 @@ class CellRun:
                              "max_capacitance": max(max(group["index_2"]) for group in timing)}
         leakage = [{"when": side_label(row["inputs"]), "value": row["leakage_nw"]} for row in self.states["vectors"]]
         return {"cell": self.cell, "corner": self.corner.name, "pins": pins, "leakage": leakage,
-                "timing": {self.output: timing}, "probes": self.probes, "transients": self.transients}
+                "timing": {self.output: timing}, "probes": self.probes, "transients": self.transients,
+                "screen_limits": {"pct": self.limits[0], "ps": self.limits[1]}}
 
 
 def pin_capacitance(charges, pin, vdd, cell):
@@ -511,26 +514,26 @@ def run_characterise(config, pool, probe_pool, corners, cells):
         for cell in cells:
             arcs, indices = plan_cell(config, corner, cell)
             states = json.loads(config.states(corner.name, cell).read_text())
-            runs.append(CellRun(corner, cell, arcs, thresholds, states, indices, config.grid["extra_slew_ns"]))
-    limits = (config.grid["probe_limit_pct"], config.grid["probe_limit_ps"])
+            runs.append(CellRun(corner, cell, arcs, thresholds, states, indices, config.grid["extra_slew_ns"],
+                                config.screen_limits(corner.name)))
 
     measure(config, pool, [(run, run.first_points()) for run in runs], "grid")
     for run in runs:
-        run.judge_rows(limits)
+        run.judge_rows()
 
     rounds = 0
     margin = config.grid["screen_margin"]
     for _ in range(config.grid["probe_rounds"]):
-        if not measure(config, probe_pool, [(run, run.centre_points(limits, margin)) for run in runs], "probe"):
+        if not measure(config, probe_pool, [(run, run.centre_points(margin)) for run in runs], "probe"):
             break
         rounds += 1
         for run in runs:
-            run.judge_centres(limits)
+            run.judge_centres()
         measure(config, probe_pool, [(run, run.fill_points()) for run in runs], "probe")
     else:
         # the rows and columns of the last round are screened but not probed; their cells stay listed
         for run in runs:
-            run.centre_points(limits, margin)
+            run.centre_points(margin)
             run.leave_open()
 
     for run in runs:

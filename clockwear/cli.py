@@ -211,15 +211,21 @@ def command_calculate(config, arguments):
 
 
 def command_validate(config, arguments):
-    from .unseen import (ROW_HEADER, UnseenError, class_csv, histogram, histogram_csv, plot_histograms, row_csv,
-                         run_unseen)
+    from .unseen import (REVIEW_PREFIX, ROW_HEADER, UnseenError, class_csv, histogram, histogram_csv,
+                         plot_histograms, read_pending, read_points, review_score, row_csv, run_unseen)
     begin = time.monotonic()
     pool = make_pool(config, arguments)
     folder = config.build / "reports"
     folder.mkdir(parents=True, exist_ok=True)
-    missed = []
+    fixed = read_points(config.project_path(config.validation["unseen"]))
+    survivors = read_points(config.project_path(config.validation["review_draws"]), review=True)
+    pending = read_pending(config.project_path(config.validation["pending"]))
+    missed, faults = [], []
     for corner in selected(config.shift_corners, arguments.corner, "corner"):
-        rows = run_unseen(config, pool, corner, selected(config.cells, arguments.cell, "cell"))
+        cells = selected(config.cells, arguments.cell, "cell")
+        every = run_unseen(config, pool, corner, cells, fixed + survivors)
+        rows = [row for row in every if row["review_key"] is None]
+        drawn = [row for row in every if row["review_key"] is not None]
         if not rows:
             raise UnseenError(f"no unseen point was run at {corner.name}")
         classes = class_csv(rows)
@@ -230,9 +236,21 @@ def command_validate(config, arguments):
         print(classes, end="", flush=True)
         missed += [f"{row['name']} {row['quantity']} {row['error_pct']:+.2f}% ({row['error_ps']:+.2f} ps)"
                    for row in rows if not row["passed"]]
+        # the score of the review draws; a survivor of a cell that was not selected is not judged
+        judged = [entry for entry in survivors if entry["cell"] in cells]
+        lines, found = review_score(judged, drawn, pending, survivors)
+        (folder / "review_draws.csv").write_text("\n".join(
+            [ROW_HEADER] + [row_csv(dict(row, name=row["review_key"][len(REVIEW_PREFIX):])) for row in drawn]) + "\n")
+        print(f"review draws at {corner.name}: {len(judged)} survivors, "
+              f"{sum('misses' in line for line in lines)} miss", flush=True)
+        for line in lines:
+            print(f"  {line}", flush=True)
+        faults += found
     report(config, "validate", pool, begin)
-    if missed:
-        raise UnseenError(f"{len(missed)} unseen-shift values miss the bound: {'; '.join(missed)}")
+    if missed or faults:
+        raise UnseenError("; ".join(
+            ([f"{len(missed)} unseen-shift values miss the bound: {'; '.join(missed)}"] if missed else []) +
+            ([f"the pending list disagrees with the review draws: {'; '.join(faults)}"] if faults else [])))
 
 
 def command_trend(config, arguments):

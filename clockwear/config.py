@@ -76,6 +76,34 @@ class Config:
         for aged in self.aged:
             if aged.base not in fresh:
                 raise ConfigError(f"{self.path}: aged corner {aged.name} is based on unknown corner {aged.base}")
+        self.probe_limits = self._limits("probe")
+        self.base_limits = self._limits("base")
+        if self.base_limits[0] > self.probe_limits[0] or self.base_limits[1] > self.probe_limits[1]:
+            raise ConfigError(f"{self.path}: the base corners' screen bound {self.base_limits} is looser than the "
+                              f"probe bound {self.probe_limits}")
+
+    def _limits(self, prefix):
+        """(percent, ps) of one screen bound in [grid]; each must be a positive number."""
+        values = []
+        for unit in ("pct", "ps"):
+            key = f"{prefix}_limit_{unit}"
+            value = self.grid.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise ConfigError(f"{self.path}: [grid] {key} must be a positive number, not {value!r}")
+            values.append(float(value))
+        return tuple(values)
+
+    def screen_limits(self, corner):
+        """The between-point screen's bound at one fresh corner, (percent, ps).
+
+        A corner that aged corners are built on keeps room for the shift difference in the specification's
+        bound, so its screen uses the tighter base bound.
+        """
+        if corner not in {fresh.name for fresh in self.corners}:
+            raise ConfigError(f"unknown corner {corner}")
+        if corner in {aged.base for aged in self.aged}:
+            return self.base_limits
+        return self.probe_limits
 
     @property
     def characterised_corners(self):

@@ -199,14 +199,17 @@ def probe_summary(corner, tables):
                                        probe["slew"] if probe["added"] == "slew" else probe["load"]))
     axes = " ".join(f"{len(group['index_1'])}x{len(group['index_2'])}"
                     for group in next(iter(tables["timing"].values())))
+    limits = tables.get("screen_limits")
+    if not isinstance(limits, dict) or set(limits) != {"pct", "ps"}:
+        raise ReportError(f"{tables['cell']} at {corner}: the tables do not say the bound of their screen")
     return (f"{corner},{tables['cell']},{len(rows)},{sum(bool(probe['added']) for probe in rows)},{len(centres)},"
             f"{sum(bool(probe['added']) for probe in centres)},{len(added['slew'])},{len(added['load'])},"
             f"{sum(probe['kind'] == 'open' for probe in probes)},{tables['transients']['grid']},"
-            f"{tables['transients']['probe']},{axes}")
+            f"{tables['transients']['probe']},{axes},{limits['pct']:g},{limits['ps']:g}")
 
 
 PROBE_HEADER = ("corner,cell,planned_rows,planned_rows_kept,centres,centres_missed,slews_added,loads_added,open,"
-                "grid_transients,probe_transients,axes")
+                "grid_transients,probe_transients,axes,screen_limit_pct,screen_limit_ps")
 
 
 def plot_histograms(rows, corner, path):

@@ -1,6 +1,7 @@
 import json
 import math
 import tomllib
+from pathlib import Path
 
 from . import grid, kitlib
 from .calculator import CellCalculator, checked_shifts
@@ -19,8 +20,16 @@ class UnseenError(Exception):
     pass
 
 
-def read_points(path):
-    """Unseen points from their list; every key checked, so a garbled entry fails here."""
+# what a survivor of a review draw adds: the seed of its draw, and what the review measured there
+DRAWN_KEYS = {"build", "quantity", "calculated_ps", "simulated_ps"}
+REVIEW_PREFIX = "clockwear:review-draw:"
+
+
+def read_points(path, review=False):
+    """Unseen points from their list; every key checked, so a garbled entry fails here.
+
+    A list of review-draw survivors (review=True) also holds each point's seed and what the review measured.
+    """
     try:
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
@@ -34,13 +43,17 @@ def read_points(path):
         where = f"{path}: point {number + 1}"
         if not isinstance(entry, dict):
             raise UnseenError(f"{where} is not a table")
-        missing = POINT_KEYS - {"case"} - set(entry)
-        unknown = set(entry) - POINT_KEYS
+        keys = POINT_KEYS | ({"seed", "drawn"} if review else set())
+        missing = keys - {"case"} - set(entry)
+        unknown = set(entry) - keys
         if missing or unknown:
             raise UnseenError(f"{where}: missing {sorted(missing)}, unknown {sorted(unknown)}")
-        if entry["name"] in names:
+        if review:
+            check_drawn(entry, where)
+        name = (entry.get("seed"), entry["name"])
+        if name in names:
             raise UnseenError(f"{where}: name {entry['name']!r} is used twice")
-        names.add(entry["name"])
+        names.add(name)
         if entry["input_edge"] not in EDGES:
             raise UnseenError(f"{where}: input_edge must be rise or fall, not {entry['input_edge']!r}")
         for key in ("slew_ns", "load_pf"):
@@ -51,6 +64,85 @@ def read_points(path):
             raise UnseenError(f"{where}: side and shifts_v must be tables")
         points.append(entry)
     return points
+
+
+def check_drawn(entry, where):
+    seed = entry["seed"]
+    if isinstance(seed, bool) or not isinstance(seed, int):
+        raise UnseenError(f"{where}: seed must be an integer, not {seed!r}")
+    drawn = entry["drawn"]
+    if not isinstance(drawn, dict) or set(drawn) != DRAWN_KEYS:
+        raise UnseenError(f"{where}: drawn must be a table of {sorted(DRAWN_KEYS)}")
+    if drawn["quantity"] not in JUDGED or not isinstance(drawn["build"], str):
+        raise UnseenError(f"{where}: drawn quantity must be one of {JUDGED} and build a text")
+    for key in ("calculated_ps", "simulated_ps"):
+        value = drawn[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise UnseenError(f"{where}: drawn {key} must be a number, not {value!r}")
+
+
+def review_key(entry):
+    """The signoff/pending key of a review-draw survivor: its seed and its name."""
+    return f"{REVIEW_PREFIX}{entry['seed']}-{entry['name'].replace(' ', '-')}"
+
+
+def read_pending(path):
+    """(key, reason) of every row of a pending list; a row without a reason is garbled."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise UnseenError(f"{path}: cannot read the pending list ({error})") from None
+    rows = {}
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2 or ":" not in parts[0]:
+            raise UnseenError(f"{path}:{number}: a row needs a key with a colon and a reason: {line!r}")
+        if parts[0] in rows:
+            raise UnseenError(f"{path}:{number}: key {parts[0]} is listed twice")
+        rows[parts[0]] = parts[1].strip()
+    return rows
+
+
+def missed_text(rows):
+    """How a missed survivor's row states its measured error, e.g. 'delay -5.10% (-11.89 ps, bound 11.67 ps)'."""
+    return "; ".join(f"{row['quantity']} {row['error_pct']:+.2f}% ({row['error_ps']:+.2f} ps, bound "
+                     f"{row['bound_ps']:.2f} ps)" for row in rows if not row["passed"])
+
+
+def review_score(entries, rows, pending, survivors=None):
+    """Lines of the review-draw score, and the faults of the pending list against it.
+
+    entries are the survivors judged now, survivors the whole list (by default the same). A judged survivor
+    that misses must stand in the pending list under its key with its measured error; one that passes must
+    not stand there, and no listed review-draw key may name a point that is not in the whole list.
+    """
+    lines, faults = [], []
+    keys = {review_key(entry) for entry in (entries if survivors is None else survivors)}
+    for entry in entries:
+        key = review_key(entry)
+        own = [row for row in rows if row["review_key"] == key]
+        if {row["quantity"] for row in own} != set(JUDGED):
+            raise UnseenError(f"{entry['name']} (seed {entry['seed']}): no result for each of {JUDGED}")
+        missed = missed_text(own)
+        listed = pending.get(key)
+        if missed:
+            lines.append(f"{key}: misses, {missed}")
+            if listed is None:
+                faults.append(f"{key} misses and is not listed; add the row: {key}  {missed}")
+            elif missed not in listed:
+                faults.append(f"{key} is listed as {listed!r} but measures {missed}")
+        else:
+            worst = max(own, key=lambda row: abs(row["error_ps"]) / row["bound_ps"])
+            lines.append(f"{key}: passes, worst {worst['quantity']} {worst['error_pct']:+.2f}% "
+                         f"({worst['error_ps']:+.2f} ps, bound {worst['bound_ps']:.2f} ps)")
+            if listed is not None:
+                faults.append(f"{key} passes but is still listed; remove its row")
+    for key in sorted(set(pending) - keys):
+        if key.startswith(REVIEW_PREFIX):
+            faults.append(f"{key} is listed but names no survivor in the review draws")
+    return lines, faults
 
 
 def locate(arcs, entry):
@@ -133,7 +225,8 @@ def compare(entry, located, sense, calculated, simulated, limits):
     for quantity in JUDGED:
         verdict = judge(calculated[quantity], simulated[quantity], *limits)
         side = "&".join(f"{pin}={level}" for pin, level in sorted(entry["side"].items())) or "-"
-        rows.append({"name": entry["name"], "cell": entry["cell"], "pin": entry["pin"], "side": side,
+        rows.append({"name": entry["name"], "review_key": review_key(entry) if "seed" in entry else None,
+                     "cell": entry["cell"], "pin": entry["pin"], "side": side,
                      "input_edge": entry["input_edge"], "edge": edge, "sense": sense, "slew_ns": entry["slew_ns"],
                      "load_pf": entry["load_pf"], "quantity": quantity, "class": class_name(edge, quantity, sense),
                      "calculated_ps": calculated[quantity] * 1e3, "simulated_ps": simulated[quantity] * 1e3,
@@ -141,9 +234,8 @@ def compare(entry, located, sense, calculated, simulated, limits):
     return rows
 
 
-def run_unseen(config, pool, corner, cells):
-    """Direct runs of every unseen point of the given cells, each compared with the calculator."""
-    entries = read_points(config.project_path(config.validation["unseen"]))
+def run_unseen(config, pool, corner, cells, entries):
+    """Direct runs of every given unseen point of the given cells, each compared with the calculator."""
     unknown = sorted({entry["cell"] for entry in entries} - set(config.cells))
     if unknown:
         raise UnseenError(f"unseen points name cells that are not characterised: {unknown}")

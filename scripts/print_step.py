@@ -17,7 +17,8 @@ def run(config, corner, cell, fraction, workers):
     thresholds = Thresholds.from_header(kitlib.header(config.kit_path("liberty", corner=corner.kit_corner)))
     arcs, indices = plan_cell(config, corner, cell)
     states = json.loads(config.states(corner.name, cell).read_text())
-    run = CellRun(corner, cell, arcs, thresholds, states, indices, config.grid["extra_slew_ns"])
+    run = CellRun(corner, cell, arcs, thresholds, states, indices, config.grid["extra_slew_ns"],
+                  config.screen_limits(corner.name))
     points = [point for point in run.first_points() if point.output_edge]
     raw = simulate(config, pool, [(corner, cell, arcs, points, thresholds, None)])[0]
     leakage = leakage_by_state(states)

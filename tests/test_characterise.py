@@ -72,14 +72,30 @@ def test_probe_against_picosecond_floor():
     assert interpolation_misses(rows, probe, SLEWS, PROBE, 5.0, 2.0) == [1]
 
 
+# the base corner's bound of 3% of the probe's own value or 1.2 ps: near 100 ps the percent decides (3.09 ps
+# above, 2.91 ps below), near 30 ps the floor (3% is 0.94 ps)
+@pytest.mark.parametrize("column, offset_ps, missed", [(0, 3.10, True), (0, 3.08, False), (0, -2.92, True),
+                                                       (0, -2.90, False), (1, 1.21, True), (1, 1.19, False),
+                                                       (1, -1.21, True), (1, -1.19, False)])
+def test_probe_against_the_base_bound(column, offset_ps, missed):
+    rows = grid(0.1, 0.03)
+    rows[1], rows[2] = [0.1, 0.03], [0.1, 0.03]
+    probe = [interpolated(rows, 0), interpolated(rows, 1)]
+    probe[column] += offset_ps * 1e-3
+
+    assert interpolation_misses(rows, probe, SLEWS, PROBE, 3.0, 1.2) == ([column] if missed else [])
+    # the specification's bound of the other corners keeps each of these
+    assert interpolation_misses(rows, probe, SLEWS, PROBE, 5.0, 2.0) == []
+
+
 NOR2 = {0: {"Y": 1}, 1: {"Y": 0}, 2: {"Y": 0}, 3: {"Y": 0}}
 SIDES3 = [{"B": 0, "C": 0}, {"B": 0, "C": 1}, {"B": 1, "C": 0}]
 
 
-def make_run(groups, inputs, quiet=None, indices=None, states=None):
+def make_run(groups, inputs, quiet=None, indices=None, states=None, limits=(5.0, 2.0)):
     arcs = {"inputs": inputs, "outputs": {"Y": {"function": "(!A)", "groups": groups, "quiet": quiet or {}}}}
     indices = indices or [([0.1, 1.5], [0.001, 0.01])] * len(groups)
-    return CellRun(CORNER, "nokit_cell", arcs, Thresholds(), states or {"vectors": []}, indices, [])
+    return CellRun(CORNER, "nokit_cell", arcs, Thresholds(), states or {"vectors": []}, indices, [], limits)
 
 
 def fill(run, delay, slew=None, energy=None):
@@ -243,13 +259,31 @@ def test_a_missed_centre_adds_its_row(curvature, added):
     for point in run.first_points():
         run.values[point.ident] = values(point)
 
-    centres = run.centre_points((5.0, 2.0), 2.0)
+    centres = run.centre_points(2.0)
     for point in centres:
         run.values[point.ident] = values(point)
-    run.judge_centres((5.0, 2.0))
+    run.judge_centres()
 
     assert all(point.slew in (0.5, 1.5) for point in centres)
     assert (0.5 in run.axes[0][0]) is added
     assert bool(run.fill_points()) is added
     assert run.axes[0][1] == [0.001, 0.002, 0.003]
     assert {probe["kind"] for probe in run.probes} == {"centre"}
+
+
+@pytest.mark.parametrize("limits, added", [((5.0, 2.0), False), ((3.0, 1.2), True)])
+def test_the_run_probes_at_its_own_bound(limits, added):
+    # the first slew interval's centre lies 5 ps under its chord of 0.1185 ns: 4.2%, inside 5% and past 3%
+    run, values = curved_run(0.02)
+    run.limits = limits
+    for point in run.first_points():
+        run.values[point.ident] = values(point)
+
+    for point in run.centre_points(2.0):
+        run.values[point.ident] = values(point)
+    run.judge_centres()
+    for point in run.fill_points():
+        run.values[point.ident] = values(point)
+
+    assert (0.5 in run.axes[0][0]) is added
+    assert run.assemble()["screen_limits"] == {"pct": limits[0], "ps": limits[1]}

@@ -123,3 +123,42 @@ def test_left_out_cell_must_be_characterised(tmp_path):
 
     with pytest.raises(ConfigError, match="nokit_1"):
         Config(path)
+
+
+def test_a_base_corner_screens_at_the_base_bound(tmp_path):
+    config = Config(with_aged(tmp_path))
+
+    assert config.screen_limits("tt_125C_1v80") == (3.0, 1.2)
+    assert config.screen_limits("tt_025C_1v80") == (5.0, 2.0)
+    with pytest.raises(ConfigError, match="tt_125C_1v80_year10"):
+        config.screen_limits("tt_125C_1v80_year10")
+
+
+def test_the_base_bound_follows_the_configuration(tmp_path):
+    path = with_aged(tmp_path)
+    path.write_text(path.read_text().replace("base_limit_pct = 3.0", "base_limit_pct = 2.5"))
+
+    assert Config(path).screen_limits("tt_125C_1v80") == (2.5, 1.2)
+
+
+@pytest.mark.parametrize("line", ["", "base_limit_pct = \"3%\"", "base_limit_pct = 0.0", "base_limit_pct = -3.0",
+                                  "base_limit_pct = true"])
+def test_a_missing_or_garbled_base_bound_fails(tmp_path, line):
+    path = copy_case(tmp_path, "base_limit_pct = 3.0\n", f"{line}\n")
+
+    with pytest.raises(ConfigError, match="base_limit_pct"):
+        Config(path)
+
+
+def test_a_missing_base_floor_fails(tmp_path):
+    path = copy_case(tmp_path, "base_limit_ps = 1.2\n", "")
+
+    with pytest.raises(ConfigError, match="base_limit_ps"):
+        Config(path)
+
+
+def test_a_base_bound_looser_than_the_probe_bound_fails(tmp_path):
+    path = copy_case(tmp_path, "base_limit_ps = 1.2\n", "base_limit_ps = 2.5\n")
+
+    with pytest.raises(ConfigError, match="looser"):
+        Config(path)

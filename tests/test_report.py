@@ -174,6 +174,10 @@ def test_probe_summary_counts_what_was_added():
               {"related_pin": "B", "timing_sense": "negative_unate", "kind": "open", "slew": 0.1, "load": 0.03,
                "added": "", "misses": []}]
     tables = {"cell": "nokit", "probes": probes, "transients": {"grid": 700, "probe": 90},
-              "timing": {"Y": [{"index_1": [0] * 9, "index_2": [0] * 7}, {"index_1": [0] * 7, "index_2": [0] * 8}]}}
+              "timing": {"Y": [{"index_1": [0] * 9, "index_2": [0] * 7}, {"index_1": [0] * 7, "index_2": [0] * 8}]},
+              "screen_limits": {"pct": 3.0, "ps": 1.2}}
 
-    assert probe_summary("tt", tables) == "tt,nokit,2,1,4,3,2,1,1,700,90,9x7 7x8"
+    assert probe_summary("tt", tables) == "tt,nokit,2,1,4,3,2,1,1,700,90,9x7 7x8,3,1.2"
+    del tables["screen_limits"]
+    with pytest.raises(ReportError, match="bound of their screen"):
+        probe_summary("tt", tables)

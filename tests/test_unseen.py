@@ -1,6 +1,7 @@
 import pytest
 
-from clockwear.unseen import (UnseenError, class_csv, histogram, judge, locate, read_points, worst_by_class)
+from clockwear.unseen import (UnseenError, class_csv, histogram, judge, locate, read_pending, read_points,
+                              review_key, review_score, worst_by_class)
 
 ARCS = {"outputs": {"Y": {"groups": [
     {"related_pin": "A", "timing_sense": "negative_unate", "side_states": [{"B": 0}]},
@@ -106,3 +107,147 @@ def test_garbled_points_fail(tmp_path, text, message):
 def test_missing_points_file_fails(tmp_path):
     with pytest.raises(UnseenError, match="cannot read"):
         read_points(tmp_path / "none.toml")
+
+
+SURVIVOR = POINT.replace('name = "one"', 'name = "one drawn 3"\nseed = 918273') + \
+    'drawn = {build = "f144f5c", quantity = "delay", calculated_ps = 221.52, simulated_ps = 233.41}\n'
+KEY = "clockwear:review-draw:918273-one-drawn-3"
+
+
+def test_read_review_draws(tmp_path):
+    path = tmp_path / "draws.toml"
+    path.write_text(SURVIVOR)
+
+    entry = read_points(path, review=True)[0]
+
+    assert entry["seed"] == 918273 and entry["drawn"]["simulated_ps"] == 233.41
+    assert review_key(entry) == KEY
+
+
+def test_one_name_under_two_seeds_is_two_survivors(tmp_path):
+    path = tmp_path / "draws.toml"
+    path.write_text(SURVIVOR + SURVIVOR.replace("918273", "55501"))
+
+    assert [review_key(entry) for entry in read_points(path, review=True)] == [
+        KEY, "clockwear:review-draw:55501-one-drawn-3"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (SURVIVOR.replace("seed = 918273\n", ""), r"missing \['seed'\]"),
+    (SURVIVOR.replace("seed = 918273", 'seed = "918273"'), "seed must be an integer"),
+    (SURVIVOR.replace('quantity = "delay"', 'quantity = "power"'), "drawn quantity"),
+    (SURVIVOR.replace("simulated_ps = 233.41", 'simulated_ps = "233"'), "drawn simulated_ps"),
+    (SURVIVOR.replace(", simulated_ps = 233.41", ""), "drawn must be a table"),
+    (SURVIVOR + SURVIVOR, "used twice"),
+    (POINT, r"missing \['drawn', 'seed'\]"),
+])
+def test_garbled_review_draws_fail(tmp_path, text, message):
+    path = tmp_path / "draws.toml"
+    path.write_text(text)
+
+    with pytest.raises(UnseenError, match=message):
+        read_points(path, review=True)
+
+
+def test_a_fixed_point_may_not_carry_a_seed(tmp_path):
+    path = tmp_path / "points.toml"
+    path.write_text(SURVIVOR)
+
+    with pytest.raises(UnseenError, match="unknown"):
+        read_points(path)
+
+
+def survivor(name="one drawn 3", seed=918273):
+    return {"name": name, "seed": seed}
+
+
+def scored(entry, delay_ps, slew_ps=0.5, bound_ps=11.67):
+    key = review_key(entry)
+    return [{"review_key": key, "quantity": quantity, "error_ps": error, "error_pct": 100 * error / 233.41,
+             "bound_ps": bound_ps, "passed": abs(error) <= bound_ps}
+            for quantity, error in (("delay", delay_ps), ("slew", slew_ps))]
+
+
+MISS = "delay -5.09% (-11.89 ps, bound 11.67 ps)"
+
+
+def test_a_listed_miss_with_its_error_is_no_fault():
+    lines, faults = review_score([survivor()], scored(survivor(), -11.89), {KEY: f"{MISS}; the fresh table"})
+
+    assert faults == []
+    assert lines == [f"{KEY}: misses, {MISS}"]
+
+
+def test_a_miss_that_is_not_listed_is_a_fault():
+    _, faults = review_score([survivor()], scored(survivor(), -11.89), {"clockwear:mapping": "not built"})
+
+    assert len(faults) == 1 and "not listed" in faults[0] and f"{KEY}  {MISS}" in faults[0]
+
+
+def test_a_miss_listed_with_another_error_is_a_fault():
+    _, faults = review_score([survivor()], scored(survivor(), -11.89), {KEY: "delay -5.10% (-11.90 ps)"})
+
+    assert len(faults) == 1 and "measures" in faults[0]
+
+
+@pytest.mark.parametrize("delay_ps, missed", [(-11.66, False), (-11.68, True), (11.68, True)])
+def test_a_survivor_misses_just_past_its_bound(delay_ps, missed):
+    lines, _ = review_score([survivor()], scored(survivor(), delay_ps), {})
+
+    assert ("misses" in lines[0]) is missed
+
+
+def test_a_pass_that_is_still_listed_is_a_fault():
+    lines, faults = review_score([survivor()], scored(survivor(), -3.0), {KEY: MISS})
+
+    assert lines == [f"{KEY}: passes, worst delay -1.29% (-3.00 ps, bound 11.67 ps)"]
+    assert faults == [f"{KEY} passes but is still listed; remove its row"]
+
+
+def test_a_slew_miss_counts_as_well():
+    lines, faults = review_score([survivor()], scored(survivor(), 1.0, slew_ps=12.0), {})
+
+    assert "slew" in lines[0] and "misses" in lines[0] and len(faults) == 1
+
+
+def test_a_listed_key_of_no_survivor_is_a_fault():
+    stale = "clockwear:review-draw:1-gone"
+    _, faults = review_score([survivor()], scored(survivor(), -3.0), {stale: "delay -6%"})
+
+    assert faults == [f"{stale} is listed but names no survivor in the review draws"]
+
+
+def test_a_survivor_of_a_cell_not_run_keeps_its_row():
+    other = survivor("two drawn 5")
+    listed = {review_key(other): "delay -6.00%"}
+
+    _, faults = review_score([survivor()], scored(survivor(), -3.0), listed, [survivor(), other])
+
+    assert faults == []
+
+
+def test_a_survivor_without_results_fails():
+    with pytest.raises(UnseenError, match="no result"):
+        review_score([survivor()], scored(survivor(), -3.0)[:1], {})
+
+
+def test_read_pending(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# note\n\nclockwear:mapping     not built yet\nuart:goals:area  12% over\n")
+
+    assert read_pending(path) == {"clockwear:mapping": "not built yet", "uart:goals:area": "12% over"}
+
+
+@pytest.mark.parametrize("text, message", [("clockwear:mapping\n", "needs a key"), ("mapping not built\n", "needs a key"),
+                                           ("a:b x\na:b y\n", "twice")])
+def test_garbled_pending_fails(tmp_path, text, message):
+    path = tmp_path / "pending"
+    path.write_text(text)
+
+    with pytest.raises(UnseenError, match=message):
+        read_pending(path)
+
+
+def test_missing_pending_fails(tmp_path):
+    with pytest.raises(UnseenError, match="cannot read"):
+        read_pending(tmp_path / "pending")

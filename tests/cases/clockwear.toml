@@ -26,6 +26,8 @@ kit_corner = "tt_025C_1v80"
 extra_slew_ns = [1.075]
 probe_limit_pct = 5.0
 probe_limit_ps = 2.0
+base_limit_pct = 3.0
+base_limit_ps = 1.2
 screen_margin = 2.0
 probe_rounds = 3
 
@@ -50,6 +52,9 @@ sky130_fd_sc_hd__clkinv_8 = { A = [0.0253516, 0.2205625, 0.347293] }
 
 [validation]
 unseen = "tests/cases/unseen_shifts.toml"
+# survivors of review draws, run beside the fixed list as a score; a miss stands in the pending list
+review_draws = "tests/cases/review_draws.toml"
+pending = "signoff/pending"
 limit_pct = 5.0
 limit_ps = 2.0
 
