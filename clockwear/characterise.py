@@ -271,6 +271,8 @@ class CellRun:
         self.values = {}
         self.transients = {"grid": 0, "probe": 0}
         self.probes = []
+        # planned rows that were not kept: (group, (slew below, slew above), {table name: {load: error}})
+        self.dropped = []
         self.centres = set()
         self.pending = []
 
@@ -320,25 +322,51 @@ class CellRun:
         raise MeasureError(f"{self.cell}: pin {pin} has no timing group")
 
     def judge_rows(self):
-        """Keep each planned slew row where linear interpolation between its neighbours misses."""
+        """Keep each planned slew row where linear interpolation between its neighbours misses.
+
+        The errors of a row that is not kept go to the screen, which would otherwise estimate that interval
+        from the grid alone.
+        """
         for group_index, group in enumerate(self.groups):
             index_1, index_2 = self.axes[group_index]
             kept = []
             for slew in self.extra[group_index]:
-                found = []
-                for edge in EDGES:
-                    for quantity in ("delay", "slew"):
-                        rows = [[self.merged(group_index, row, load, edge)[quantity] for load in index_2]
-                                for row in index_1]
-                        probe = [self.merged(group_index, slew, load, edge)[quantity] for load in index_2]
-                        misses = interpolation_misses(rows, probe, index_1, slew, *self.limits)
-                        found += [f"{quantity} {edge} at {index_2[column] * 1e3:.4g} fF" for column in misses]
+                found, errors = [], {}
+                for name, (edge, quantity) in QUANTITIES.items():
+                    rows = [[self.merged(group_index, row, load, edge)[quantity] for load in index_2]
+                            for row in index_1]
+                    probe = [self.merged(group_index, slew, load, edge)[quantity] for load in index_2]
+                    misses = interpolation_misses(rows, probe, index_1, slew, *self.limits)
+                    found += [f"{quantity} {edge} at {index_2[column] * 1e3:.4g} fF" for column in misses]
+                    errors[name] = {load: abs(measured - grid.linear(index_1, [row[column] for row in rows], slew))
+                                    for column, (load, measured) in enumerate(zip(index_2, probe))}
                 self.probes.append({"related_pin": group["related_pin"], "timing_sense": group["timing_sense"],
                                     "kind": "row", "slew": slew, "load": None, "added": "slew" if found else "",
                                     "misses": found})
                 if found:
                     kept.append(slew)
+                else:
+                    below = max(value for value in index_1 if value < slew)
+                    above = min(value for value in index_1 if value > slew)
+                    self.dropped.append((group_index, (below, above), errors))
             self.axes[group_index] = (sorted(index_1 + kept), index_2)
+
+    def measured_slew(self, group_index, name):
+        """Errors of the dropped rows of one group and table, by (slew interval, load index) of its axes.
+
+        A row counts only while the interval that it was judged in is still whole.
+        """
+        index_1, index_2 = self.axes[group_index]
+        found = {}
+        for owner, (below, above), errors in self.dropped:
+            if owner != group_index or below not in index_1 or index_1.index(below) + 1 >= len(index_1) or \
+                    index_1[index_1.index(below) + 1] != above:
+                continue
+            row = index_1.index(below)
+            for column, load in enumerate(index_2):
+                if load in errors[name]:
+                    found[(row, column)] = errors[name][load]
+        return found
 
     def centre_points(self, margin):
         """Centres of the cells that the screen cannot clear, each side state and edge, not probed before."""
@@ -349,7 +377,8 @@ class CellRun:
             flagged = {}
             for name in QUANTITIES:
                 for row, column, axis in grid.screen(index_1, index_2, self.table(group_index, name),
-                                                     self.limits[0], self.limits[1] * 1e-3, margin):
+                                                     self.limits[0], self.limits[1] * 1e-3, margin,
+                                                     self.measured_slew(group_index, name)):
                     flagged.setdefault((row, column), axis)
             for (row, column), axis in sorted(flagged.items()):
                 slew = (index_1[row] + index_1[row + 1]) / 2

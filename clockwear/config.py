@@ -78,9 +78,9 @@ class Config:
                 raise ConfigError(f"{self.path}: aged corner {aged.name} is based on unknown corner {aged.base}")
         self.probe_limits = self._limits("probe")
         self.base_limits = self._limits("base")
-        if self.base_limits[0] > self.probe_limits[0] or self.base_limits[1] > self.probe_limits[1]:
-            raise ConfigError(f"{self.path}: the base corners' screen bound {self.base_limits} is looser than the "
-                              f"probe bound {self.probe_limits}")
+        if self.base_limits[0] >= self.probe_limits[0] or self.base_limits[1] >= self.probe_limits[1]:
+            raise ConfigError(f"{self.path}: the base corners' screen bound {self.base_limits} leaves no share of "
+                              f"the probe bound {self.probe_limits} in percent and in ps")
 
     def _limits(self, prefix):
         """(percent, ps) of one screen bound in [grid]; each must be a positive number."""

@@ -79,17 +79,21 @@ def bound(value, limit_pct, limit_ns):
     return max(abs(value) * limit_pct / 100.0, limit_ns)
 
 
-def screen(index_1, index_2, table, limit_pct, limit_ns, margin):
+def screen(index_1, index_2, table, limit_pct, limit_ns, margin, measured_slew=None):
     """Cells of a table whose centre may miss the bound, as (row, column, axis).
 
     The estimate at a centre is the sum of the slew and load estimates on the cell's edges. A cell is flagged
     when margin times the estimate exceeds the bound; axis names the larger part, which a refinement would split.
+    measured_slew maps (row, column) to an interpolation error measured inside that slew interval at that
+    load index; it replaces the slew estimate there where it is larger.
     """
     _check_axis(index_1, "index_1")
     _check_axis(index_2, "index_2")
     if len(table) != len(index_1) or any(len(row) != len(index_2) for row in table):
         raise GridError(f"a table of {len(table)} rows does not fit {len(index_1)} by {len(index_2)} indices")
     along_slew = [midpoint_errors(index_1, [row[column] for row in table]) for column in range(len(index_2))]
+    for (row, column), error in (measured_slew or {}).items():
+        along_slew[column][row] = max(along_slew[column][row], abs(error))
     along_load = [midpoint_errors(index_2, row) for row in table]
     flagged = []
     for row in range(len(index_1) - 1):

@@ -50,7 +50,8 @@ def read_points(path, review=False):
             raise UnseenError(f"{where}: missing {sorted(missing)}, unknown {sorted(unknown)}")
         if review:
             check_drawn(entry, where)
-        name = (entry.get("seed"), entry["name"])
+        # two names that differ only in a space and a hyphen would share a pending key
+        name = review_key(entry) if review else entry["name"]
         if name in names:
             raise UnseenError(f"{where}: name {entry['name']!r} is used twice")
         names.add(name)

@@ -147,6 +147,17 @@ two axes form a tensor product over the nine points. Nothing is extrapolated. A 
 or a slew or load outside the table, is an error that names the cell, the arc with its side state, and the
 value.
 
+An aged value carries two interpolation errors, that of the fresh table between its indices and that of the
+shift difference over its sub-grid and shift levels, and the specification's bound of 5% or 2 ps holds for
+their sum. The fresh tables of tt_125C_1v80, the corner that every aged corner is built on, are therefore
+refined to 3% or 1.2 ps, whichever is larger (``base_limit_pct`` and ``base_limit_ps`` under ``[grid]`` in
+clockwear.toml), and 2% or 0.8 ps is left to the shift difference. Both bounds pass from the floor to the
+percentage at 40 ps, so the share of the shift difference is 2% or 0.8 ps at every value. The planned
+1.075 ns row, the screen and the centre probes of that corner use the tighter bound (doc/characterisation.rst,
+Grid, screen and probes), and the other fresh corners keep the specification's. The split guides the
+refinement only. The screen estimates rather than bounds the fresh error between probed points, and the two
+errors can add or cancel, so the unseen points still judge the sum against 5% or 2 ps.
+
 Command
 -------
 
@@ -413,3 +424,45 @@ The shifts that the three library uses give are far smaller than the grid. In th
 gives every nFET of nor2_1 at most 4.83 mV after ten years and every pFET none. At the middle index of
 each nor2_1 table the calculator then moves the fall delay by +0.57 ps (A, 0.122 ns, 6.7 fF) and +1.18 ps
 (B, 0.282 ns, 6.7 fF), and the rise delay by +0.02 ps and -0.16 ps.
+
+Review draws
+------------
+
+A review of the calculator may draw fresh unseen points by the method of ``scripts/draw_unseen.py`` with a
+seed of its own. A drawn point that misses is kept as a survivor in ``tests/cases/review_draws.toml``, with
+its seed, its exact slew, load and shifts, and what the review measured. A draw never changes the fixed list
+of the gate, and no survivor is taken out of the file.
+
+``python -m clockwear validate`` runs the survivors in the same ngspice run as the fixed list and judges
+them by the same bound, but as a score and not as a gate. A survivor that misses must stand in
+``signoff/pending`` under ``clockwear:review-draw:SEED-NAME`` (the spaces of the name become hyphens), and
+the row's reason must give the measured error of each quantity that missed, in the form
+``delay -5.09% (-11.89 ps, bound 11.67 ps)``. The step then passes. It fails when a survivor misses and is
+not listed or is listed with another figure, when a survivor passes and is still listed, and when a listed
+review-draw row names no survivor in the file. A missing file, a garbled survivor or a pending row without a
+reason fails as well, and so do two survivors whose keys are the same. With ``--cell`` only the survivors of
+the selected cells are judged, and the rows of the others are neither required nor stale. ``make validate``
+and CI name no cell, so every survivor is judged there. The score is
+written to ``build/reports/review_draws.csv``, and ``make publish`` copies it to
+``reports/unseen/review_draws.csv``.
+
+The review of the build of f144f5c drew three sets of 40 points a cell (seeds 918273, 55501 and 770812)
+and found one of 1,572 values outside the bound. That point is the only survivor:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Survivor
+     - Arc and point
+     - At the review
+     - In the ``.ci/run`` of commit 88ed54a
+   * - 918273 a21oi_2 drawn 23
+     - A1 rise with A2 high and B1 low (Y falls), 1.00736 ns, 10.525 fF, shifts 0.042 to 0.1531 V
+     - delay 221.52 ps against 233.41 ps (-5.1%), missed
+     - delay 226.41 ps against 233.41 ps, -3.00% (bound 11.67 ps), passed
+
+The fresh tables of f144f5c had no 1.075 ns row in this group, and with every shift at 0 the point gave
+-3.81% at the review. The tighter screen of tt_125C_1v80 kept that row and added slews of 0.2024 ns and 0.4665 ns. In a
+one-off run on the new build, not kept in the repository, the zero-shift point gave 210.96 ps from the
+table against 214.24 ps in ngspice (-1.53%), so the shift difference adds about -1.5%. The survivor passes
+and has no pending row.

@@ -215,7 +215,10 @@ with several side states takes, at every table entry, the side state with the la
 side state's slew and energy go with it, because Liberty's unconditioned arcs stand for the slowest state.
 
 OpenSTA interpolates linearly between indices, so every interval of both axes is checked against the
-specification's bound of 5% or 2 ps, whichever is larger.
+specification's bound of 5% or 2 ps, whichever is larger. At tt_125C_1v80, the corner that the aged
+corners are built on, the check uses 3% or 1.2 ps, so that the rest of the bound is left to the shift
+difference (doc/calculator.rst, Interpolation and range). A missing or garbled bound in clockwear.toml is
+an error, as is a base bound looser than the other.
 
 1. Planned row. Every group is also simulated at a slew of 1.075 ns, in the last slew interval (0.65 ns
    to 1.5 ns). The row is kept where linear interpolation between its neighbours misses it at any load.

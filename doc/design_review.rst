@@ -517,3 +517,88 @@ did not state.
        (Use profiles).
      - ``tests/test_pbti_nfets.py`` checks the card's nFET shifts against
        the hand value 0.150 V.
+
+Review of the base corner's screen and the review draws
+-------------------------------------------------------
+
+The plan changed in two places. The fresh tables of tt_125C_1v80, on which every aged corner is built, are
+refined to 3% or 1.2 ps instead of 5% or 2 ps, so that the rest of the bound is left to the shift
+difference, and the survivors of review draws are run beside the fixed unseen list as a score held against
+signoff/pending. One reviewer had only the specification and that plan, and worked cases by hand. Six
+cases were reported.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - A dropped 1.075 ns row is invisible to the screen. With 110, 150, 206
+       and 250 ps at 0.283, 0.65, 1.075 and 1.5 ns the row misses its chord
+       by 2.91% and is dropped, and the parabola through the grid points
+       puts the slew part of the last interval at 0.62%, so a cell whose
+       centre is 3.6% off is not probed, or is split on the load axis.
+     - high
+     - At every corner the errors of a dropped planned row replace the
+       screen's slew estimate of that interval at each load index where they
+       are larger, while the interval is whole. A cell split on the load
+       axis keeps the measured part on its old edges, so the next round
+       flags it again and splits it on slew. A cell still flagged after the
+       third round stays open in the probe log, as before.
+     - ``tests/test_characterise.py``: a dropped row 2.2% off flags its
+       interval and one 1.2% off does not, and a split interval drops the
+       row's error. ``tests/test_grid.py``: the larger of estimate and
+       measurement, in both orders.
+   * - 38
+     - A survivor that misses is listed and CI passes, although the
+       specification lets no accuracy gate stand on the pending list.
+     - high
+     - Not adopted. The gate is the fixed list, drawn once with a fixed
+       seed, and a miss there fails the step. Survivors are kept because
+       they missed, so they are no fair sample, and they are a score. A
+       listed survivor does not withhold its arc from the libraries,
+       because it lies at shifts of up to 0.16 V, while the library uses
+       give at most 4.83 mV.
+     - ``tests/test_validate.py``: a listed miss passes the step, an
+       unlisted miss and a listed pass fail it, and a fixed point that
+       misses fails even when listed.
+   * - 39
+     - With ``--cell`` a survivor of another cell is not judged, so its
+       stale row or a new miss is not seen.
+     - medium
+     - None needed. ``make validate`` and CI name no cell, so every
+       survivor is judged there. doc/calculator.rst (Review draws) states
+       the rule for a run with ``--cell``.
+     - ``tests/test_unseen.py``: the row of a survivor that was not run is
+       neither required nor stale.
+   * - 40
+     - Two survivors named "nor2_1 A fall" and "nor2_1-A fall" under one
+       seed share the pending key, so one of them can never be listed.
+     - medium
+     - The list refuses two survivors whose keys are the same.
+     - ``tests/test_unseen.py``: names that differ only in a space and a
+       hyphen fail.
+   * - 41
+     - The plan quoted 221.52 ps against 233.41 ps as -5.10%, which is
+       -5.09% to two places, and an error of -11.674 ps against a bound of
+       11.6705 ps prints as equal to its bound.
+     - low
+     - The pending row is compared with the text of the same formatter that
+       validate prints, and a missing row is reported with the text to add.
+       The documents quote the review's figure as -5.1%. A miss that prints
+       as equal to its bound is still a miss, and its row says so.
+     - ``tests/test_unseen.py``: a listed figure that differs in the last
+       digit fails.
+   * - 42
+     - ``base_limit_pct = 3.0`` with ``base_limit_ps = 2.0`` was accepted,
+       leaving nothing to the shift difference below 67 ps.
+     - low
+     - The base bound must lie below the probe bound in both terms. The
+       values in clockwear.toml both pass from floor to percentage at
+       40 ps, so the share is 2% or 0.8 ps at every value.
+     - ``tests/test_config.py``: a base floor of 2.0 or 2.5 ps, or a base
+       percentage of 5%, fails.

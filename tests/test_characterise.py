@@ -287,3 +287,36 @@ def test_the_run_probes_at_its_own_bound(limits, added):
 
     assert (0.5 in run.axes[0][0]) is added
     assert run.assemble()["screen_limits"] == {"pct": limits[0], "ps": limits[1]}
+
+
+def bumped_run(bump_ns):
+    """Delay linear in slew on the grid, off the chord by bump_ns at the planned 1.075 ns row only."""
+    group = {"related_pin": "A", "timing_sense": "negative_unate", "side_states": [{"B": 0}]}
+    arcs = {"inputs": ["A"], "outputs": {"Y": {"function": "(!A)", "groups": [group], "quiet": {}}}}
+    run = CellRun(CORNER, "nokit_cell", arcs, Thresholds(), {"vectors": []}, [([0.1, 0.65, 1.5], [0.001, 0.002])],
+                  [1.075], (3.0, 1.2))
+    for point in run.first_points():
+        delay = 0.1 + 0.1 * point.slew + (bump_ns if point.slew == 1.075 else 0.0)
+        run.values[point.ident] = {"delay": delay, "slew": 0.05, "energy": 0.01, "input_charge": 0.0036}
+    run.judge_rows()
+    return run
+
+
+@pytest.mark.parametrize("bump_ns, flagged", [(0.0045, True), (0.0025, False)])
+def test_a_dropped_row_tells_the_screen_its_error(bump_ns, flagged):
+    # 4.5 ps is 2.2% of 0.2075 ns, inside 3% so the row goes, but twice it passes 3%; 2.5 ps twice does not
+    run = bumped_run(bump_ns)
+
+    centres = run.centre_points(2.0)
+
+    assert run.axes[0][0] == [0.1, 0.65, 1.5]
+    assert run.measured_slew(0, "cell_fall") == {(1, 0): pytest.approx(bump_ns), (1, 1): pytest.approx(bump_ns)}
+    assert {point.slew for point in centres} == ({1.075} if flagged else set())
+
+
+def test_a_split_interval_drops_the_row_error():
+    run = bumped_run(0.0045)
+    run.axes[0] = ([0.1, 0.65, 0.9, 1.5], run.axes[0][1])
+
+    assert run.measured_slew(0, "cell_fall") == {}
+

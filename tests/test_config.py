@@ -157,8 +157,11 @@ def test_a_missing_base_floor_fails(tmp_path):
         Config(path)
 
 
-def test_a_base_bound_looser_than_the_probe_bound_fails(tmp_path):
-    path = copy_case(tmp_path, "base_limit_ps = 1.2\n", "base_limit_ps = 2.5\n")
+@pytest.mark.parametrize("old, new", [("base_limit_ps = 1.2", "base_limit_ps = 2.5"),
+                                      ("base_limit_ps = 1.2", "base_limit_ps = 2.0"),
+                                      ("base_limit_pct = 3.0", "base_limit_pct = 5.0")])
+def test_a_base_bound_that_leaves_no_share_fails(tmp_path, old, new):
+    path = copy_case(tmp_path, old, new)
 
-    with pytest.raises(ConfigError, match="looser"):
+    with pytest.raises(ConfigError, match="leaves no share"):
         Config(path)

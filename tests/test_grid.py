@@ -128,3 +128,15 @@ def test_linear_just_outside_the_axis_fails(value):
 def test_linear_with_too_few_values_fails():
     with pytest.raises(GridError, match="2 values on an axis of 3"):
         linear(AXIS, VALUES[:2], 0.5)
+
+
+def test_the_screen_takes_the_larger_of_estimate_and_measurement():
+    # each slew interval's estimate is 37.5 ps against bounds of 57.5 ps and 75 ps (5% of the centres)
+    index_1, index_2 = [0.0, 1.0, 2.0], [0.0, 1.0]
+    table = [[1.0, 1.1], [1.2, 1.3], [1.7, 1.8]]
+
+    assert screen(index_1, index_2, table, 5.0, 0.001, 1.0) == []
+    assert screen(index_1, index_2, table, 5.0, 0.001, 1.0, {(1, 0): 0.001}) == []
+    assert screen(index_1, index_2, table, 5.0, 0.001, 1.0, {(1, 0): 0.074}) == []
+    assert screen(index_1, index_2, table, 5.0, 0.001, 1.0, {(1, 0): -0.076}) == [(1, 0, "slew")]
+    assert screen(index_1, index_2, table, 5.0, 0.001, 1.0, {(0, 1): 0.058}) == [(0, 0, "slew")]

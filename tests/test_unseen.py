@@ -139,6 +139,7 @@ def test_one_name_under_two_seeds_is_two_survivors(tmp_path):
     (SURVIVOR.replace("simulated_ps = 233.41", 'simulated_ps = "233"'), "drawn simulated_ps"),
     (SURVIVOR.replace(", simulated_ps = 233.41", ""), "drawn must be a table"),
     (SURVIVOR + SURVIVOR, "used twice"),
+    (SURVIVOR + SURVIVOR.replace('"one drawn 3"', '"one-drawn 3"'), "used twice"),
     (POINT, r"missing \['drawn', 'seed'\]"),
 ])
 def test_garbled_review_draws_fail(tmp_path, text, message):

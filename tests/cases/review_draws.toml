@@ -5,7 +5,7 @@
 # signoff/pending under clockwear:review-draw:SEED-NAME with its measured error. A point is never taken
 # out of this list, and the fixed list is not changed by a draw.
 
-# issue 14: three draws of 40 points a cell (seeds 918273, 55501 and 770812) on a clean build of f144f5c;
+# the review of a clean build of f144f5c: three draws of 40 points a cell (seeds 918273, 55501 and 770812);
 # this was the one value of 1,572 that missed
 [[point]]
 name = "a21oi_2 drawn 23"
