@@ -192,7 +192,8 @@ Library uses
 
 Each library use gives an aged corner of its own at 125 C and an aged Liberty file named after it
 (doc/calculator.rst, Aged libraries). The figures in this section come from the ``.ci/run`` of commit
-8c8e301 on a clean clone with an empty HOME on 2 cores. ``python -m clockwear trend`` writes them to
+968bf1d on a clean clone with an empty HOME on 2 cores. The device shifts are the same as in the run of
+8c8e301, before the tighter screen of tt_125C_1v80 added rows and columns to the fresh tables. ``python -m clockwear trend`` writes them to
 ``build/reports/``, and ``make publish`` copies them to ``reports/aged/`` (every cell) and the plot to
 ``doc/age_trend_nor2_1.png``.
 
@@ -264,49 +265,50 @@ fresh tt_125C_1v80 table as below. Each value is the aged library's own entry, t
      - year1
      - year10
    * - nor2_1 A to Y, fall
-     - 0.122, 6.70
-     - 84.49
-     - +0.044
-     - +0.275
-     - +0.567 (+0.67%)
+     - 0.282, 15.91
+     - 170.49
+     - +0.097
+     - +0.602
+     - +1.241 (+0.73%)
    * - nor2_1 A to Y, rise
-     - 0.122, 6.70
-     - 177.03
-     - +0.001
-     - +0.007
-     - +0.015
+     - 0.282, 15.91
+     - 346.70
+     - -0.000
+     - -0.002
+     - -0.005
    * - nor2_1 B to Y, fall
-     - 0.282, 6.70
-     - 105.51
-     - +0.092
-     - +0.573
-     - +1.181 (+1.12%)
+     - 0.282, 11.30
+     - 136.80
+     - +0.095
+     - +0.586
+     - +1.208 (+0.88%)
    * - nor2_1 B to Y, rise
-     - 0.282, 6.70
-     - 224.11
-     - -0.012
-     - -0.076
-     - -0.157
-   * - clkinv_8 A to Y, fall
-     - 0.282, 59.59
-     - 141.67
-     - +0.087
-     - +0.537
-     - +1.107 (+0.78%)
-   * - clkinv_8 A to Y, rise
-     - 0.282, 59.59
-     - 133.02
+     - 0.282, 11.30
+     - 285.14
      - -0.009
      - -0.054
      - -0.111
+   * - clkinv_8 A to Y, fall
+     - 0.202, 93.83
+     - 154.58
+     - +0.069
+     - +0.429
+     - +0.884 (+0.57%)
+   * - clkinv_8 A to Y, rise
+     - 0.202, 93.83
+     - 140.85
+     - -0.002
+     - -0.013
+     - -0.027
 
 A slower nFET slows every falling output. It speeds a rising output slightly, because the nFET that is
-turning off leaves the output sooner. The B fall arc of nor2_1 moves most, since its tables carry the
-added 1.075 ns slew row and their middle entry lies at the slower 0.282 ns slew. The largest change in
-any of the six cells at ten years is that of nor2_1 B fall. The leakage of the states in which the nFETs
-are off falls with the shift: nor2_1 with both inputs low leaks 106.7 pW fresh and 98.7 pW at ten years,
-and clkinv_8 with its input low 201.6 pW and 189.0 pW. The other states leak through the unaged pFETs and
-keep their values.
+turning off leaves the output sooner. The middle entry follows the fresh grid, which the tighter screen of
+tt_125C_1v80 refined (nor2_1 A has 10 slews and 9 loads, B 13 and 11), so it lies at other slews and
+loads than in the run of 8c8e301. The largest change of the six cells at ten years is that of a21oi_2 A2
+fall, +1.374 ps (+1.10%) at 0.282 ns and 8.20 fF. The leakage of the states in which the nFETs are off
+falls with the shift: nor2_1 with both inputs low leaks 106.7 pW fresh and 98.7 pW at ten years, and
+clkinv_8 with its input low 201.6 pW and 189.0 pW. The other states leak through the unaged pFETs and keep
+their values.
 
 .. image:: age_trend_nor2_1.png
 
@@ -501,10 +503,11 @@ the extracted nor2_1 with its two nFET sources set to -0.150 V by hand. It must 
 The deck also runs with its sources at 0 V, and the test fails unless the shift moves the delay by more
 than twice the bound there, so that the point can tell a shifted nFET from an unshifted one.
 
-On the build of the ``.ci/run`` of commit 8c8e301 the hand deck gives 148.3 ps with the sources and
-120.8 ps without them (+22.8%), and the calculator 144.8 ps (-2.4%, inside the bound of 7.4 ps). Under
+On the build of the ``.ci/run`` of commit 968bf1d the hand deck gives 148.3 ps with the sources and
+120.8 ps without them (+22.8%), and the calculator 147.5 ps (-0.6%, inside the bound of 7.4 ps). Under
 the patch the nFETs keep no shift and the pFETs carry 0.153 V (X0) and 0.129 V (X2), inside the shift
-range, so the calculator completes and gives 114.8 ps (-22.6%), and the test fails on the value.
+range, so the calculator completes and gives 117.4 ps (-20.9%), and the test fails on the value. On the
+build of 8c8e301, before the tighter screen of tt_125C_1v80, the calculator gave 144.8 ps and 114.8 ps.
 
 Limits
 ------

@@ -284,8 +284,8 @@ shifts of the design review:
 Results
 -------
 
-The figures come from the ``.ci/run`` of commit d4631ec on a clean clone with an empty HOME on 2 cores
-(``taskset -c 0,1``, 1,564 s wall). Every one of the 142 points passed. The worst point of each class:
+The figures come from the ``.ci/run`` of commit 968bf1d on a clean clone with an empty HOME on 2 cores
+(``taskset -c 0,1``, 1,149 s wall). Every one of the 142 points passed. The worst point of each class:
 
 .. list-table::
    :header-rows: 1
@@ -297,9 +297,9 @@ The figures come from the ``.ci/run`` of commit d4631ec on a clean clone with an
      - Bound
    * - fall delay negative_unate
      - 65
-     - mux2i_1 A0 rise X3 to a blocked node
-     - -4.83% (-3.43 ps)
-     - 3.55 ps
+     - clkinv_8 drawn 20
+     - -2.93% (-3.26 ps)
+     - 5.56 ps
    * - fall delay positive_unate
      - 9
      - xnor2_1 drawn 12
@@ -307,9 +307,9 @@ The figures come from the ``.ci/run`` of commit d4631ec on a clean clone with an
      - 11.10 ps
    * - fall slew negative_unate
      - 65
-     - nor2_1 drawn 15
-     - +3.87% (+2.07 ps)
-     - 2.67 ps
+     - o211ai_1 drawn 19
+     - +2.46% (+2.55 ps)
+     - 5.17 ps
    * - fall slew positive_unate
      - 9
      - xnor2_1 drawn 19
@@ -317,9 +317,9 @@ The figures come from the ``.ci/run`` of commit d4631ec on a clean clone with an
      - 2.79 ps
    * - rise delay negative_unate
      - 59
-     - clkinv_8 drawn 17
-     - -3.44% (-1.78 ps)
-     - 2.59 ps
+     - clkinv_8 drawn 13
+     - -2.73% (-8.21 ps)
+     - 15.03 ps
    * - rise delay positive_unate
      - 9
      - xnor2_1 B rise A=1 kit nFETs
@@ -327,13 +327,13 @@ The figures come from the ``.ci/run`` of commit d4631ec on a clean clone with an
      - 13.40 ps
    * - rise slew negative_unate
      - 59
-     - clkinv_8 drawn 3
-     - +3.69% (+23.39 ps)
-     - 31.70 ps
+     - clkinv_8 drawn 13
+     - -2.49% (-6.04 ps)
+     - 12.15 ps
    * - rise slew positive_unate
      - 9
      - xnor2_1 B rise A=1 pFET spread
-     - +0.35% (+0.37 ps)
+     - +0.35% (+0.38 ps)
      - 5.33 ps
 
 The worst point of each cell, as a share of its bound:
@@ -349,45 +349,48 @@ The worst point of each cell, as a share of its bound:
    * - nor2_1
      - 21
      - nor2_1 drawn 16, delay
-     - -4.04% (-7.64 ps)
-     - 0.81
+     - -2.92% (-5.53 ps)
+     - 0.58
    * - a21oi_2
      - 28
-     - a21oi_2 A1 rise drawn-style split, delay
-     - -3.34% (-2.64 ps)
-     - 0.67
+     - a21oi_2 drawn 9, delay
+     - -2.44% (-8.51 ps)
+     - 0.49
    * - o211ai_1
      - 21
-     - o211ai_1 drawn 15, delay
-     - -2.87% (-8.33 ps)
-     - 0.57
+     - o211ai_1 drawn 19, slew
+     - +2.46% (+2.55 ps)
+     - 0.49
    * - mux2i_1
      - 24
-     - mux2i_1 A0 rise X3 to a blocked node, delay
-     - -4.83% (-3.43 ps)
-     - 0.97
+     - mux2i_1 drawn 4, delay
+     - -2.17% (-6.60 ps)
+     - 0.43
    * - xnor2_1
      - 26
-     - xnor2_1 drawn 1, delay
-     - -2.20% (-4.05 ps)
-     - 0.44
+     - xnor2_1 A rise B=0 internal gate, slew
+     - +1.87% (+2.19 ps)
+     - 0.37
    * - clkinv_8
      - 22
-     - clkinv_8 drawn 3, slew
-     - +3.69% (+23.39 ps)
-     - 0.74
+     - clkinv_8 drawn 20, delay
+     - -2.93% (-3.26 ps)
+     - 0.59
 
-The mux2i_1 case of design review case 20 has the least margin. Part of every error is the fresh table's
-own interpolation at the point, which the drawn points, lying between grid points, include. The histograms
-per class are ``doc/unseen_errors_tt_125C_1v80.png``, and the counts in 0.5% bins are in
+Part of every error is the fresh table's own interpolation at the point, which the drawn points, lying
+between grid points, include. Before the tighter screen of tt_125C_1v80 (the ``.ci/run`` of commit
+8c8e301) the worst share was 0.97, on the mux2i_1 case of design review case 20 (-4.83%, -3.43 ps), which
+now gives -2.04% (-1.45 ps), and nor2_1 drawn 16 gave -4.04%. The histograms per class are
+``doc/unseen_errors_tt_125C_1v80.png``, and the counts in 0.5% bins are in
 ``reports/unseen/histograms.csv`` beside the class summary ``reports/unseen/classes.csv``. Both are copies
 of that build made by ``make publish``.
 
 .. image:: unseen_errors_tt_125C_1v80.png
 
-In the same run the shift runs took 35,658 transients in 31 model loads, 1,783 s of ngspice CPU and 929 s
-wall on 2 cores. The zero-shift runs stayed within 24% of their bound of the fresh tables (a21oi_2,
-0.121 ps).
+The shift runs do not depend on the fresh grid, because the sub-grid comes from the kit's indices. In the
+same run they took 40,572 transients in 37 model loads, the quiet states included, 1,171 s of ngspice CPU
+and 588 s wall on 2 cores. The zero-shift runs stayed within 24% of their bound of the fresh tables
+(a21oi_2, 0.121 ps).
 
 .. list-table::
    :header-rows: 1
@@ -396,16 +399,16 @@ wall on 2 cores. The zero-shift runs stayed within 24% of their bound of the fre
      - Transients
      - Group edges run alone
    * - nor2_1
-     - 2,100
+     - 2,352
      - 8
    * - a21oi_2
-     - 6,888
+     - 7,770
      - 34
    * - o211ai_1
-     - 11,508
+     - 14,532
      - 68
    * - mux2i_1
-     - 8,400
+     - 9,156
      - 64
    * - xnor2_1
      - 5,880
@@ -414,16 +417,10 @@ wall on 2 cores. The zero-shift runs stayed within 24% of their bound of the fre
      - 882
      - 0
 
-The aged libraries added the quiet states to the shift runs (4,914 transients, see Aged
-libraries). In the ``.ci/run`` of commit 8c8e301 the shift runs took 40,572 transients in 37 model loads,
-1,227 s of ngspice CPU and 618 s wall. The worst point of every class gave the same error as above to the
-printed digit, except the last class (+0.38 ps against +0.37 ps), and the zero-shift runs again stayed
-within 24% of their bound.
-
 The shifts that the three library uses give are far smaller than the grid. In the same build the age step
 gives every nFET of nor2_1 at most 4.83 mV after ten years and every pFET none. At the middle index of
-each nor2_1 table the calculator then moves the fall delay by +0.57 ps (A, 0.122 ns, 6.7 fF) and +1.18 ps
-(B, 0.282 ns, 6.7 fF), and the rise delay by +0.02 ps and -0.16 ps.
+each nor2_1 table the calculator then moves the fall delay by +1.24 ps (A, 0.282 ns, 15.9 fF) and
++1.21 ps (B, 0.282 ns, 11.3 fF), and the rise delay by -0.01 ps and -0.11 ps.
 
 Review draws
 ------------
@@ -455,7 +452,7 @@ and found one of 1,572 values outside the bound. That point is the only survivor
    * - Survivor
      - Arc and point
      - At the review
-     - In the ``.ci/run`` of commit 88ed54a
+     - In the ``.ci/run`` of commit 968bf1d
    * - 918273 a21oi_2 drawn 23
      - A1 rise with A2 high and B1 low (Y falls), 1.00736 ns, 10.525 fF, shifts 0.042 to 0.1531 V
      - delay 221.52 ps against 233.41 ps (-5.1%), missed

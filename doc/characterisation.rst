@@ -218,7 +218,7 @@ OpenSTA interpolates linearly between indices, so every interval of both axes is
 specification's bound of 5% or 2 ps, whichever is larger. At tt_125C_1v80, the corner that the aged
 corners are built on, the check uses 3% or 1.2 ps, so that the rest of the bound is left to the shift
 difference (doc/calculator.rst, Interpolation and range). A missing or garbled bound in clockwear.toml is
-an error, as is a base bound looser than the other.
+an error, as is a base bound that is not tighter than the other in both terms.
 
 1. Planned row. Every group is also simulated at a slew of 1.075 ns, in the last slew interval (0.65 ns
    to 1.5 ns). The row is kept where linear interpolation between its neighbours misses it at any load.
@@ -236,8 +236,9 @@ an error, as is a base bound looser than the other.
    round stays in the probe log as open.
 
 The tables of each cell keep the probe log, with each probe's place, the tables that missed and what was
-added. The table below comes from the ``.ci/run`` of commit ad68f25 on a clean clone with 2
-cores.
+added, and the bound of their screen. The rows of tt_025C_1v80 and tt_100C_1v80 below come from the
+``.ci/run`` of commit ad68f25 on a clean clone with 2 cores, and the ``.ci/run`` of commit 968bf1d gave the
+same. The row of tt_125C_1v80, screened at 3% or 1.2 ps, comes from the run of 968bf1d.
 
 .. list-table::
    :header-rows: 1
@@ -264,20 +265,21 @@ cores.
      - 2 (clkinv_8 A at 59.59 fF and 220.6 fF)
      - 560
    * - tt_125C_1v80
-     - 2 of 18
-     - 149
-     - 8
-     - 2 (a21oi_2 B1 at 0.4665 ns, clkinv_8 A at 1.0754 ns)
-     - 2 (clkinv_8 A at 59.59 fF and 220.6 fF)
-     - 546
+     - 11 of 18
+     - 319
+     - 89
+     - 27 (in every cell)
+     - 14 (nor2_1 6, a21oi_2 4, clkinv_8 4)
+     - 2,028
 
-The probes per cell are in ``reports/kit/probes.csv``. No cell was left open after three rounds. o211ai_1
-needed no point at any corner, and mux2i_1 and xnor2_1 only the planned row at some corners. clkinv_8
-gained the most (a 9 x 9 table at 25 C), because its delay bends along both axes where the load starts to
-dominate. At 125 C the clkinv_8 A rise delay at 466.5 ps and 59.59 fF, which missed by 5.9% on the kit's
-grid, is now on a load index. The screen cost 1,766 transients in 36 model loads over three rounds,
-357 s of ngspice CPU and 192 s wall on 2 cores, beside 10,374 transients, 748 s and 382 s for the
-grids, planned rows and input pin energy.
+The probes per cell are in ``reports/kit/probes.csv``. No cell was left open after three rounds. At
+25 C and 100 C o211ai_1 needed no point, and mux2i_1 and xnor2_1 only the planned row at some corners.
+clkinv_8 gained the most there (a 9 x 9 table at 25 C), because its delay bends along both axes where the
+load starts to dominate. At 125 C the tighter bound grew the tables of every cell, most of all nor2_1
+(10 x 9 and 13 x 11), a21oi_2 B1 (12 x 11) and clkinv_8 (11 x 11). Over the three corners the screen took
+3,248 transients in 43 model loads, 315 s of ngspice CPU and 166 s wall on 2 cores, against 1,766
+transients, 227 s and 122 s in the run of 8c8e301. The grids, planned rows and input pin energy took
+10,374 transients, 379 s and 193 s.
 
 Input pin energy
 ----------------

@@ -368,7 +368,8 @@ group's own quadratic difference. All six were accepted and fixed as below.
      - ``tests/test_participation.py`` (a21oi_2 B1 with the A1 nFETs on a
        blocked node). The named unseen point with X3 at 0.15 V and every
        other device at 0.01 V (1.2 ns, 0.8 fF) gave -4.83% (-3.43 ps) in the
-       ``.ci/run`` of commit d4631ec. The second review ran every device
+       ``.ci/run`` of commit d4631ec, and -2.04% (-1.45 ps) in that of
+       968bf1d, on the finer fresh grid of tt_125C_1v80. The second review ran every device
        left out alone at 0.16 V (960 transients) and found none past half
        the bound.
    * - 21
@@ -548,7 +549,9 @@ cases were reported.
        are larger, while the interval is whole. A cell split on the load
        axis keeps the measured part on its old edges, so the next round
        flags it again and splits it on slew. A cell still flagged after the
-       third round stays open in the probe log, as before.
+       third round stays open in the probe log, as before. In the
+       ``.ci/run`` of commit 968bf1d the measured parts flagged no further
+       cell at any corner, and no cell was left open.
      - ``tests/test_characterise.py``: a dropped row 2.2% off flags its
        interval and one 1.2% off does not, and a split interval drops the
        row's error. ``tests/test_grid.py``: the larger of estimate and

@@ -5,34 +5,10 @@ import pytest
 
 from clockwear import cli, unseen
 
-CASES = Path(__file__).parent / "cases"
-AGED = """
-[[corner]]
-name = "tt_125C_1v80"
-process = "tt"
-vdd = 1.8
-temp = 125
-kit_corner = "tt_100C_1v80"
+from test_config import AGED
+from test_unseen import KEY, POINT, SURVIVOR
 
-[[aged]]
-name = "tt_125C_1v80_year10"
-base = "tt_125C_1v80"
-use = "uses/year10.toml"
-"""
-POINT = """
-[[point]]
-name = "nor2_1 drawn 7"
-cell = "sky130_fd_sc_hd__nor2_1"
-pin = "A"
-side = {B = 0}
-input_edge = "rise"
-slew_ns = 0.3
-load_pf = 0.004
-shifts_v = {X0 = 0.01, X1 = 0.02, X2 = 0.03, X3 = 0.04}
-"""
-SURVIVOR = POINT.replace('name = "nor2_1 drawn 7"', 'name = "nor2_1 drawn 7"\nseed = 55501') + \
-    'drawn = {build = "f144f5c", quantity = "delay", calculated_ps = 94.0, simulated_ps = 100.0}\n'
-KEY = "clockwear:review-draw:55501-nor2_1-drawn-7"
+CASES = Path(__file__).parent / "cases"
 MISS = "delay -6.00% (-6.00 ps, bound 5.00 ps)"
 
 

@@ -71,8 +71,8 @@ oscillator path and the mapping among them). signoff prints them and passes over
 
 ## Results
 
-The figures come from the `.ci/run` of commit 8c8e301 on a clean clone with an empty HOME on 2 cores
-(`taskset -c 0,1`, 1,122 s wall): `signoff run signoff/sky130hd.toml` (signoff 1.6c) on the build of
+The figures come from the `.ci/run` of commit 968bf1d on a clean clone with an empty HOME on 2 cores
+(`taskset -c 0,1`, 1,149 s wall): `signoff run signoff/sky130hd.toml` (signoff 1.6c) on the build of
 `make check`, with the medians per edge from `python -m clockwear report`, the unseen-shift gate of
 `python -m clockwear validate` and the aged reports of `python -m clockwear trend`. The run ended in
 `SIGNOFF PASS`.
@@ -89,43 +89,46 @@ The figures come from the `.ci/run` of commit 8c8e301 on a clean clone with an e
 The specification bounds the pooled median at 10% for extracted netlists, and signoff's delay and slew
 items at 5% or 2 ps against its own ngspice runs. No kit library is shipped at 125 C, so that corner and
 the three aged corners are judged by signoff's direct runs alone, the aged ones on the aged netlists with
-their gate sources. The worst delay or slew item was the clkinv_8 A to Y rise delay between grid points at
-tt_125C_1v80_year1 (1.288 ns, 816 fF), 932.1 ps in the table against 976.3 ps in ngspice (-4.52%), in the
-last interval of both axes of the fresh grid. The cell furthest from the kit is nor2_1 (9.26% at 25 C and
+their gate sources. The worst delay or slew item in percent was the clkinv_8 A to Y fall slew between grid
+points at tt_125C_1v80_year1 (38.09 ps, 16.1 fF), 26.58 ps in the table against 25.48 ps in ngspice
+(+4.34%, 1.10 ps against the 2 ps floor). The cell furthest from the kit is nor2_1 (9.26% at 25 C and
 9.80% at 100 C), whose rising output lies about 20% above the kit's tables. The per-cell medians are in
 doc/characterisation.rst.
 
 The delay calculator was judged at 142 unseen shift points at tt_125C_1v80, each run in ngspice with
-every device's own gate source. Every point passed the bound of 5% or 2 ps.
+every device's own gate source. Every point passed the bound of 5% or 2 ps. The fresh tables of that
+corner are refined to 3% or 1.2 ps, so that the rest of the bound is left to the shift difference
+(doc/calculator.rst, Interpolation and range). The one survivor of a review draw, kept as a score beside
+the fixed points, passed as well (a21oi_2, -3.00% against -5.1% when drawn).
 
 | Class | Points | Worst point | Error |
 | --- | --- | --- | --- |
-| fall delay negative_unate | 65 | mux2i_1 A0 rise X3 to a blocked node | -4.83% (-3.43 ps) |
+| fall delay negative_unate | 65 | clkinv_8 drawn 20 | -2.93% (-3.26 ps) |
 | fall delay positive_unate | 9 | xnor2_1 drawn 12 | -1.70% (-3.78 ps) |
-| fall slew negative_unate | 65 | nor2_1 drawn 15 | +3.87% (+2.07 ps) |
+| fall slew negative_unate | 65 | o211ai_1 drawn 19 | +2.46% (+2.55 ps) |
 | fall slew positive_unate | 9 | xnor2_1 drawn 19 | -1.74% (-0.97 ps) |
-| rise delay negative_unate | 59 | clkinv_8 drawn 17 | -3.44% (-1.78 ps) |
+| rise delay negative_unate | 59 | clkinv_8 drawn 13 | -2.73% (-8.21 ps) |
 | rise delay positive_unate | 9 | xnor2_1 B rise A=1 kit nFETs | -1.22% (-3.26 ps) |
-| rise slew negative_unate | 59 | clkinv_8 drawn 3 | +3.69% (+23.39 ps) |
+| rise slew negative_unate | 59 | clkinv_8 drawn 13 | -2.49% (-6.04 ps) |
 | rise slew positive_unate | 9 | xnor2_1 B rise A=1 pFET spread | +0.35% (+0.38 ps) |
 
 The age step gives the nFETs of nor2_1 0.38 mV after one day, 2.34 mV after one year and 4.83 mV after
 ten years of the library use (125 C, 1.8 V, 10 MHz, every input at probability 0.5), and the pFETs no
 shift, since release 1 states no NBTI law. At the middle entry of its tables the year10 library is slower
-than the fresh one by 0.57 ps on the nor2_1 A fall arc and 1.18 ps (1.1%) on the B fall arc, the largest
-change of the six cells (doc/ageing.rst, Library uses). The fitting study finds that the power law fitted
+than the fresh one by 1.24 ps (0.73%) on the nor2_1 A fall arc and 1.21 ps (0.88%) on the B fall arc. The
+largest change of the six cells is 1.37 ps (1.10%) on a21oi_2 A2 fall (doc/ageing.rst, Library uses). The fitting study finds that the power law fitted
 at accelerated bias predicts 0.59 times the A-G shift at the paper's use bias after ten years, and a
 lifetime to 30 mV sixteen times longer. signoff's faults check plants the three faults of the
 specification, exponents_swapped, mv_for_v and pbti_on_pfet, and each is caught by its own test.
 
 | Stage | Transients | Model loads | ngspice CPU | Wall |
 | --- | --- | --- | --- | --- |
-| states | 126 operating points | 3 | 35 s | 24 s |
-| characterise (three corners) | 10,374 | 21 | 357 s | 182 s |
-| probes (three rounds) | 1,766 | 36 | 227 s | 122 s |
-| shift runs at 125 C, quiet states included | 40,572 | 37 | 1,227 s | 618 s |
-| age (operating points of the aged netlists) | 126 operating points | 3 | 27 s | 18 s |
-| unseen shifts | 142 | 6 | 30 s | 16 s |
+| states | 126 operating points | 3 | 23 s | 15 s |
+| characterise (three corners) | 10,374 | 21 | 379 s | 193 s |
+| probes (three rounds, 125 C at 3% or 1.2 ps) | 3,248 | 43 | 315 s | 166 s |
+| shift runs at 125 C, quiet states included | 40,572 | 37 | 1,171 s | 588 s |
+| age (operating points of the aged netlists) | 126 operating points | 3 | 25 s | 16 s |
+| unseen shifts and the review-draw survivor | 143 | 6 | 32 s | 18 s |
 
 ## Committed samples
 
