@@ -238,16 +238,13 @@ def slowest(candidates):
 
 
 def interpolation_misses(grid_rows, probe_row, index_1, slew, limit_pct, limit_ps):
-    """Loads at which a probe row differs from linear interpolation along the slew axis by more than the bound."""
-    below = max(position for position, value in enumerate(index_1) if value < slew)
-    above = below + 1
-    weight = (slew - index_1[below]) / (index_1[above] - index_1[below])
-    misses = []
-    for column, measured in enumerate(probe_row):
-        estimate = grid_rows[below][column] + weight * (grid_rows[above][column] - grid_rows[below][column])
-        if grid.misses(measured, estimate, limit_pct, limit_ps * 1e-3):
-            misses.append(column)
-    return misses
+    """Columns at which a probe row differs from linear interpolation along the slew axis by more than the
+    bound, and the size of that difference in every column."""
+    errors = [abs(measured - grid.linear(index_1, [row[column] for row in grid_rows], slew))
+              for column, measured in enumerate(probe_row)]
+    misses = [column for column, (measured, error) in enumerate(zip(probe_row, errors))
+              if error > grid.bound(measured, limit_pct, limit_ps * 1e-3)]
+    return misses, errors
 
 
 SIDE_QUANTITIES = ("delay", "slew", "energy", "input_charge")
@@ -336,10 +333,9 @@ class CellRun:
                     rows = [[self.merged(group_index, row, load, edge)[quantity] for load in index_2]
                             for row in index_1]
                     probe = [self.merged(group_index, slew, load, edge)[quantity] for load in index_2]
-                    misses = interpolation_misses(rows, probe, index_1, slew, *self.limits)
+                    misses, sizes = interpolation_misses(rows, probe, index_1, slew, *self.limits)
                     found += [f"{quantity} {edge} at {index_2[column] * 1e3:.4g} fF" for column in misses]
-                    errors[name] = {load: abs(measured - grid.linear(index_1, [row[column] for row in rows], slew))
-                                    for column, (load, measured) in enumerate(zip(index_2, probe))}
+                    errors[name] = dict(zip(index_2, sizes))
                 self.probes.append({"related_pin": group["related_pin"], "timing_sense": group["timing_sense"],
                                     "kind": "row", "slew": slew, "load": None, "added": "slew" if found else "",
                                     "misses": found})
@@ -357,12 +353,12 @@ class CellRun:
         A row counts only while the interval that it was judged in is still whole.
         """
         index_1, index_2 = self.axes[group_index]
+        intervals = list(zip(index_1, index_1[1:]))
         found = {}
-        for owner, (below, above), errors in self.dropped:
-            if owner != group_index or below not in index_1 or index_1.index(below) + 1 >= len(index_1) or \
-                    index_1[index_1.index(below) + 1] != above:
+        for owner, interval, errors in self.dropped:
+            if owner != group_index or interval not in intervals:
                 continue
-            row = index_1.index(below)
+            row = intervals.index(interval)
             for column, load in enumerate(index_2):
                 if load in errors[name]:
                     found[(row, column)] = errors[name][load]

@@ -61,7 +61,7 @@ def test_probe_against_percent_bound():
     rows = grid(0.4, 0.9)
     probe = [interpolated(rows, 0) / 1.049, interpolated(rows, 1) / 1.051]
 
-    assert interpolation_misses(rows, probe, SLEWS, PROBE, 5.0, 2.0) == [1]
+    assert interpolation_misses(rows, probe, SLEWS, PROBE, 5.0, 2.0)[0] == [1]
 
 
 def test_probe_against_picosecond_floor():
@@ -69,7 +69,7 @@ def test_probe_against_picosecond_floor():
     rows = grid(0.010, 0.012)
     probe = [interpolated(rows, 0) + 0.0019, interpolated(rows, 1) + 0.0021]
 
-    assert interpolation_misses(rows, probe, SLEWS, PROBE, 5.0, 2.0) == [1]
+    assert interpolation_misses(rows, probe, SLEWS, PROBE, 5.0, 2.0)[0] == [1]
 
 
 # the base corner's bound of 3% of the probe's own value or 1.2 ps: near 100 ps the percent decides (3.09 ps
@@ -83,9 +83,9 @@ def test_probe_against_the_base_bound(column, offset_ps, missed):
     probe = [interpolated(rows, 0), interpolated(rows, 1)]
     probe[column] += offset_ps * 1e-3
 
-    assert interpolation_misses(rows, probe, SLEWS, PROBE, 3.0, 1.2) == ([column] if missed else [])
+    assert interpolation_misses(rows, probe, SLEWS, PROBE, 3.0, 1.2)[0] == ([column] if missed else [])
     # the specification's bound of the other corners keeps each of these
-    assert interpolation_misses(rows, probe, SLEWS, PROBE, 5.0, 2.0) == []
+    assert interpolation_misses(rows, probe, SLEWS, PROBE, 5.0, 2.0)[0] == []
 
 
 NOR2 = {0: {"Y": 1}, 1: {"Y": 0}, 2: {"Y": 0}, 3: {"Y": 0}}

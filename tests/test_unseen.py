@@ -1,3 +1,5 @@
+from functools import partial
+
 import pytest
 
 from clockwear.unseen import (UnseenError, class_csv, histogram, judge, locate, read_pending, read_points,
@@ -87,23 +89,6 @@ def test_read_points(tmp_path):
     assert points[0]["shifts_v"] == {"X0": 0.01, "X1": 0.02}
 
 
-@pytest.mark.parametrize("text, message", [
-    (POINT.replace('slew_ns = 0.3', 'slew_ns = "fast"'), "slew_ns must be a positive number"),
-    (POINT.replace('input_edge = "fall"', 'input_edge = "up"'), "input_edge"),
-    (POINT.replace('load_pf = 0.004\n', ''), r"missing \['load_pf'\]"),
-    (POINT + "colour = 1\n", r"unknown \['colour'\]"),
-    (POINT + POINT, "used twice"),
-    (POINT.replace("[[point]]", "[[point"), "cannot read"),
-    ("seed = 1\n", "no \\[\\[point\\]\\]"),
-])
-def test_garbled_points_fail(tmp_path, text, message):
-    path = tmp_path / "points.toml"
-    path.write_text(text)
-
-    with pytest.raises(UnseenError, match=message):
-        read_points(path)
-
-
 def test_missing_points_file_fails(tmp_path):
     with pytest.raises(UnseenError, match="cannot read"):
         read_points(tmp_path / "none.toml")
@@ -132,22 +117,36 @@ def test_one_name_under_two_seeds_is_two_survivors(tmp_path):
         KEY, "clockwear:review-draw:55501-one-drawn-3"]
 
 
-@pytest.mark.parametrize("text, message", [
-    (SURVIVOR.replace("seed = 918273\n", ""), r"missing \['seed'\]"),
-    (SURVIVOR.replace("seed = 918273", 'seed = "918273"'), "seed must be an integer"),
-    (SURVIVOR.replace('quantity = "delay"', 'quantity = "power"'), "drawn quantity"),
-    (SURVIVOR.replace("simulated_ps = 233.41", 'simulated_ps = "233"'), "drawn simulated_ps"),
-    (SURVIVOR.replace(", simulated_ps = 233.41", ""), "drawn must be a table"),
-    (SURVIVOR + SURVIVOR, "used twice"),
-    (SURVIVOR + SURVIVOR.replace('"one drawn 3"', '"one-drawn 3"'), "used twice"),
-    (POINT, r"missing \['drawn', 'seed'\]"),
+POINTS = read_points
+DRAWS = partial(read_points, review=True)
+
+
+@pytest.mark.parametrize("reader, text, message", [
+    (POINTS, POINT.replace('slew_ns = 0.3', 'slew_ns = "fast"'), "slew_ns must be a positive number"),
+    (POINTS, POINT.replace('input_edge = "fall"', 'input_edge = "up"'), "input_edge"),
+    (POINTS, POINT.replace('load_pf = 0.004\n', ''), r"missing \['load_pf'\]"),
+    (POINTS, POINT + "colour = 1\n", r"unknown \['colour'\]"),
+    (POINTS, POINT + POINT, "used twice"),
+    (POINTS, POINT.replace("[[point]]", "[[point"), "cannot read"),
+    (POINTS, "seed = 1\n", "no \\[\\[point\\]\\]"),
+    (DRAWS, SURVIVOR.replace("seed = 918273\n", ""), r"missing \['seed'\]"),
+    (DRAWS, SURVIVOR.replace("seed = 918273", 'seed = "918273"'), "seed must be an integer"),
+    (DRAWS, SURVIVOR.replace('quantity = "delay"', 'quantity = "power"'), "drawn quantity"),
+    (DRAWS, SURVIVOR.replace("simulated_ps = 233.41", 'simulated_ps = "233"'), "drawn simulated_ps"),
+    (DRAWS, SURVIVOR.replace(", simulated_ps = 233.41", ""), "drawn must be a table"),
+    (DRAWS, SURVIVOR + SURVIVOR, "used twice"),
+    (DRAWS, SURVIVOR + SURVIVOR.replace('"one drawn 3"', '"one-drawn 3"'), "used twice"),
+    (DRAWS, POINT, r"missing \['drawn', 'seed'\]"),
+    (read_pending, "clockwear:mapping\n", "needs a key"),
+    (read_pending, "mapping not built\n", "needs a key"),
+    (read_pending, "a:b x\na:b y\n", "twice"),
 ])
-def test_garbled_review_draws_fail(tmp_path, text, message):
-    path = tmp_path / "draws.toml"
+def test_garbled_input_fails(tmp_path, reader, text, message):
+    path = tmp_path / "input"
     path.write_text(text)
 
     with pytest.raises(UnseenError, match=message):
-        read_points(path, review=True)
+        reader(path)
 
 
 def test_a_fixed_point_may_not_carry_a_seed(tmp_path):
@@ -205,6 +204,13 @@ def test_a_pass_that_is_still_listed_is_a_fault():
     assert faults == [f"{KEY} passes but is still listed; remove its row"]
 
 
+@pytest.mark.parametrize("delay_ps, slew_ps, worst", [(-3.0, 0.5, "delay -1.29%"), (0.5, -3.0, "slew -1.29%")])
+def test_a_pass_names_its_worst_quantity_in_both_orders(delay_ps, slew_ps, worst):
+    lines, _ = review_score([survivor()], scored(survivor(), delay_ps, slew_ps=slew_ps), {})
+
+    assert f"passes, worst {worst}" in lines[0]
+
+
 def test_a_slew_miss_counts_as_well():
     lines, faults = review_score([survivor()], scored(survivor(), 1.0, slew_ps=12.0), {})
 
@@ -237,16 +243,6 @@ def test_read_pending(tmp_path):
     path.write_text("# note\n\nclockwear:mapping     not built yet\nuart:goals:area  12% over\n")
 
     assert read_pending(path) == {"clockwear:mapping": "not built yet", "uart:goals:area": "12% over"}
-
-
-@pytest.mark.parametrize("text, message", [("clockwear:mapping\n", "needs a key"), ("mapping not built\n", "needs a key"),
-                                           ("a:b x\na:b y\n", "twice")])
-def test_garbled_pending_fails(tmp_path, text, message):
-    path = tmp_path / "pending"
-    path.write_text(text)
-
-    with pytest.raises(UnseenError, match=message):
-        read_pending(path)
 
 
 def test_missing_pending_fails(tmp_path):
