@@ -3,8 +3,7 @@ import math
 
 from . import grid
 from .grid import lagrange_weights
-from .characterise import (EDGES, QUANTITIES, SIDE_QUANTITIES, output_edge, pin_capacitance, side_label,
-                           slowest)
+from .points import EDGES, QUANTITIES, SIDE_QUANTITIES, output_edge, pin_capacitance, side_label, slowest
 from .difference import level_key
 from .ageing.use import read_use
 from .gates import check_gate_sources

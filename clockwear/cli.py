@@ -99,13 +99,14 @@ def command_characterise(config, arguments):
     begin = time.monotonic()
     pool = make_pool(config, arguments)
     probe_pool = make_pool(config, arguments)
-    runs, rounds = run_characterise(config, pool, probe_pool,
-                                    selected(config.characterised_corners, arguments.corner, "corner"),
-                                    selected(config.cells, arguments.cell, "cell"))
+    screens, rounds = run_characterise(config, pool, probe_pool,
+                                       selected(config.characterised_corners, arguments.corner, "corner"),
+                                       selected(config.cells, arguments.cell, "cell"))
     report(config, "characterise", pool, begin)
-    for run in runs:
+    for screen in screens:
+        run = screen.run
         kinds = {}
-        for probe in run.probes:
+        for probe in screen.probes:
             counts = kinds.setdefault(probe["kind"], [0, 0])
             counts[0] += 1
             counts[1] += bool(probe["added"])

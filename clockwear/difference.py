@@ -1,12 +1,12 @@
 import json
 
 from . import grid, kitlib
-from .characterise import (EDGES, SIDE_QUANTITIES, Point, leakage_by_state, output_edge, plan_cell, point_values,
-                           simulate)
 from .deck import SUPPLIES
 from .gates import SIGN, add_gate_sources
 from .measure import Thresholds
 from .participation import logical_groups, side_groups
+from .points import (EDGES, SIDE_QUANTITIES, Point, leakage_by_state, output_edge, plan_cell, point_values,
+                      simulate)
 
 
 class DifferenceError(Exception):

@@ -5,8 +5,8 @@ from dataclasses import replace
 from .age import age_cell, read_cards
 from .ageing.use import read_use
 from .calculator import CellCalculator
-from .characterise import EDGES, slowest
 from .kitmodels import oxide_thickness_nm
+from .points import EDGES, slowest
 
 YEAR_S = 31557600
 DEVICE_HEADER = "cell,device,type,gate,duty,use,age_s,dvth_mv"

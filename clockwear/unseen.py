@@ -5,9 +5,9 @@ from pathlib import Path
 
 from . import grid, kitlib
 from .calculator import CellCalculator, checked_shifts
-from .characterise import EDGES, Point, leakage_by_state, output_edge, point_values, simulate
 from .gates import SIGN
 from .measure import Thresholds
+from .points import EDGES, Point, leakage_by_state, output_edge, point_values, simulate
 from .report import binned
 
 POINT_KEYS = {"name", "cell", "pin", "side", "input_edge", "slew_ns", "load_pf", "shifts_v", "case"}

@@ -50,7 +50,8 @@ that the aged corners are based on. The netlist is the extracted one with a gate
 every device (doc/ageing.rst, Gate sources), written at 0 V to ``build/sources/CORNER/CELL.spice``. Each
 point sets its sources with ``alter @v.xdut.vbti_xN[dc]``, next to the input ramps and the load, so that
 one deck of up to 1200 points and one model load serve many shift points. Stop time, print step, measures
-and the settle check are those of the fresh points (doc/characterisation.rst, Transient measurement).
+and the settle check are those of the fresh points (doc/characterisation.rst, Transient measurement), and
+the decks come from the same module, ``clockwear/points.py``.
 
 .. list-table::
    :header-rows: 1

@@ -141,6 +141,8 @@ instance, a source for every input and a capacitor on the output. Its ``.control
 serves up to 1200 points. ngspice runs with one thread. Each ``tran`` keeps its plot until it is destroyed,
 and without ``destroy all`` a deck of 1200 a21oi_2 shift points ran 3.6 times slower (232 s against 64 s of CPU,
 on one core, in a one-off measurement not kept in the repository), with the same printed values.
+The points, their decks and the reading of their measures are in ``clockwear/points.py``, which the
+fresh grid, the shift runs and the unseen points share.
 
 .. list-table::
    :header-rows: 1
@@ -218,7 +220,8 @@ OpenSTA interpolates linearly between indices, so every interval of both axes is
 specification's bound of 5% or 2 ps, whichever is larger. At tt_125C_1v80, the corner that the aged
 corners are built on, the check uses 3% or 1.2 ps, so that the rest of the bound is left to the shift
 difference (doc/calculator.rst, Interpolation and range). A missing or garbled bound in clockwear.toml is
-an error, as is a base bound that is not tighter than the other in both terms.
+an error, as is a base bound that is not tighter than the other in both terms. The grid, its screen and
+the probes are in ``clockwear/characterise.py``.
 
 1. Planned row. Every group is also simulated at a slew of 1.075 ns, in the last slew interval (0.65 ns
    to 1.5 ns). The row is kept where linear interpolation between its neighbours misses it at any load.

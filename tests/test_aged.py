@@ -9,7 +9,7 @@ from liberty.parser import parse_liberty
 from clockwear.age import run_age
 from clockwear.ageing.use import UseError
 from clockwear.calculator import CalculatorError, aged_cell_tables, aged_charges, aged_leakage
-from clockwear.characterise import pin_capacitance
+from clockwear.points import pin_capacitance
 from clockwear.measure import MeasureError
 from clockwear.config import Config
 from clockwear.difference import level_key

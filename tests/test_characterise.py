@@ -3,49 +3,13 @@ from types import SimpleNamespace
 import pytest
 
 from clockwear.arcs import find_arcs
-from clockwear.characterise import (CellRun, Point, arc_points, interpolation_misses, measure_lines, point_control,
-                                    quiet_points, sides_label, slowest)
+from clockwear.characterise import CellRun, Screen, assemble, interpolation_misses
 from clockwear.measure import MeasureError, Thresholds
 
 CORNER = SimpleNamespace(name="tt_025C_1v80", vdd=1.8)
 SLEWS = [0.1, 0.5, 1.5]
 PROBE = 1.075
 WEIGHT = (PROBE - 0.5) / (1.5 - 0.5)
-
-
-def test_slowest_keeps_its_own_slew_and_energy():
-    quick = {"delay": 0.10, "slew": 0.30, "energy": 0.007}
-    slow = {"delay": 0.12, "slew": 0.20, "energy": 0.005}
-
-    for candidates in ([quick, slow], [slow, quick]):
-        chosen = slowest(candidates)
-        assert chosen == {"delay": 0.12, "slew": 0.20, "energy": 0.005}
-
-
-def test_slowest_of_nothing():
-    with pytest.raises(ValueError):
-        slowest([])
-
-
-def test_measure_lines_input_rise_output_fall():
-    point = Point("g0s0r_0.1227_0.0017", 0, 0, "A", "rise", "fall", 0.1227, 0.0017)
-
-    lines = measure_lines(point, "A", "Y", CORNER, Thresholds(), 1.5)
-
-    assert lines[0] == "meas tran delay trig v(A) val=0.9 rise=1 targ v(Y) val=0.9 fall=1"
-    assert lines[1] == "meas tran slew trig v(Y) val=1.44 fall=1 targ v(Y) val=0.36 fall=1"
-    assert lines[2] == "meas tran qvpwr integ i(vpwr) from=0 to=1.5n"
-    assert lines[-2].startswith('echo "point g0s0r_0.1227_0.0017 delay=$&delay slew=$&slew')
-    assert lines[-1] == "destroy all"
-
-
-def test_measure_lines_of_a_quiet_point_have_no_delay():
-    point = quiet_points("A", [{"side": {"B": 1}, "level": 0}], [0.1227], 0.0005)[0]
-
-    lines = measure_lines(point, "A", "Y", CORNER, Thresholds(), 1.5)
-
-    assert not any("delay" in line for line in lines)
-    assert lines[-2] == f'echo "point {point.ident} qvpwr=$&qvpwr qvpb=$&qvpb qin=$&qin vend=$&vend"'
 
 
 def grid(first, second):
@@ -92,10 +56,14 @@ NOR2 = {0: {"Y": 1}, 1: {"Y": 0}, 2: {"Y": 0}, 3: {"Y": 0}}
 SIDES3 = [{"B": 0, "C": 0}, {"B": 0, "C": 1}, {"B": 1, "C": 0}]
 
 
-def make_run(groups, inputs, quiet=None, indices=None, states=None, limits=(5.0, 2.0)):
+def make_run(groups, inputs, quiet=None, indices=None, states=None):
     arcs = {"inputs": inputs, "outputs": {"Y": {"function": "(!A)", "groups": groups, "quiet": quiet or {}}}}
     indices = indices or [([0.1, 1.5], [0.001, 0.01])] * len(groups)
-    return CellRun(CORNER, "nokit_cell", arcs, Thresholds(), states or {"vectors": []}, indices, [], limits)
+    return CellRun(CORNER, "nokit_cell", arcs, Thresholds(), states or {"vectors": []}, indices, [])
+
+
+def cell_tables(run):
+    return assemble(run, Screen(run, (5.0, 2.0)))
 
 
 def fill(run, delay, slew=None, energy=None):
@@ -110,7 +78,7 @@ def test_merge_takes_the_slowest_of_three_side_states(slow_side):
     fill(run, lambda point: 0.3 if point.side == slow_side else 0.1 + 0.01 * point.side,
          slew=lambda point: 0.04 + point.side, energy=lambda point: 0.001 * (point.side + 1))
 
-    tables = run.assemble()["timing"]["Y"][0]
+    tables = cell_tables(run)["timing"]["Y"][0]
 
     assert tables["cell_fall"] == [[0.3, 0.3], [0.3, 0.3]]
     assert tables["fall_transition"] == [[0.04 + slow_side] * 2] * 2
@@ -124,7 +92,7 @@ def test_merge_is_entry_by_entry():
     fill(run, lambda point: 0.2 if (point.side == 0) == (point.load == 0.001) else 0.1,
          slew=lambda point: 0.05 + point.side)
 
-    tables = run.assemble()["timing"]["Y"][0]
+    tables = cell_tables(run)["timing"]["Y"][0]
 
     assert tables["cell_fall"] == [[0.2, 0.2], [0.2, 0.2]]
     assert tables["fall_transition"] == [[0.05, 1.05], [0.05, 1.05]]
@@ -136,7 +104,7 @@ def test_missing_side_state_value_fails():
     del run.values[run.first_points()[-1].ident]
 
     with pytest.raises(MeasureError, match="no value for g0s2f"):
-        run.assemble()
+        cell_tables(run)
 
 
 def test_non_unate_pin_gives_two_groups_with_power_conditions():
@@ -151,7 +119,7 @@ def test_non_unate_pin_gives_two_groups_with_power_conditions():
 
     run = make_run(groups, ["A0", "A1", "S"])
     fill(run, lambda point: 0.1)
-    timing = run.assemble()["timing"]["Y"]
+    timing = cell_tables(run)["timing"]["Y"]
     conditions = {(entry["related_pin"], entry["timing_sense"]): entry.get("power_when") for entry in timing}
 
     assert conditions[("S", "negative_unate")] == "!A0&A1"
@@ -159,11 +127,6 @@ def test_non_unate_pin_gives_two_groups_with_power_conditions():
     # pins with one group keep an unconditioned group, as their timing does
     assert conditions[("A0", "negative_unate")] is None
     assert all("when" not in entry for entry in timing)
-
-
-def test_power_condition_of_several_side_states():
-    assert sides_label([{"A0": 1, "A1": 0}]) == "A0&!A1"
-    assert sides_label([{"B": 0, "C": 0}, {"B": 1, "C": 0}]) == "(!B&!C) | (B&!C)"
 
 
 def test_quiet_states_of_nor2():
@@ -182,7 +145,7 @@ def test_input_power_from_quiet_points():
         if point.output_edge:
             run.values[point.ident].update(delay=0.1, slew=0.05)
 
-    pins = run.assemble()["pins"]
+    pins = cell_tables(run)["pins"]
 
     assert pins["A"]["internal_power"] == [{"when": "B", "index_1": [0.1, 1.5],
                                             "rise_power": [pytest.approx(0.0041), pytest.approx(0.0055)],
@@ -194,49 +157,7 @@ def test_assemble_fails_without_a_transient_on_a_pin():
     fill(run, lambda point: 0.1)
 
     with pytest.raises(MeasureError, match="pin B"):
-        run.assemble()
-
-
-def test_points_of_a_group_cover_sides_edges_slews_and_loads():
-    group = {"related_pin": "B", "timing_sense": "positive_unate", "side_states": [{"A": 0}, {"A": 1}]}
-
-    points = arc_points(3, group, [0.1, 0.5], [0.001, 0.002, 0.004])
-
-    assert len(points) == 2 * 2 * 2 * 3
-    assert len({point.ident for point in points}) == len(points)
-    assert {point.output_edge for point in points if point.input_edge == "rise"} == {"rise"}
-    assert points[0] == Point("g3s0r_0.1_0.001", 3, 0, "B", "rise", "rise", 0.1, 0.001)
-
-
-def test_point_control_sets_sources_and_load_by_alter():
-    point = Point("g0s0f_0.3_0.002", 0, 0, "A", "fall", "rise", 0.3, 0.002)
-    measure = {"input_delay_ns": 0.05, "sizing_resistance_kohm": 20.0, "parasitic_ff": 5.0,
-               "settle_constants": 5.0, "print_fraction": 0.004}
-
-    lines, tstop_ns = point_control(point, "A", {"B": 1}, ["A", "B"], "Y", CORNER, Thresholds(), measure)
-
-    # the full swing of a 0.3 ns slew between 20% and 80% takes 0.5 ns
-    assert lines[0] == "alter @v_a[pwl] = [ 0 1.8 5e-11 1.8 5.5e-10 0 ]"
-    assert lines[1] == "alter @v_b[pwl] = [ 0 1.8 5e-11 1.8 5.5e-10 1.8 ]"
-    assert lines[2] == "alter @c_y[capacitance] = 2e-15"
-    assert tstop_ns == pytest.approx(0.05 + 0.5 + 5 * 20.0e-3 * 7.0)
-    assert lines[3] == f"tran {tstop_ns * 0.004:.6g}n {tstop_ns:.6g}n"
-
-
-def test_gate_sources_are_altered_only_where_they_change():
-    measure = {"input_delay_ns": 0.05, "sizing_resistance_kohm": 20.0, "parasitic_ff": 5.0,
-               "settle_constants": 5.0, "print_fraction": 0.004}
-    first = Point("p1", 0, 0, "A", "rise", "fall", 0.3, 0.002, (("X0", 0.08), ("X1", 0.0), ("X2", -0.16)))
-    second = Point("p2", 0, 0, "A", "rise", "fall", 0.5, 0.002, (("X0", 0.08), ("X1", -0.08), ("X2", -0.16)))
-    sources_now = {}
-
-    lines, _ = point_control(first, "A", {}, ["A"], "Y", CORNER, Thresholds(), measure, sources_now)
-    assert [line for line in lines if "vbti" in line] == ["alter @v.xdut.vbti_x0[dc] = 0.08",
-                                                          "alter @v.xdut.vbti_x2[dc] = -0.16"]
-
-    lines, _ = point_control(second, "A", {}, ["A"], "Y", CORNER, Thresholds(), measure, sources_now)
-    assert [line for line in lines if "vbti" in line] == ["alter @v.xdut.vbti_x1[dc] = -0.08"]
-    assert sources_now == {"X0": 0.08, "X1": -0.08, "X2": -0.16}
+        cell_tables(run)
 
 
 def curved_run(curvature):
@@ -256,67 +177,69 @@ def test_a_missed_centre_adds_its_row(curvature, added):
     # a slew interval's centre lies curvature / 4 below its chord: 15 ps misses 5% of the first centre's
     # 0.117 ns, and 5 ps stays inside 5% of 0.107 ns
     run, values = curved_run(curvature)
+    screen = Screen(run, (5.0, 2.0))
     for point in run.first_points():
         run.values[point.ident] = values(point)
 
-    centres = run.centre_points(2.0)
+    centres = screen.centre_points(2.0)
     for point in centres:
         run.values[point.ident] = values(point)
-    run.judge_centres()
+    screen.judge_centres()
 
     assert all(point.slew in (0.5, 1.5) for point in centres)
     assert (0.5 in run.axes[0][0]) is added
     assert bool(run.fill_points()) is added
     assert run.axes[0][1] == [0.001, 0.002, 0.003]
-    assert {probe["kind"] for probe in run.probes} == {"centre"}
+    assert {probe["kind"] for probe in screen.probes} == {"centre"}
 
 
 @pytest.mark.parametrize("limits, added", [((5.0, 2.0), False), ((3.0, 1.2), True)])
 def test_the_run_probes_at_its_own_bound(limits, added):
     # the first slew interval's centre lies 5 ps under its chord of 0.1185 ns: 4.2%, inside 5% and past 3%
     run, values = curved_run(0.02)
-    run.limits = limits
+    screen = Screen(run, limits)
     for point in run.first_points():
         run.values[point.ident] = values(point)
 
-    for point in run.centre_points(2.0):
+    for point in screen.centre_points(2.0):
         run.values[point.ident] = values(point)
-    run.judge_centres()
+    screen.judge_centres()
     for point in run.fill_points():
         run.values[point.ident] = values(point)
 
     assert (0.5 in run.axes[0][0]) is added
-    assert run.assemble()["screen_limits"] == {"pct": limits[0], "ps": limits[1]}
+    assert assemble(run, screen)["screen_limits"] == {"pct": limits[0], "ps": limits[1]}
 
 
-def bumped_run(bump_ns):
+def bumped_screen(bump_ns):
     """Delay linear in slew on the grid, off the chord by bump_ns at the planned 1.075 ns row only."""
     group = {"related_pin": "A", "timing_sense": "negative_unate", "side_states": [{"B": 0}]}
     arcs = {"inputs": ["A"], "outputs": {"Y": {"function": "(!A)", "groups": [group], "quiet": {}}}}
     run = CellRun(CORNER, "nokit_cell", arcs, Thresholds(), {"vectors": []}, [([0.1, 0.65, 1.5], [0.001, 0.002])],
-                  [1.075], (3.0, 1.2))
+                  [1.075])
+    screen = Screen(run, (3.0, 1.2))
     for point in run.first_points():
         delay = 0.1 + 0.1 * point.slew + (bump_ns if point.slew == 1.075 else 0.0)
         run.values[point.ident] = {"delay": delay, "slew": 0.05, "energy": 0.01, "input_charge": 0.0036}
-    run.judge_rows()
-    return run
+    screen.judge_rows()
+    return screen
 
 
 @pytest.mark.parametrize("bump_ns, flagged", [(0.0045, True), (0.0025, False)])
 def test_a_dropped_row_tells_the_screen_its_error(bump_ns, flagged):
     # 4.5 ps is 2.2% of 0.2075 ns, inside 3% so the row goes, but twice it passes 3%; 2.5 ps twice does not
-    run = bumped_run(bump_ns)
+    screen = bumped_screen(bump_ns)
 
-    centres = run.centre_points(2.0)
+    centres = screen.centre_points(2.0)
 
-    assert run.axes[0][0] == [0.1, 0.65, 1.5]
-    assert run.measured_slew(0, "cell_fall") == {(1, 0): pytest.approx(bump_ns), (1, 1): pytest.approx(bump_ns)}
+    assert screen.run.axes[0][0] == [0.1, 0.65, 1.5]
+    assert screen.measured_slew(0, "cell_fall") == {(1, 0): pytest.approx(bump_ns), (1, 1): pytest.approx(bump_ns)}
     assert {point.slew for point in centres} == ({1.075} if flagged else set())
 
 
 def test_a_split_interval_drops_the_row_error():
-    run = bumped_run(0.0045)
-    run.axes[0] = ([0.1, 0.65, 0.9, 1.5], run.axes[0][1])
+    screen = bumped_screen(0.0045)
+    screen.run.axes[0] = ([0.1, 0.65, 0.9, 1.5], screen.run.axes[0][1])
 
-    assert run.measured_slew(0, "cell_fall") == {}
+    assert screen.measured_slew(0, "cell_fall") == {}
 
