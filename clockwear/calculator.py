@@ -99,9 +99,13 @@ class CellCalculator:
                 mean[kind] = sum(group_shift[name] for name in names) / len(names)
             else:
                 # the type takes no part; its axis is read where its devices sit
-                values = [shifts[device] for device, found in self.devices.items() if found == kind]
-                mean[kind] = sum(values) / len(values) if values else 0.0
+                mean[kind] = self.device_mean(shifts, kind)
         return group_shift, mean
+
+    def device_mean(self, shifts, kind):
+        """The plain mean shift of every device of one type, 0 V for a type that the cell lacks."""
+        values = [shifts[device] for device, found in self.devices.items() if found == kind]
+        return sum(values) / len(values) if values else 0.0
 
     def side_value(self, group_index, side_index, edge, slew, load, shifts):
         """Delay and slew in ns, energy in pJ and input charge in pC of one side state and output edge."""
@@ -142,15 +146,6 @@ class CellCalculator:
             result[quantity] = value
         return result
 
-    def type_means(self, shifts):
-        """The plain mean shift of every device of each type, at which a quiet state's difference is read."""
-        means = {}
-        for kind in ("nfet", "pfet"):
-            values = [shifts[device] for device, found in self.devices.items() if found == kind]
-            means[kind] = sum(values) / len(values) if values else 0.0
-        self.check_shifts(shifts, self.cell)
-        return means
-
     def input_power(self, pin, shifts):
         """Each quiet state's input pin energy in pJ over slew, at the cell's mean nFET and pFET shifts."""
         fresh_groups = self.fresh["pins"][pin].get("internal_power", [])
@@ -163,9 +158,10 @@ class CellCalculator:
         if [group["when"] for group in fresh_groups] != labels:
             raise CalculatorError(f"{self.cell} pin {pin}: quiet states {labels} against the fresh tables' "
                                   f"{[group['when'] for group in fresh_groups]}")
-        means = self.type_means(shifts)
-        weights_n = lagrange_weights(self.levels, means["nfet"])
-        weights_p = lagrange_weights(self.levels, means["pfet"])
+        # a quiet state's difference is read at the mean shift of every device of each type
+        self.check_shifts(shifts, self.cell)
+        weights_n = lagrange_weights(self.levels, self.device_mean(shifts, "nfet"))
+        weights_p = lagrange_weights(self.levels, self.device_mean(shifts, "pfet"))
         aged = []
         for group, state in zip(fresh_groups, quiet["states"]):
             entry = {"when": group["when"], "index_1": group["index_1"]}
@@ -184,12 +180,13 @@ class CellCalculator:
 
     def aged_pins(self, shifts, timing, vdd):
         """Input capacitance and input pin energy at the shifts, and the output pin as the fresh tables state it."""
+        charges = aged_charges(timing)
         pins = {}
         for pin, data in self.fresh["pins"].items():
             if data["direction"] != "input":
                 pins[pin] = {key: data[key] for key in ("direction", "function", "max_capacitance")}
                 continue
-            pins[pin] = {"direction": "input", **pin_capacitance(aged_charges(timing), pin, vdd, self.cell)}
+            pins[pin] = {"direction": "input", **pin_capacitance(charges, pin, vdd, self.cell)}
             power = self.input_power(pin, shifts)
             if power:
                 pins[pin]["internal_power"] = power

@@ -225,9 +225,9 @@ def input_power(run):
     """Energy of each input pin toggling in a side state that holds the output, by state and slew."""
     found = {}
     for pin, quiet in run.entry.get("quiet", {}).items():
+        index_1 = run.axes[run.pin_group(pin)][0]
         groups = []
         for side_index, state in enumerate(quiet):
-            index_1 = run.axes[run.pin_group(pin)][0]
             slews = [slew for slew in index_1 if f"q{pin}s{side_index}r_{slew:.6g}" in run.values]
             power = {edge: [run.values[f"q{pin}s{side_index}{edge[0]}_{slew:.6g}"]["energy"] for slew in slews]
                      for edge in EDGES}

@@ -10,12 +10,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from clockwear.characterise import plan_cell  # noqa: E402
 from clockwear.config import Config  # noqa: E402
 from clockwear.deck import SUPPLIES  # noqa: E402
 from clockwear.difference import sub_grid  # noqa: E402
 from clockwear.netlist import read_subckt  # noqa: E402
 from clockwear.participation import logical_groups  # noqa: E402
+from clockwear.points import plan_cell  # noqa: E402
 
 SEED = 20261220
 DRAWN_PER_CELL = 20

@@ -5,9 +5,10 @@ import json
 import sys
 
 from clockwear import kitlib
-from clockwear.characterise import CellRun, leakage_by_state, plan_cell, point_values, simulate
+from clockwear.characterise import CellRun
 from clockwear.config import Config
 from clockwear.measure import Thresholds
+from clockwear.points import leakage_by_state, plan_cell, point_values, simulate
 from clockwear.pool import Pool
 
 
@@ -17,8 +18,7 @@ def run(config, corner, cell, fraction, workers):
     thresholds = Thresholds.from_header(kitlib.header(config.kit_path("liberty", corner=corner.kit_corner)))
     arcs, indices = plan_cell(config, corner, cell)
     states = json.loads(config.states(corner.name, cell).read_text())
-    run = CellRun(corner, cell, arcs, thresholds, states, indices, config.grid["extra_slew_ns"],
-                  config.screen_limits(corner.name))
+    run = CellRun(corner, cell, arcs, thresholds, states, indices, config.grid["extra_slew_ns"])
     points = [point for point in run.first_points() if point.output_edge]
     raw = simulate(config, pool, [(corner, cell, arcs, points, thresholds, None)])[0]
     leakage = leakage_by_state(states)

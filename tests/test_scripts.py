@@ -1,0 +1,47 @@
+import importlib.util
+import json
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from clockwear.measure import Thresholds
+
+SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, SCRIPTS / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# the scripts are run by hand and no step calls them, so a moved or changed name shows only here
+@pytest.mark.parametrize("name", ["draw_unseen", "print_step"])
+def test_script_imports(name):
+    assert callable(load(name).main)
+
+
+def test_print_step_runs_the_grid_of_a_cell(tmp_path, monkeypatch):
+    script = load("print_step")
+    group = {"related_pin": "A", "timing_sense": "negative_unate", "side_states": [{"B": 0}]}
+    arcs = {"inputs": ["A", "B"], "outputs": {"Y": {"function": "(!(A|B))", "groups": [group],
+                                                    "quiet": {"A": [{"side": {"B": 1}, "level": 0}]}}}}
+    states = tmp_path / "states.json"
+    states.write_text(json.dumps({"vectors": []}))
+    config = SimpleNamespace(measure={}, build=tmp_path, grid={"extra_slew_ns": [1.075]},
+                             kit_path=lambda *_, **__: None, states=lambda *_: states)
+    monkeypatch.setattr(script, "kitlib", SimpleNamespace(header=lambda _: None))
+    monkeypatch.setattr(script, "Thresholds", SimpleNamespace(from_header=lambda _: Thresholds()))
+    monkeypatch.setattr(script, "plan_cell", lambda *_: (arcs, [([0.1, 0.65, 1.5], [0.001, 0.01])]))
+    monkeypatch.setattr(script, "simulate", lambda _, __, plans: [{point.ident: point.slew for point in plans[0][3]}])
+    monkeypatch.setattr(script, "point_values", lambda point, raw, *_: {"delay": raw, "slew": raw})
+
+    points, values, _ = script.run(config, SimpleNamespace(name="tt_025C_1v80", kit_corner="tt_025C_1v80"),
+                                   "nokit_cell", 0.004, 1)
+
+    # both edges at four slews, the planned 1.075 ns row among them, and two loads; no quiet point
+    assert len(points) == 2 * 4 * 2
+    assert {point.slew for point in points} == {0.1, 0.65, 1.075, 1.5}
+    assert values[points[0].ident] == {"delay": 0.1, "slew": 0.1}
