@@ -4,7 +4,7 @@ CLOCKWEAR = $(PYTHON) -m clockwear
 SIGNOFF ?= signoff
 INSTALLED = $(VENV)/.installed
 
-.PHONY: all netlists states verilog arcs tables liberty aged fit differences calculated trend validate signoff report test \
+.PHONY: all netlists models equivalence states verilog arcs tables liberty aged fit differences calculated trend validate signoff report test \
 	check publish clean
 
 all: liberty verilog aged fit calculated
@@ -20,7 +20,11 @@ $(INSTALLED): pyproject.toml
 netlists: $(INSTALLED)
 	$(CLOCKWEAR) extract
 
-states: netlists
+# the decks load the kit's sections with only the devices that the netlists name; written on every build
+models: netlists
+	$(CLOCKWEAR) models
+
+states: models
 	$(CLOCKWEAR) states
 
 verilog: tables
@@ -29,7 +33,11 @@ verilog: tables
 arcs: states
 	$(CLOCKWEAR) arcs
 
-tables: arcs
+# a sample of points on the whole library and on the subset, which must agree before any table is made
+equivalence: arcs
+	$(CLOCKWEAR) equivalence
+
+tables: arcs equivalence
 	$(CLOCKWEAR) characterise
 
 # the aged libraries need the calculator's tables, so the main job runs the shift runs as well
@@ -84,6 +92,8 @@ publish:
 	mkdir -p reports/aged
 	cp build/reports/aged_devices.csv build/reports/aged_arcs.csv build/reports/age_trend.csv reports/aged/
 	cp build/reports/age_trend_*.png doc/
+	mkdir -p reports/models
+	cp build/reports/model_subset_summary.csv reports/models/equivalence.csv
 
 clean:
 	rm -rf build

@@ -63,6 +63,38 @@ def command_extract(config, arguments):
                  begin)
 
 
+def command_models(config, arguments):
+    from .subset import netlist_devices, write_subset
+    netlists = [config.netlist(corner.name, cell) for corner in config.corners for cell in config.extracted_cells]
+    missing = [str(path) for path in netlists if not path.is_file()]
+    if missing:
+        raise ConfigError(f"no netlist at {missing[0]}; run clockwear extract first")
+    manifest = write_subset(config.models, config.processes, netlist_devices(netlists), config.model_subset)
+    print(f"models: {config.model_subset.relative_to(config.root)} holds sections {', '.join(manifest['sections'])} "
+          f"of {config.models} with the blocks of {', '.join(manifest['blocks'])}", flush=True)
+
+
+def command_equivalence(config, arguments):
+    from .equivalence import EquivalenceError, rows_csv, run_equivalence, summary_csv
+    from .pool import Pool
+    begin = time.monotonic()
+    pool = Pool(config.build / "run", workers=arguments.workers or config.pool.get("workers", 0))
+    corners = selected(config.corners, arguments.corner, "corner")
+    rows, over, limit = run_equivalence(config, pool, corners, selected(config.cells, arguments.cell, "cell"))
+    folder = config.build / "reports"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "model_subset.csv").write_text(rows_csv(rows))
+    summary = summary_csv(rows, limit, pool.deck_cpu)
+    (folder / "model_subset_summary.csv").write_text(summary)
+    print(summary, end="", flush=True)
+    report(config, "equivalence", pool, begin)
+    if over:
+        listed = "; ".join(f"{corner} {point} {name} {whole!r} against {subset!r} ({relative:.2g})"
+                           for corner, point, name, whole, subset, relative in over[:5])
+        raise EquivalenceError(f"{len(over)} measures of the subset differ from the whole library by more than "
+                               f"{limit:g} relative: {listed}")
+
+
 def command_states(config, arguments):
     from .states import run_states
     begin = time.monotonic()
@@ -272,6 +304,8 @@ def command_fit(config, arguments):
 
 COMMANDS = {
     "extract": command_extract,
+    "models": command_models,
+    "equivalence": command_equivalence,
     "states": command_states,
     "verilog": command_verilog,
     "arcs": command_arcs,

@@ -1,6 +1,7 @@
 import os
 import tomllib
 from dataclasses import dataclass, replace
+from functools import cached_property
 from pathlib import Path
 
 
@@ -58,6 +59,7 @@ class Config:
             self.report = self.data["report"]
             self.shift = self.data["shift"]
             self.validation = self.data["validation"]
+            self.subset = self.data.get("subset", {})
         except (KeyError, TypeError) as error:
             raise ConfigError(f"{self.path}: missing or bad entry {error}") from None
         missing = set(self.cells) - set(self.extracted_cells)
@@ -136,6 +138,23 @@ class Config:
     @property
     def models(self):
         return self.kit_path("models")
+
+    @property
+    def processes(self):
+        return sorted({corner.process for corner in self.corners})
+
+    @property
+    def model_subset(self):
+        return self.build / "models"
+
+    @cached_property
+    def deck_models(self):
+        """The model library that the decks load: the kit's sections with only the devices of the netlists.
+
+        signoff and the equivalence check load the kit's whole library.
+        """
+        from .subset import checked_subset
+        return checked_subset(self.model_subset, self.models, self.processes)
 
     def netlist(self, corner, cell):
         return self.build / "netlists" / corner / f"{cell}.spice"

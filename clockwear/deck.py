@@ -12,6 +12,8 @@ class Deck:
     text: str
     directory: Path
     tag: str = "point"
+    # results written by print, every digit, in place of echo lines
+    printed: bool = False
 
 
 def render(template, **fields):

@@ -71,11 +71,12 @@ def point_stop_ns(point, thresholds, measure):
                      measure["parasitic_ff"], measure["settle_constants"])
 
 
-def point_control(point, pin, side, inputs, output, corner, thresholds, measure, sources_now=None):
+def point_control(point, pin, side, inputs, output, corner, thresholds, measure, sources_now=None, suffix=""):
     """Source and load of one point, set by alter so that the model parameters are not evaluated again.
 
     sources_now holds the gate source values that the deck has set so far, all 0 V at its start; only the
-    sources that change are altered, because each alter of a source costs about a millisecond.
+    sources that change are altered, because each alter of a source costs about a millisecond. A deck of
+    several cells names each cell's nets, sources and instance with its own suffix.
     """
     vdd = corner.vdd
     tstop_ns = point_stop_ns(point, thresholds, measure)
@@ -87,19 +88,24 @@ def point_control(point, pin, side, inputs, output, corner, thresholds, measure,
             start, end = (0.0, vdd) if point.input_edge == "rise" else (vdd, 0.0)
         else:
             start = end = vdd * side[other]
-        lines.append(f"alter @v_{other.lower()}[pwl] = [ 0 {start:g} {delay:.9g} {start:g} {delay + ramp:.9g} {end:g} ]")
-    lines.append(f"alter @c_{output.lower()}[capacitance] = {point.load * 1e-12:.9g}")
+        lines.append(f"alter @v_{other.lower()}{suffix}[pwl] = [ 0 {start:g} {delay:.9g} {start:g} {delay + ramp:.9g} {end:g} ]")
+    lines.append(f"alter @c_{output.lower()}{suffix}[capacitance] = {point.load * 1e-12:.9g}")
     sources_now = {} if sources_now is None else sources_now
     for device, volts in point.sources:
         if sources_now.get(device, 0.0) != volts:
-            lines.append(f"alter @v.xdut.{source_name(device).lower()}[dc] = {volts:.9g}")
+            lines.append(f"alter @v.xdut{suffix}.{source_name(device).lower()}[dc] = {volts:.9g}")
             sources_now[device] = volts
     tstep = tstop_ns * measure["print_fraction"]
     lines.append(f"tran {tstep:.6g}n {tstop_ns:.6g}n")
     return lines, tstop_ns
 
 
-def measure_lines(point, pin, output, corner, thresholds, tstop_ns):
+def measure_lines(point, pin, output, corner, thresholds, tstop_ns, suffix="", printed=False):
+    """The measures of one point and the line that reports them.
+
+    echo prints six digits; printed reports every digit with print after a marker line, for decks whose
+    results are compared far below a part in a million.
+    """
     vdd = corner.vdd
     lines = []
     if point.output_edge:
@@ -112,19 +118,23 @@ def measure_lines(point, pin, output, corner, thresholds, tstop_ns):
             first = crossing(vdd, thresholds.slew_upper_fall)
             second = crossing(vdd, thresholds.slew_lower_fall)
         lines += [
-            f"meas tran delay trig v({pin}) val={input_level} {point.input_edge}=1 "
-            f"targ v({output}) val={output_level} {point.output_edge}=1",
-            f"meas tran slew trig v({output}) val={first} {point.output_edge}=1 "
-            f"targ v({output}) val={second} {point.output_edge}=1",
+            f"meas tran delay trig v({pin}{suffix}) val={input_level} {point.input_edge}=1 "
+            f"targ v({output}{suffix}) val={output_level} {point.output_edge}=1",
+            f"meas tran slew trig v({output}{suffix}) val={first} {point.output_edge}=1 "
+            f"targ v({output}{suffix}) val={second} {point.output_edge}=1",
         ]
     lines += [
-        f"meas tran qvpwr integ i(vpwr) from=0 to={tstop_ns:.6g}n",
-        f"meas tran qvpb integ i(vpb) from=0 to={tstop_ns:.6g}n",
-        f"meas tran qin integ i(v_{pin.lower()}) from=0 to={tstop_ns:.6g}n",
-        f"let vend = v({output})[length(v({output}))-1]",
+        f"meas tran qvpwr integ i(vpwr{suffix}) from=0 to={tstop_ns:.6g}n",
+        f"meas tran qvpb integ i(vpb{suffix}) from=0 to={tstop_ns:.6g}n",
+        f"meas tran qin integ i(v_{pin.lower()}{suffix}) from=0 to={tstop_ns:.6g}n",
+        f"let vend = v({output}{suffix})[length(v({output}{suffix}))-1]",
     ]
-    timing = "delay=$&delay slew=$&slew " if point.output_edge else ""
-    lines.append(f'echo "point {point.ident} {timing}qvpwr=$&qvpwr qvpb=$&qvpb qin=$&qin vend=$&vend"')
+    if printed:
+        names = (["delay", "slew"] if point.output_edge else []) + ["qvpwr", "qvpb", "qin", "vend"]
+        lines += [f'echo "point {point.ident}"', f"print {' '.join(names)}"]
+    else:
+        timing = "delay=$&delay slew=$&slew " if point.output_edge else ""
+        lines.append(f'echo "point {point.ident} {timing}qvpwr=$&qvpwr qvpb=$&qvpb qin=$&qin vend=$&vend"')
     # every tran keeps its plot, and a deck slows down about fourfold by its thousandth point unless they go
     lines.append("destroy all")
     return lines
@@ -176,7 +186,7 @@ def build_decks(config, corner, cell, arcs, points, thresholds, step_divider=1, 
                                             thresholds, measure, sources_now)
             control += lines + measure_lines(point, point.pin, output, corner, thresholds, tstop_ns)
         deck = cell_deck(f"{label}_{corner.name}_{cell}_{number}", "transient deck", cell, corner, netlist,
-                         config.models, config.measure["options"], subckt.ports, inputs, outputs, control,
+                         config.deck_models, config.measure["options"], subckt.ports, inputs, outputs, control,
                          tdelay_ns=config.measure["input_delay_ns"])
         jobs.append((deck, [point.ident for point in chunk]))
     return jobs

@@ -47,37 +47,18 @@ def _referenced(text, directory, section=None):
 
 
 class ModelDigests:
-    """SHA-256 of model files, kept with size and modification time so that the kit is read once."""
+    """SHA-256 of the model files that a deck loads.
 
-    def __init__(self, store=None):
-        self.store = Path(store) if store else None
-        self.lock = threading.Lock()
-        self.known = {}
-        if self.store and self.store.is_file():
-            self.known = json.loads(self.store.read_text())
+    Every file is read and hashed in full for each key. The kit's files all carry one date, so a digest kept by
+    size and modification time would survive an edit of a parameter that keeps the file's size.
+    """
 
     def file_digest(self, path):
         path = Path(path)
         try:
-            status = path.stat()
+            return hashlib.sha256(path.read_bytes()).hexdigest()
         except FileNotFoundError:
             raise SimulationError(f"a deck loads {path}, which does not exist") from None
-        stamp = [status.st_size, status.st_mtime_ns]
-        key = str(path.resolve())
-        with self.lock:
-            entry = self.known.get(key)
-            if entry and entry["stamp"] == stamp:
-                return entry["sha256"]
-        digest = hashlib.sha256(path.read_bytes()).hexdigest()
-        with self.lock:
-            self.known[key] = {"stamp": stamp, "sha256": digest}
-        return digest
-
-    def save(self):
-        if self.store:
-            with self.lock:
-                self.store.parent.mkdir(parents=True, exist_ok=True)
-                self.store.write_text(json.dumps(self.known, indent=0, sort_keys=True))
 
     def loaded_files(self, deck_text, directory):
         pending = [(path, section) for path, section in _referenced(deck_text, Path(directory))]
@@ -134,6 +115,31 @@ def parse_echo(lines, tag="point"):
     return results
 
 
+def parse_printed(lines, tag="point"):
+    """A line of the tag and an id, then one line of each value as print writes it (name = value).
+
+    A point with no value, or a value line outside a point, is an error.
+    """
+    results, current = {}, None
+    for line in lines:
+        words = line.split()
+        if len(words) == 2 and words[0] == tag:
+            if words[1] in results:
+                raise SimulationError(f"point {words[1]} reported twice")
+            current = results[words[1]] = {}
+        elif len(words) == 3 and words[1] == "=":
+            if current is None:
+                raise SimulationError(f"value line {line!r} before any point")
+            try:
+                current[words[0]] = float(words[2])
+            except ValueError:
+                raise SimulationError(f"garbled value line {line!r}") from None
+    empty = sorted(ident for ident, values in results.items() if not values)
+    if empty:
+        raise SimulationError(f"points {empty[:5]} reported no value")
+    return results
+
+
 def simulator_errors(output):
     return [line for line in output.splitlines()
             if re.match(r"^\s*error\b", line, re.IGNORECASE) and not MEASURE_ERROR.match(line.strip())]
@@ -144,9 +150,11 @@ class Pool:
         self.rundir = Path(rundir)
         self.cache = Path(cache) if cache else None
         self.workers = workers or len(os.sched_getaffinity(0))
-        self.digests = digests or ModelDigests(self.rundir / "model_digests.json")
+        self.digests = digests or ModelDigests()
         self.progress = progress
         self.stats = {"decks": 0, "cached": 0, "points": 0, "cpu_s": 0.0, "wall_s": 0.0}
+        # ngspice CPU seconds of each deck run in this pool, by deck name
+        self.deck_cpu = {}
         self.lock = threading.Lock()
 
     def _worker_dir(self):
@@ -182,7 +190,8 @@ class Pool:
             keep.with_suffix(".log").write_text(output)
             raise SimulationError(f"ngspice failed on {deck.name} (exit {process.returncode}"
                                   f"{', ' + errors[0] if errors else ''}), see {keep.with_suffix('.log')}")
-        results = parse_echo(output.splitlines(), deck.tag)
+        parse = parse_printed if deck.printed else parse_echo
+        results = parse(output.splitlines(), deck.tag)
         missing = sorted(set(expected) - set(results))
         extra = sorted(set(results) - set(expected))
         if missing or extra:
@@ -191,6 +200,7 @@ class Pool:
             self.stats["decks"] += 1
             self.stats["points"] += len(results)
             self.stats["cpu_s"] += cpu
+            self.deck_cpu[deck.name] = cpu
         if cached and all(values is not None for values in results.values()):
             cached.parent.mkdir(parents=True, exist_ok=True)
             temporary = cached.with_suffix(".tmp")
@@ -222,6 +232,5 @@ class Pool:
         with ThreadPoolExecutor(max_workers=self.workers) as executor:
             for number, result in zip(order, executor.map(one, [jobs[number] for number in order])):
                 outputs[number] = result
-        self.digests.save()
         self.stats["wall_s"] += time.monotonic() - begin
         return outputs

@@ -79,7 +79,7 @@ def states_deck(config, corner, cells):
                               for device in subckt.devices)
             control.append(f'echo "state {prefix}_{index} {probes} '
                            f'ivpwr=$&i(v_{prefix}_vpwr) ivpb=$&i(v_{prefix}_vpb)"')
-    text = render("states.sp", corner=corner.name, models=config.models, process=corner.process,
+    text = render("states.sp", corner=corner.name, models=config.deck_models, process=corner.process,
                   includes="\n".join(includes), temp=corner.temp, options=config.measure["options"], vdd=corner.vdd,
                   params=".param " + " ".join(params), supplies="\n".join(supplies), sources="\n".join(sources),
                   instances="\n".join(instances), control="\n".join(control))

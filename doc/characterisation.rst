@@ -42,6 +42,9 @@ with ``python -m clockwear STEP``. The Makefile holds the order.
    * - extract
      - kit ``.mag`` layout, kit magicrc, kit SPICE netlist
      - ``netlists/CORNER/CELL.spice`` for every corner
+   * - models
+     - extracted netlists, kit model library
+     - ``models/``: the model subset that every deck loads, and ``subset.json``
    * - states
      - extracted netlist
      - ``states/CORNER/CELL.json``: node voltages, Vgs and threshold of every device, and leakage, for every
@@ -50,6 +53,9 @@ with ``python -m clockwear STEP``. The Makefile holds the order.
      - states, kit Verilog models and primitives
      - ``arcs/CELL.json``: function, timing groups with their side states, and the quiet states of each
        input
+   * - equivalence
+     - netlists, arcs, kit table indices, kit model library and the subset
+     - ``reports/model_subset.csv`` and ``model_subset_summary.csv``
    * - characterise
      - netlist, arcs, kit table indices
      - ``tables/CORNER/CELL.json``: delay, slew, energy, pin capacitance, leakage and the probe log, with
@@ -207,6 +213,60 @@ lie within 6.2 ps of zero, and at a 500th a delay of -2.18 ps moved by more (3.5
 solver's own scatter on delays near zero and not a trend of the step. Against the specification's
 bound of 2 ps at such delays, 0.052 ps is 2.6% of it. The 250th is used, although the rule of taking it
 only where no delay moves by more than 0.5% is not met at those two points.
+
+Model subset
+------------
+
+Every deck of the project loads the kit's device models through a subset that ``python -m clockwear
+models`` writes into ``build/models/`` on every build, after extraction. The subset is the kit's
+``.lib`` section of every process in use (tt) with each include as the kit has it, its path made
+absolute, except that ``continuous/models_fet.spice`` is replaced by a file holding only the ``.subckt``
+to ``.ends`` blocks of the devices that the extracted netlists name (``sky130_fd_pr__nfet_01v8`` and
+``sky130_fd_pr__pfet_01v8_hvt``) and of any subcircuit that such a block calls, copied byte for byte. The
+rest of the section is kept, so that a parameter override in a corner file of a later kit still applies.
+Both files say in their first line that they are generated, from which kit files and by which command.
+They are never committed or edited. ``subset.json`` beside them records the SHA-256 of the kit's library,
+of its ``models_fet.spice`` and of the two written files. Every step that builds a deck checks these, so
+a kit that has changed since, or an edited subset, stops the step.
+
+The writer fails on a device that no models file of the section holds, on a called subcircuit that no
+file holds, on a section that is missing or has no ``.endl``, on an include whose file does not exist,
+and on a section that sets ``MC_MM_SWITCH`` or ``MC_PR_SWITCH`` to anything but 0. Mismatch and Monte
+Carlo sections are refused, because the subset would draw other random samples than the whole library.
+
+The kit's whole tt section loads in 6.4 s of CPU and the subset in 0.30 s, almost all of the difference
+being the 2 MB ``models_fet.spice`` with every FET of the kit. These are the means of three runs each of
+an operating point of nor2_1 at tt_025C_1v80 on one core, in a one-off measurement not kept in the
+repository, while other ngspice runs used six other cores. The equivalence decks repeat the difference
+in every build (below).
+
+``python -m clockwear equivalence`` shows on every build, before the fresh grid is run, that the subset
+gives the numbers of the whole library. For each corner one deck holds every cell as an instance of its
+own, with its own supplies, sources and load. The sample is the first timing group of each cell in its
+first side state, both input edges, and the first and last slew and load index of the kit's table, with
+one operating point for the leakage of each cell with every input low. At tt_125C_1v80 a seventh instance,
+nor2_1 with a gate source on every device, adds one aged point for each edge at the first slew and the
+last load, with 0.08 V on every nFET and 0.16 V on every pFET (``[subset]`` in clockwear.toml). The deck
+is written twice, on the kit's whole library and on the subset, and the two texts differ only in the
+``.lib`` line. Both run without the cache. Their values are printed by ``print`` with 16 digits, because
+``echo`` gives six, and every measure of every point must agree within 1e-6 relative, else the step fails.
+Every measure is listed in ``build/reports/model_subset.csv``, and the largest difference of each corner
+in ``model_subset_summary.csv``, of which ``reports/models/equivalence.csv`` is the committed copy.
+
+signoff keeps the kit's whole library, so its direct runs judge the tables independently of the subset.
+The hand-written deck of the test of the pbti_on_pfet fault loads the whole library as well.
+
+Job pool and cache
+------------------
+
+The pool runs decks with a fixed number of workers, by default the CPUs that the process may use
+(``[pool] workers``), each in its own run folder under ``build/run/``, with ngspice on one thread. The
+cache key of a deck is the SHA-256 of its text and of every model file that it loads through ``.lib`` and
+``.include``. Each file is read and hashed in full whenever a key is made. The kit's files all carry the
+same date, so a digest kept by size and modification time would survive an edit of a parameter that keeps
+the file's size (design review, finding 31). A cached result holds the parsed result lines only. A deck
+that ngspice fails is kept under ``build/run/failed/`` and never cached. The key holds the absolute paths
+of the netlists and of the subset, so a cache cannot be moved to another checkout.
 
 Grid, screen and probes
 -----------------------

@@ -605,3 +605,47 @@ cases were reported.
        40 ps, so the share is 2% or 0.8 ps at every value.
      - ``tests/test_config.py``: a base floor of 2.0 or 2.5 ps, or a base
        percentage of 5%, fails.
+
+Review of the model subset
+--------------------------
+
+The model subset of the architecture (the kit's sections with only the two device blocks in the decks,
+and the equivalence with the whole library on every build) was reviewed before it was built. One reviewer
+had only the specification and that plan, and compared the whole library with a subset in ngspice: the
+nor2_1 delays, slews, supply charge and leakage at five process corners at 125 C, the leakage of all six
+cells at three temperatures, and a 5-stage ring with year10 gate sources. All were identical to 16
+printed digits. One fault was shown and accepted. Its number is that of the architecture's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - Every kit file is dated 1970, so a 20 mV change of ``sw_vth0`` in
+       ``parameters_fet_tt.spice`` keeps the file's size and date while its
+       SHA-256 changes, and the nor2_1 fall delay moves from 124.83 ps to
+       152.29 ps. With model digests kept by size and date, the decks keep
+       their cached results, and the equivalence either passes on stale
+       models or blames a correct subset.
+     - medium
+     - Model files are read and hashed in full whenever a cache key is
+       made, and the stored digests are gone. The subset is written on
+       every build, and ``subset.json`` holds the digests of the kit files
+       that it was cut from, which every step that builds a deck checks.
+       The equivalence decks bypass the cache.
+     - ``tests/test_pool.py``: one byte of a model file changed with its
+       size and date kept gives a new cache key, with a new and with the
+       same digest object. ``tests/test_subset.py``: the same edit of the
+       kit's ``models_fet.spice`` stops the use of the subset. The
+       equivalence runs in every build (doc/characterisation.rst, Model
+       subset).
+
+The review also refused mismatch and Monte Carlo sections, because the subset draws other samples than
+the whole library (leakage 53.2 pA against 50.7 pA in its trial), and asked that only ``models_fet.spice``
+be replaced in the kit's own ``.lib`` section, so that a later kit's overrides still apply. Both are built
+(``tests/test_subset.py``).

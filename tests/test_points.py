@@ -89,3 +89,23 @@ def test_gate_sources_are_altered_only_where_they_change():
     lines, _ = point_control(second, "A", {}, ["A"], "Y", CORNER, Thresholds(), measure, sources_now)
     assert [line for line in lines if "vbti" in line] == ["alter @v.xdut.vbti_x1[dc] = -0.08"]
     assert sources_now == {"X0": 0.08, "X1": -0.08, "X2": -0.16}
+
+
+def test_a_suffix_names_every_net_source_load_and_instance():
+    measure = {"input_delay_ns": 0.05, "sizing_resistance_kohm": 20.0, "parasitic_ff": 5.0,
+               "settle_constants": 5.0, "print_fraction": 0.004}
+    point = Point("c2_r_0.3_0.002", 0, 0, "A", "rise", "fall", 0.3, 0.002, (("X0", 0.08),))
+
+    control, tstop_ns = point_control(point, "A", {"B": 1}, ["A", "B"], "Y", CORNER, Thresholds(), measure,
+                                      suffix="_c2")
+    lines = measure_lines(point, "A", "Y", CORNER, Thresholds(), tstop_ns, suffix="_c2", printed=True)
+
+    assert control[:4] == ["alter @v_a_c2[pwl] = [ 0 0 5e-11 0 5.5e-10 1.8 ]",
+                           "alter @v_b_c2[pwl] = [ 0 1.8 5e-11 1.8 5.5e-10 1.8 ]",
+                           "alter @c_y_c2[capacitance] = 2e-15", "alter @v.xdut_c2.vbti_x0[dc] = 0.08"]
+    assert lines[0] == "meas tran delay trig v(A_c2) val=0.9 rise=1 targ v(Y_c2) val=0.9 fall=1"
+    assert lines[2:6] == [f"meas tran qvpwr integ i(vpwr_c2) from=0 to={tstop_ns:.6g}n",
+                          f"meas tran qvpb integ i(vpb_c2) from=0 to={tstop_ns:.6g}n",
+                          f"meas tran qin integ i(v_a_c2) from=0 to={tstop_ns:.6g}n",
+                          "let vend = v(Y_c2)[length(v(Y_c2))-1]"]
+    assert lines[-3:] == ['echo "point c2_r_0.3_0.002"', "print delay slew qvpwr qvpb qin vend", "destroy all"]

@@ -1,10 +1,8 @@
-import json
 import os
-from pathlib import Path
 
 import pytest
 
-from clockwear.pool import ModelDigests, Pool, SimulationError, parse_echo, simulator_errors
+from clockwear.pool import ModelDigests, Pool, SimulationError, parse_echo, parse_printed, simulator_errors
 
 MODELS = """\
 * two corners of one device
@@ -86,42 +84,50 @@ def test_loaded_files_missing_include(tmp_path):
 def test_deck_key_follows_included_bytes(tmp_path):
     deck = model_files(tmp_path)
     inner = tmp_path / "tt_devices.spice"
-    digests = ModelDigests()
-    before = digests.deck_key(deck, tmp_path)
-    assert digests.deck_key(deck, tmp_path) == before
+    before = ModelDigests().deck_key(deck, tmp_path)
+    assert ModelDigests().deck_key(deck, tmp_path) == before
 
-    # one byte, same size
+    # one byte, same size and date, as a kit update whose files all carry one date
     status = inner.stat()
     inner.write_text(inner.read_text().replace("4.148", "4.149"))
-    assert inner.stat().st_size == status.st_size
+    os.utime(inner, ns=(status.st_atime_ns, status.st_mtime_ns))
+    assert (inner.stat().st_size, inner.stat().st_mtime_ns) == (status.st_size, status.st_mtime_ns)
 
-    # later modification time
-    os.utime(inner, ns=(status.st_atime_ns, status.st_mtime_ns + 1_000_000_000))
+    assert ModelDigests().deck_key(deck, tmp_path) != before
+
+
+def test_deck_key_of_one_digests_object_follows_an_edit(tmp_path):
+    deck = model_files(tmp_path)
+    inner = tmp_path / "tt_devices.spice"
+    digests = ModelDigests()
+    before = digests.deck_key(deck, tmp_path)
+
+    status = inner.stat()
+    inner.write_text(inner.read_text().replace("4.148", "4.149"))
+    os.utime(inner, ns=(status.st_atime_ns, status.st_mtime_ns))
 
     assert digests.deck_key(deck, tmp_path) != before
 
 
-def test_digest_store_spares_rereading(tmp_path, monkeypatch):
-    deck = model_files(tmp_path)
-    store = tmp_path / "digests" / "model_digests.json"
-    first = ModelDigests(store)
-    key = first.deck_key(deck, tmp_path)
-    first.save()
+def test_parse_printed_values():
+    lines = ["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000", "point c0_r_0.01_0.0005",
+             "delay = 5.277554999999999e-11", "slew = 3.1e-11", "point leak_c0", "i(vpwr_c0) = -1.2e-13"]
 
-    # stamp in the store
-    inner = (tmp_path / "tt_devices.spice").resolve()
-    stored = json.loads(store.read_text())
-    status = inner.stat()
-    assert stored[str(inner)]["stamp"] == [status.st_size, status.st_mtime_ns]
+    results = parse_printed(lines)
 
-    def refuse(path):
-        raise AssertionError(f"{path} read again")
+    assert results == {"c0_r_0.01_0.0005": {"delay": 5.277554999999999e-11, "slew": 3.1e-11},
+                       "leak_c0": {"i(vpwr_c0)": -1.2e-13}}
 
-    # no second read
-    monkeypatch.setattr(Path, "read_bytes", refuse)
-    assert ModelDigests(store).deck_key(deck, tmp_path) == key
-    with pytest.raises(AssertionError, match="read again"):
-        ModelDigests().deck_key(deck, tmp_path)
+
+@pytest.mark.parametrize("lines, message", [
+    (["delay = 1e-11", "point p1", "slew = 2e-11"], "before any point"),
+    (["point p1", "delay = abc"], "garbled value line"),
+    (["point p1", "delay = 1e-11", "point p1", "delay = 1e-11"], "reported twice"),
+    (["point p1", "point p2", "delay = 1e-11"], r"\['p1'\] reported no value"),
+], ids=["value first", "not a number", "twice", "no value"])
+def test_parse_printed_rejects(lines, message):
+    with pytest.raises(SimulationError, match=message):
+        parse_printed(lines)
 
 
 def test_results_keep_the_job_order(tmp_path, monkeypatch):

@@ -7,6 +7,7 @@ from clockwear.netlist import parse_subckts
 from clockwear.pool import SimulationError
 from clockwear.gates import add_gate_sources
 from clockwear.states import build_states, signal_pins, states_deck, threshold_probe
+from clockwear.subset import netlist_devices, write_subset
 from test_netlist import CASE, CELL, EXTRACTED
 
 CORNER = SimpleNamespace(name="tt_125C_1v80", vdd=1.8, temp=125)
@@ -57,8 +58,11 @@ def test_deck_probes_every_threshold(tmp_path):
     netlist.parent.mkdir(parents=True)
     netlist.write_text(EXTRACTED)
     subckt = parse_subckts(EXTRACTED)[CELL]
+    write_subset(config.models, config.processes, netlist_devices([netlist]), config.model_subset)
 
     deck, expected, _ = states_deck(config, corner, [CELL])
+
+    assert f'.lib "{config.model_subset / "sky130.lib.spice"}" tt' in deck.text
 
     assert threshold_probe(subckt.device("X3"), "c0") == "@m.xc0.x3.msky130_fd_pr__nfet_01v8[vth]"
     for device in subckt.devices:

@@ -21,8 +21,9 @@ The machine must have ngspice, Magic, Icarus Verilog, OpenSTA (`sta`), Yosys and
 Python 3.11 or later with venv, and the sky130A kit under `$PDK_ROOT`. On first use the Makefile creates
 the virtual environment `.venv` and installs the package into it.
 
-The main job extracts the cells and builds the library of every characterised corner and every aged
-corner into `build/lib/CORNER/`. The aged libraries need the shift runs at 125 C, so the main job runs
+The main job extracts the cells, writes the model subset that every deck loads and checks it against the
+kit's whole library, and builds the library of every characterised corner and every aged corner into
+`build/lib/CORNER/`. The aged libraries need the shift runs at 125 C, so the main job runs
 them as well:
 
 ```
@@ -43,6 +44,8 @@ project names (numpy, scipy, liberty-parser, matplotlib, lmfit, pytest) is serve
 | Command | Writes |
 | --- | --- |
 | `python -m clockwear extract` | extracted netlists of every fresh corner |
+| `python -m clockwear models` | the model subset in `build/models/`: the kit's sections with only the devices that the netlists name |
+| `python -m clockwear equivalence` | a sample of points on the kit's whole library and on the subset, which must agree within 1e-6 |
 | `python -m clockwear states` | operating points, Vgs and threshold of every device in every input vector |
 | `python -m clockwear arcs` | functions, timing groups, side states and quiet states |
 | `python -m clockwear characterise` | fresh tables of the characterised corners, with the between-point probes |
