@@ -234,11 +234,15 @@ file holds, on a section that is missing or has no ``.endl``, on an include whos
 and on a section that sets ``MC_MM_SWITCH`` or ``MC_PR_SWITCH`` to anything but 0. Mismatch and Monte
 Carlo sections are refused, because the subset would draw other random samples than the whole library.
 
-The kit's whole tt section loads in 6.4 s of CPU and the subset in 0.30 s, almost all of the difference
-being the 2 MB ``models_fet.spice`` with every FET of the kit. These are the means of three runs each of
-an operating point of nor2_1 at tt_025C_1v80 on one core, in a one-off measurement not kept in the
-repository, while other ngspice runs used six other cores. The equivalence decks repeat the difference
-in every build (below).
+The subset loads in about a thirtieth of the time of the kit's whole tt section, almost all of the
+difference being the 2 MB ``models_fet.spice`` with every FET of the kit. In two one-off measurements
+not kept in the repository, an operating point of nor2_1 at tt_025C_1v80 on one core took 6.4 s of CPU
+on the whole library and 0.30 s on the subset (three runs each, while other ngspice runs used six other
+cores), and later 11.2 s to 11.7 s against 0.39 s to 0.42 s (two runs each, with the other cores idle).
+The machine's speed changed by nearly a factor of 2 between the two. In the second measurement, 98
+transients of nor2_1 A fall added 2.4 s to the subset's deck and 2.9 s to the whole library's, so the
+saving is the load and not the transients. The equivalence decks show the difference again in every
+build (below).
 
 ``python -m clockwear equivalence`` shows on every build, before the fresh grid is run, that the subset
 gives the numbers of the whole library. For each corner one deck holds every cell as an instance of its
@@ -252,6 +256,75 @@ is written twice, on the kit's whole library and on the subset, and the two text
 ``echo`` gives six, and every measure of every point must agree within 1e-6 relative, else the step fails.
 Every measure is listed in ``build/reports/model_subset.csv``, and the largest difference of each corner
 in ``model_subset_summary.csv``, of which ``reports/models/equivalence.csv`` is the committed copy.
+
+In both ``.ci/run`` of commit 2883fa6 (below) every one of the 914 measures of the 165 points at the
+three corners was the same on both libraries to all 16 digits. At each corner the deck on the whole
+library took 12.7 s to 14.3 s more ngspice CPU than the deck on the subset while a second ``.ci/run``
+shared the machine, and 11.1 s to 26.2 s more in the run alone. The difference is mostly the model load,
+and its spread follows the machine's changing speed. The tables, shift differences, shifts, aged tables
+and Liberty files of both runs were byte for byte those of the ``.ci/run`` of commit 1118756, which
+loaded the whole library in every deck.
+
+The two ``.ci/run`` were started together on clean clones with an empty HOME, 1118756 under ``taskset -c
+0,1`` and 2883fa6 under ``taskset -c 2,3``, with nothing else running. Both ended in ``SIGNOFF PASS``.
+A third ``.ci/run`` of 2883fa6, alone on the machine under ``taskset -c 0,1``, took 1,519 s and gives
+the last column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Decks
+     - Whole library in every deck (1118756)
+     - Subset (2883fa6)
+     - Subset (2883fa6), alone
+   * - states
+     - 3
+     - 58 s CPU, 37 s wall
+     - 23 s CPU, 15 s wall
+     - 22 s CPU, 14 s wall
+   * - equivalence
+     - 6
+     - not run
+     - 167 s CPU, 92 s wall
+     - 147 s CPU, 75 s wall
+   * - characterise
+     - 21
+     - 775 s CPU, 398 s wall
+     - 520 s CPU, 267 s wall
+     - 438 s CPU, 224 s wall
+   * - probes
+     - 43
+     - 611 s CPU, 320 s wall
+     - 176 s CPU, 93 s wall
+     - 156 s CPU, 82 s wall
+   * - shift runs
+     - 37
+     - 2,013 s CPU, 1,015 s wall
+     - 1,724 s CPU, 875 s wall
+     - 1,595 s CPU, 808 s wall
+   * - aged operating points
+     - 3
+     - 44 s CPU, 29 s wall
+     - 18 s CPU, 11 s wall
+     - 18 s CPU, 12 s wall
+   * - unseen points
+     - 6
+     - 44 s CPU, 22 s wall
+     - 12 s CPU, 7 s wall
+     - 7 s CPU, 4 s wall
+   * - whole ``.ci/run``
+     - 113 and 119
+     - 2,086 s wall
+     - 1,680 s wall
+     - 1,519 s wall
+
+The 113 decks of the other stages took 3,545 s of ngspice CPU on the whole library and 2,473 s on the
+subset, 9.5 s less for each deck. The model loads were therefore about 30% of the ngspice CPU of the
+1118756 run (1,072 s saved, and 113 subset loads of about 0.4 s left), and they are about 3% of the
+2,383 s of the run of 2883fa6 alone (113 subset loads and the three loads of the whole library in the
+equivalence decks). The 2883fa6 run of the pair finished first, and the 1118756 run had the machine to
+itself for its last 406 s, which favours it.
 
 signoff keeps the kit's whole library, so its direct runs judge the tables independently of the subset.
 The hand-written deck of the test of the pbti_on_pfet fault loads the whole library as well.
