@@ -5,7 +5,7 @@ from . import kitlib
 from .deck import SUPPLIES, Deck, render
 from .gates import SIGN, add_gate_sources
 from .measure import Thresholds
-from .netlist import read_subckt
+from .netlist import parse_subckts, read_subckt
 from .points import EDGES, Point, measure_lines, output_edge, plan_cell, point_control, point_side
 
 
@@ -47,7 +47,7 @@ def sample_points(arcs, indices, tag, shifts=None):
 def sourced_netlist(config, corner, cell, folder):
     """The cell's netlist with a gate source on every device, as a subcircuit of its own name."""
     fresh = config.netlist(corner.name, cell).read_text()
-    subckt = read_subckt(config.netlist(corner.name, cell), cell)
+    subckt = parse_subckts(fresh, only=cell)[cell]
     text = add_gate_sources(fresh, cell, {device.name: 0.0 for device in subckt.devices})
     name = f"{cell}_sources"
     text, count = re.subn(rf"^\.subckt {re.escape(cell)} ", f".subckt {name} ", text, flags=re.MULTILINE)
@@ -61,9 +61,9 @@ def sourced_netlist(config, corner, cell, folder):
 
 
 def corner_members(config, corner, cells, aged):
-    members = []
+    members, plans = [], {}
     for number, cell in enumerate(cells):
-        arcs, indices = plan_cell(config, corner, cell)
+        arcs, indices = plans[cell] = plan_cell(config, corner, cell)
         netlist = config.netlist(corner.name, cell)
         subckt = read_subckt(netlist, cell)
         suffix = f"_c{number}"
@@ -71,7 +71,7 @@ def corner_members(config, corner, cells, aged):
                               sample_points(arcs, indices, f"c{number}")))
     if aged:
         cell, levels = aged
-        arcs, indices = plan_cell(config, corner, cell)
+        arcs, indices = plans[cell] if cell in plans else plan_cell(config, corner, cell)
         netlist, name, subckt = sourced_netlist(config, corner, cell, config.build / "equivalence" / corner.name)
         shifts = {device.name: SIGN[device.kind] * levels[device.kind] for device in subckt.devices}
         members.append(Member(name, "_aged", netlist, subckt.ports, arcs,
@@ -115,15 +115,15 @@ def equivalence_decks(config, corner, cells, aged=None):
     """Two decks of one sample of points, on the kit's whole library and on the subset, that differ only in
     the model line; and the point ids that each must report."""
     thresholds = Thresholds.from_header(kitlib.header(config.kit_path("liberty", corner=corner.kit_corner)))
+    if not cells:
+        raise EquivalenceError(f"no cell to sample at {corner.name}")
     members = corner_members(config, corner, cells, aged)
     expected = [f"leak{member.suffix}" for member in members] + [point.ident for member in members
                                                                  for point in member.points]
     directory = config.netlist(corner.name, cells[0]).resolve().parent
-    decks = []
-    for label, models in (("whole", config.models), ("subset", config.deck_models)):
-        text = equivalence_text(config, corner, members, thresholds, models)
-        decks.append(Deck(f"equivalence_{label}_{corner.name}", text, directory, printed=True))
-    return decks, expected
+    return [Deck(f"equivalence_{label}_{corner.name}", equivalence_text(config, corner, members, thresholds, models),
+                 directory, printed=True)
+            for label, models in (("whole", config.models), ("subset", config.deck_models))], expected
 
 
 def compare(whole, subset, limit):
@@ -200,7 +200,7 @@ def rows_csv(rows):
 
 def summary_csv(rows, limit, deck_cpu):
     """Per corner, the count of points and measures, the largest relative difference with its place, and the
-    ngspice CPU of the two decks, whose difference is that of the two model loads."""
+    ngspice CPU of the two decks, whose difference is mostly that of the two model loads."""
     lines = ["corner,points,measures,limit,largest_relative,point,measure,whole_cpu_s,subset_cpu_s"]
     for corner in dict.fromkeys(row[0] for row in rows):
         found = [row for row in rows if row[0] == corner]

@@ -146,11 +146,10 @@ def write_subset(library, sections, devices, folder, command="python -m clockwea
         if device_file not in (None, named[0]):
             raise SubsetError(f"sections {sections} load different device files, {device_file} and {named[0]}")
         device_file = named[0]
-        refuse_random(section, [(library, "".join(lines))] +
-                      [(path, read_text(path)) for path in files if path != device_file])
-        for path in files:
-            if path != device_file:
-                defined_elsewhere.update(name.lower() for name in SUBCKT.findall(read_text(path)))
+        others = [(path, read_text(path)) for path in files if path != device_file]
+        refuse_random(section, [(library, "".join(lines))] + others)
+        for _, other in others:
+            defined_elsewhere.update(name.lower() for name in SUBCKT.findall(other))
         kept[section] = [rewritten(line, library.parent, device_file, subset_file) for line in lines]
 
     blocks = subckt_blocks(read_text(device_file), device_file)

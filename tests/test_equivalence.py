@@ -114,3 +114,8 @@ def test_decks_differ_only_in_the_model_line(config):
     assert sorted(line for line in subset.text.splitlines() if line.startswith("alter @v.xdut_aged.")) == sorted(
         [f"alter @v.xdut_aged.vbti_x{number}[dc] = {volts:.9g}"
          for number, volts in ((0, 0.16), (1, -0.08), (2, 0.16), (3, -0.08))])
+
+
+def test_decks_without_a_cell_fail(config):
+    with pytest.raises(EquivalenceError, match="no cell to sample"):
+        equivalence_decks(config, config.corner("tt_025C_1v80"), [])

@@ -153,3 +153,27 @@ def test_checked_subset_of_other_sections(kit, tmp_path):
 
     with pytest.raises(SubsetError, match="for sections"):
         checked_subset(folder, kit, ["nokit", "nokit_ss"])
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt nokit_nfet d g s b\nMnokit d g s b nokit_model\n", "nokit_nfet has no .ends"),
+    (".subckt nokit_nfet d g s b\n.subckt nokit_pfet d g s b\n.ends nokit_pfet\n.ends nokit_nfet\n",
+     "subcircuit nokit_pfet inside nokit_nfet"),
+    (".subckt\n.ends\n", "a .subckt line without a name"),
+], ids=["no ends", "nested", "no name"])
+def test_garbled_device_file_fails(text, message):
+    with pytest.raises(SubsetError, match=message):
+        subckt_blocks(text, "models_fet.spice")
+
+
+def test_garbled_device_file_of_the_library_fails(kit, tmp_path):
+    fets = kit.parent / "continuous" / "models_fet.spice"
+    fets.write_text(fets.read_text().replace(".ends nokit_broken\n", ""))
+
+    with pytest.raises(SubsetError, match="nokit_broken has no .ends"):
+        write_subset(kit, ["nokit"], {"nokit_nfet"}, tmp_path / "models")
+
+
+def test_instance_line_without_a_subcircuit_fails():
+    with pytest.raises(SubsetError, match="cannot read the instance line"):
+        called_subckts(".subckt nokit_bad d\nxlonely\n.ends nokit_bad\n")
