@@ -1,4 +1,5 @@
 import json
+import re
 
 from .ageing.card import read_card
 from .ageing.laws import law_from_card
@@ -6,7 +7,8 @@ from .ageing.stress import Stress, run
 from .ageing.use import read_use
 from .gates import add_gate_sources
 from .kitmodels import oxide_thickness_nm
-from .states import run_states
+from .netlist import read_subckt
+from .states import run_states, signal_pins
 
 
 class AgeError(Exception):
@@ -89,22 +91,62 @@ def read_cards(paths):
     return cards
 
 
+def natural(name):
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+
+
+def listed(names):
+    return ", ".join(sorted(names, key=natural))
+
+
+def configured_names(config, corner):
+    """Input pins and device names of every configured cell, from the extracted netlists at a corner."""
+    pins, devices = set(), set()
+    for cell in config.extracted_cells:
+        path = config.netlist(corner.name, cell)
+        if not path.is_file():
+            raise AgeError(f"no netlist at {path}; run clockwear extract first")
+        subckt = read_subckt(path, cell)
+        inputs, _ = signal_pins(subckt)
+        pins.update(inputs)
+        devices.update(device.name for device in subckt.devices)
+    return pins, devices
+
+
+def check_names(use, pins, devices):
+    for pin in use.probability:
+        if pin not in pins:
+            raise AgeError(f"{use.where}: [probability] {pin}: no configured cell has an input pin {pin}; "
+                           f"the input pins are {listed(pins)}")
+    for device in use.shift_by_device or {}:
+        if device not in devices:
+            raise AgeError(f"{use.where}: [shift_v.device] {device}: no configured cell has a device {device}; "
+                           f"the devices are {listed(devices)}")
+
+
 def run_age(config, aged_corners, cells):
     cards = read_cards(config.project_path(path) for path in config.ageing.get("cards", []))
-    known = {}
 
+    # every use is checked before the first file is written
+    uses, names = [], {}
     for aged in aged_corners:
         base = config.corner(aged.base)
+        use = read_use(config.project_path(aged.use))
+        check_use(use, base, cards)
+        if base.name not in names:
+            names[base.name] = configured_names(config, base)
+        check_names(use, *names[base.name])
+        uses.append((aged, base, use))
 
+    known = {}
+    for aged, base, use in uses:
         def oxide(model, process=base.process):
             if (process, model) not in known:
                 known[process, model] = oxide_thickness_nm(config.models, process, model)
             return known[process, model]
 
-        use = read_use(config.project_path(aged.use))
-        check_use(use, base, cards)
         for cell in cells:
-            states = json.loads(config.states(base.name, cell).read_text())
+            states = config.read_states(base.name, cell)
             devices = age_cell(states, use, cards, oxide)
             shifts = {"cell": cell, "corner": aged.name, "base_corner": base.name, "use": use.name,
                       "age_s": use.age_s, "frequency_hz": use.frequency_hz,

@@ -112,7 +112,7 @@ def check_against_verilog(cell, inputs, outputs, table, arcs, verilog):
 
 def run_arcs(config, corner_name, cells):
     for cell in cells:
-        states = json.loads(config.states(corner_name, cell).read_text())
+        states = config.read_states(corner_name, cell)
         table = states_table(states)
         arcs = find_arcs(states["inputs"], states["outputs"], table)
         check_against_verilog(cell, states["inputs"], states["outputs"], table, arcs, [config.kit_path("primitives"), config.kit_path("verilog")])

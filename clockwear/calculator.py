@@ -244,13 +244,14 @@ def run_calculate(config, aged_corners, cells):
     for aged in aged_corners:
         corner = config.operating(aged)
         for cell in cells:
-            fresh = json.loads(config.tables(aged.base, cell).read_text())
+            fresh = config.read_tables(aged.base, cell)
             difference = json.loads(config.differences(aged.base, cell).read_text())
             calculator = CellCalculator(fresh, difference, config.shift["finger_spread_v"])
             shifts = read_shifts(config.shifts(aged.name, cell), difference["devices"])
-            states = json.loads(config.states(aged.name, cell).read_text())
+            states = config.read_states(aged.name, cell)
             timing = calculator.aged_timing(shifts)
-            result = {"cell": cell, "corner": aged.name, "base_corner": aged.base, "use": aged.use,
+            result = {"cell": cell, "corner": aged.name, "process": corner.process, "vdd": corner.vdd,
+                      "temp": corner.temp, "base_corner": aged.base, "use": aged.use,
                       "shifts_v": shifts, "pins": calculator.aged_pins(shifts, timing, corner.vdd),
                       "leakage": aged_leakage(states, config.netlist(aged.name, cell)),
                       "timing": {calculator.output: timing}}
@@ -266,7 +267,7 @@ def aged_cell_tables(config, aged, cell):
     path = config.aged_tables(aged.name, cell)
     if not path.is_file():
         raise CalculatorError(f"no aged tables at {path}; run clockwear calculate first")
-    tables = json.loads(path.read_text())
+    tables = config.read_aged_tables(aged.name, cell)
     if tables.get("corner") != aged.name or tables.get("cell") != cell:
         raise CalculatorError(f"{path}: tables of {tables.get('cell')} at {tables.get('corner')}")
     shifts = read_shifts(config.shifts(aged.name, cell), tables["shifts_v"])

@@ -7,6 +7,24 @@ from .points import (EDGES, QUANTITIES, SIDE_QUANTITIES, arc_points, leakage_by_
                      simulate)
 
 
+class ProbeError(Exception):
+    pass
+
+
+def closed_tables(tables, path):
+    """Tables whose probe log holds no open probe; a centre left unprobed after the last round may hide a miss."""
+    probes = tables.get("probes")
+    if not isinstance(probes, list):
+        raise ProbeError(f"{path}: no probe log")
+    left = [probe for probe in probes if probe.get("kind") == "open"]
+    if left:
+        first = left[0]
+        raise ProbeError(f"{path}: {len(left)} probes were left open after the last probe round, the first at "
+                         f"{first['related_pin']} {first['slew']:g} ns and {first['load']:g} pF; raise [grid] "
+                         f"probe_rounds and characterise again")
+    return tables
+
+
 def interpolation_misses(grid_rows, probe_row, index_1, slew, limit_pct, limit_ps):
     """Columns at which a probe row differs from linear interpolation along the slew axis by more than the
     bound, and the size of that difference in every column."""
@@ -268,7 +286,8 @@ def assemble(run, screen):
     pins[run.output] = {"direction": "output", "function": run.entry["function"],
                         "max_capacitance": max(max(group["index_2"]) for group in timing)}
     leakage = [{"when": side_label(row["inputs"]), "value": row["leakage_nw"]} for row in run.states["vectors"]]
-    return {"cell": run.cell, "corner": run.corner.name, "pins": pins, "leakage": leakage,
+    return {"cell": run.cell, "corner": run.corner.name, "process": run.corner.process, "vdd": run.corner.vdd,
+            "temp": run.corner.temp, "pins": pins, "leakage": leakage,
             "timing": {run.output: timing}, "probes": screen.probes, "transients": run.transients,
             "screen_limits": {"pct": screen.limits[0], "ps": screen.limits[1]}}
 
@@ -295,7 +314,7 @@ def run_characterise(config, pool, probe_pool, corners, cells):
         thresholds = Thresholds.from_header(kitlib.header(config.kit_path("liberty", corner=corner.kit_corner)))
         for cell in cells:
             arcs, indices = plan_cell(config, corner, cell)
-            states = json.loads(config.states(corner.name, cell).read_text())
+            states = config.read_states(corner.name, cell)
             run = CellRun(corner, cell, arcs, thresholds, states, indices, config.grid["extra_slew_ns"])
             screens.append(Screen(run, config.screen_limits(corner.name)))
 

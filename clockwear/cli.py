@@ -1,9 +1,11 @@
 import argparse
 import json
 import os
+import signal
 import sys
 import time
 
+from .buildlock import hold
 from .config import Config, ConfigError
 
 
@@ -40,16 +42,20 @@ def record_stage(config, stage, stats, begin):
 def report(config, stage, pool, begin):
     stats = pool.stats
     print(f"{stage}: {stats['points']} points in {stats['decks']} decks (one model load each), "
-          f"{stats['cached']} decks from cache, {stats.get('retries', 0)} retried, "
+          f"{stats['cached']} decks from cache, {stats.get('dropped', 0)} cache entries dropped, "
+          f"{stats.get('retries', 0)} retried, "
           f"{stats['cpu_s']:.0f} s ngspice CPU, {stats.get('wall_s', time.monotonic() - begin):.0f} s wall", flush=True)
     record_stage(config, stage, stats, begin)
 
 
 def command_extract(config, arguments):
-    from .extract import extract_cell
+    from .extract import ExtractionError, extract_cell
     begin = time.monotonic()
     cells = selected(config.extracted_cells, arguments.cell, "cell")
     corners = selected(config.corners, arguments.corner, "corner")
+    for cell in cells:
+        if not config.kit_path("mag", cell=cell).is_file():
+            raise ExtractionError(f"{cell}: the kit has no layout at {config.kit_path('mag', cell=cell)}")
     for cell in cells:
         text = extract_cell(cell, config.kit_path("mag", cell=cell), config.kit_path("magicrc"),
                             config.kit_path("spice"), config.build / "extract" / cell)
@@ -133,10 +139,7 @@ def command_verilog(config, arguments):
     corner = config.characterised_corners[0]
     delays = {}
     for cell in config.cells:
-        path = config.tables(corner.name, cell)
-        if not path.is_file():
-            raise ConfigError(f"no tables at {path}; run clockwear characterise first")
-        delays[cell] = specify_delays(json.loads(path.read_text()))
+        delays[cell] = specify_delays(config.read_tables(corner.name, cell))
     path = write_models(config.verilog, config.kit_path("primitives"), config.kit_path("verilog"), delays)
     print(f"verilog: {path.relative_to(config.root)} from the kit's primitives and cell models, "
           f"with the specify delays of {len(delays)} cells at {corner.name}", flush=True)
@@ -174,19 +177,16 @@ def command_characterise(config, arguments):
 
 def command_write(config, arguments):
     from .calculator import aged_cell_tables, aged_comment
+    from .characterise import closed_tables
     from .liberty import write_library
     fresh = [(corner, None) for corner in config.characterised_corners]
     aged = [(config.operating(corner), corner) for corner in config.aged]
     for corner, aged_corner in selected(fresh + aged, arguments.corner, "corner"):
         cells = []
         for cell in [cell for cell in config.cells if cell not in corner.left_out]:
-            if aged_corner:
-                cells.append(aged_cell_tables(config, aged_corner, cell))
-                continue
-            path = config.tables(corner.name, cell)
-            if not path.is_file():
-                raise ConfigError(f"no tables at {path}; run clockwear characterise first")
-            cells.append(json.loads(path.read_text()))
+            fresh = closed_tables(config.read_tables(aged_corner.base if aged_corner else corner.name, cell),
+                                  config.tables(aged_corner.base if aged_corner else corner.name, cell))
+            cells.append(aged_cell_tables(config, aged_corner, cell) if aged_corner else fresh)
         path = config.liberty(corner.name)
         path.parent.mkdir(parents=True, exist_ok=True)
         comment = aged_comment(config, aged_corner) if aged_corner else None
@@ -203,7 +203,7 @@ def command_report(config, arguments):
 
     def tables(corner, cell):
         if (corner, cell) not in found:
-            found[corner, cell] = json.loads(config.tables(corner, cell).read_text())
+            found[corner, cell] = config.read_tables(corner, cell)
         return found[corner, cell]
 
     limit = config.report["kit_median_limit_pct"]
@@ -368,15 +368,28 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=0, help="ngspice processes at once (default: cores)")
     parser.add_argument("--no-cache", action="store_true", help="simulate every deck again")
     arguments = parser.parse_args(argv)
+    # a job started in the background inherits an ignored SIGINT, and SIGTERM must stop ngspice as well
+    handlers = signal.signal(signal.SIGINT, signal.default_int_handler), signal.signal(signal.SIGTERM, interrupt)
     try:
         config = Config(arguments.config)
-        COMMANDS[arguments.step](config, arguments)
+        with hold(config.build, ["clockwear", *(sys.argv[1:] if argv is None else argv)]):
+            COMMANDS[arguments.step](config, arguments)
+    except KeyboardInterrupt as error:
+        print(f"clockwear {arguments.step}: {error or 'interrupted'}", file=sys.stderr, flush=True)
+        return 130
     except Exception as error:
         if os.environ.get("CLOCKWEAR_TRACEBACK"):
             raise
         print(f"clockwear {arguments.step}: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
+    finally:
+        signal.signal(signal.SIGINT, handlers[0])
+        signal.signal(signal.SIGTERM, handlers[1])
     return 0
+
+
+def interrupt(number, frame):
+    raise KeyboardInterrupt
 
 
 if __name__ == "__main__":

@@ -1,8 +1,13 @@
+import json
+import math
 import os
+import re
 import tomllib
 from dataclasses import dataclass, replace
 from functools import cached_property
 from pathlib import Path
+
+from .schema import Entries, Flag, Items, Mapping, Number, SchemaError, Table, Text, check_file
 
 
 class ConfigError(Exception):
@@ -30,6 +35,81 @@ class AgedCorner:
     left_out: tuple = ()
 
 
+TEXT = Text()
+TEXTS = Items(Text(), distinct=True)
+POSITIVE = Number(above=0)
+NOT_NEGATIVE = Number(minimum=0)
+PERCENT = Number(above=0, below=100)
+POSITIVES = Items(POSITIVE)
+
+KIT = {key: TEXT for key in ("library", "models", "magicrc", "liberty", "spice", "mag", "verilog", "primitives",
+                             "lef")}
+CORNER = {"name": TEXT, "process": TEXT, "vdd": POSITIVE, "temp": Number(above=-273.15), "kit_corner": TEXT,
+          "characterise": Flag(), "left_out": Items(Text(), empty=True, distinct=True)}
+AGED = {"name": TEXT, "base": TEXT, "use": TEXT, "left_out": Items(Text(), empty=True, distinct=True)}
+FIT = {
+    "card": TEXT, "overdrives_v": POSITIVES, "start_s": POSITIVE, "end_s": POSITIVE,
+    "points_per_decade": Number(minimum=1, integer=True), "discharge_s": Items(POSITIVE, length=2),
+    "discharge_points_per_decade": Number(minimum=1, integer=True), "noise_mv": NOT_NEGATIVE,
+    "discharge_noise": NOT_NEGATIVE, "seed": Number(minimum=0, integer=True), "paper_use_overdrive_v": POSITIVE,
+    "sky130_use": Table({"corner": TEXT, "cell": TEXT, "device": TEXT}), "report_times_s": POSITIVES,
+    "lifetime_shift_mv": POSITIVE, "lifetime_search_s": POSITIVE,
+}
+GRID = {"extra_slew_ns": Items(POSITIVE, empty=True, distinct=True), "probe_limit_pct": PERCENT,
+        "probe_limit_ps": POSITIVE, "base_limit_pct": PERCENT, "base_limit_ps": POSITIVE,
+        "screen_margin": Number(minimum=1), "probe_rounds": Number(minimum=1, integer=True)}
+SHIFT = {"levels_v": Items(NOT_NEGATIVE, length=3, distinct=True), "finger_spread_v": NOT_NEGATIVE,
+         "zero_limit_pct": PERCENT, "zero_limit_ps": POSITIVE,
+         "added_loads": Mapping(Mapping(Items(POSITIVE, distinct=True)))}
+VALIDATION = {"unseen": TEXT, "review_draws": TEXT, "pending": TEXT, "limit_pct": PERCENT, "limit_ps": POSITIVE}
+MEASURE = {"settle_pct": PERCENT, "options": TEXT, "op_options": TEXT, "gmin": POSITIVE,
+           "print_fraction": Number(above=0, below=1), "input_delay_ns": POSITIVE, "sizing_resistance_kohm": POSITIVE,
+           "parasitic_ff": NOT_NEGATIVE, "settle_constants": POSITIVE}
+LEAKAGE = {"reference_gmin": POSITIVE, "relative_limit_pct": PERCENT, "floor_pw": POSITIVE}
+SUBSET = {"relative_limit": Number(above=0, below=1), "aged_cell": TEXT, "aged_nfet_v": NOT_NEGATIVE,
+          "aged_pfet_v": NOT_NEGATIVE}
+POOL = {"workers": Number(minimum=0, integer=True), "points_per_deck": Number(minimum=1, integer=True)}
+
+# name, keys, optional keys, array of tables
+SECTIONS = [
+    ("kit", KIT, (), False),
+    ("build", {"dir": TEXT}, (), False),
+    ("cells", {"extracted": TEXTS, "characterised": TEXTS}, (), False),
+    ("corner", Table(CORNER, optional=("characterise", "left_out")), (), True),
+    ("aged", Table(AGED, optional=("left_out",)), (), True),
+    ("ageing", {"cards": Items(Text(), empty=True, distinct=True)}, (), False),
+    ("fit", FIT, (), False),
+    ("grid", GRID, (), False),
+    ("shift", SHIFT, ("added_loads",), False),
+    ("validation", VALIDATION, (), False),
+    ("report", {"kit_median_limit_pct": PERCENT}, (), False),
+    ("measure", MEASURE, (), False),
+    ("leakage", LEAKAGE, (), False),
+    ("subset", SUBSET, (), False),
+    ("pool", POOL, (), False),
+]
+OPTIONAL = ("build", "aged", "ageing", "fit", "subset")
+
+# the temperature and supply that a corner's name states, as in tt_025C_1v80 and ss_n40C_1v60
+NAMED_TEMP = re.compile(r"(?:^|_)(n?)(\d+)C(?=_|$)")
+NAMED_VDD = re.compile(r"(?:^|_)(\d+)v(\d+)(?=_|$)")
+PROCESSES = ("tt", "ff", "ss", "sf", "fs")
+
+
+def named_operating(name):
+    """(process, temp, vdd) that a corner name states; None where it states nothing."""
+    first = name.split("_", 1)[0]
+    temp = NAMED_TEMP.search(name)
+    vdd = NAMED_VDD.search(name)
+    return (first if first in PROCESSES else None,
+            (-1 if temp.group(1) else 1) * float(temp.group(2)) if temp else None,
+            float(f"{vdd.group(1)}.{vdd.group(2)}") if vdd else None)
+
+
+def same(first, second):
+    return math.isclose(float(first), float(second), rel_tol=1e-12, abs_tol=1e-12)
+
+
 def expand(text, **fields):
     text = text.format(**fields) if fields else text
     if "$PDK_ROOT" in text and "PDK_ROOT" not in os.environ:
@@ -42,26 +122,30 @@ class Config:
         self.path = Path(path)
         if not self.path.is_file():
             raise ConfigError(f"no configuration at {self.path}")
-        with open(self.path, "rb") as handle:
-            self.data = tomllib.load(handle)
-        self.root = self.path.resolve().parent
         try:
-            self.kit = self.data["kit"]
-            self.cells = list(self.data["cells"]["characterised"])
-            self.extracted_cells = list(self.data["cells"]["extracted"])
-            self.corners = [Corner(**entry) for entry in self.data["corner"]]
-            self.grid = self.data["grid"]
-            self.measure = self.data["measure"]
-            self.pool = self.data["pool"]
-            self.aged = [AgedCorner(**entry) for entry in self.data.get("aged", [])]
-            self.ageing = self.data.get("ageing", {})
-            self.fit = self.data.get("fit", {})
-            self.report = self.data["report"]
-            self.shift = self.data["shift"]
-            self.validation = self.data["validation"]
-            self.subset = self.data.get("subset", {})
-        except (KeyError, TypeError) as error:
-            raise ConfigError(f"{self.path}: missing or bad entry {error}") from None
+            with open(self.path, "rb") as handle:
+                self.data = tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise ConfigError(f"{self.path}: not a readable TOML file: {error}") from None
+        try:
+            check_file(self.data, SECTIONS, self.path, OPTIONAL)
+        except SchemaError as error:
+            raise ConfigError(str(error)) from None
+        self.root = self.path.resolve().parent
+        self.kit = self.data["kit"]
+        self.cells = list(self.data["cells"]["characterised"])
+        self.extracted_cells = list(self.data["cells"]["extracted"])
+        self.corners = [Corner(**entry) for entry in self.data["corner"]]
+        self.grid = self.data["grid"]
+        self.measure = self.data["measure"]
+        self.pool = self.data["pool"]
+        self.aged = [AgedCorner(**entry) for entry in self.data.get("aged", [])]
+        self.ageing = self.data.get("ageing", {})
+        self.fit = self.data.get("fit", {})
+        self.report = self.data["report"]
+        self.shift = self.data["shift"]
+        self.validation = self.data["validation"]
+        self.subset = self.data.get("subset", {})
         missing = set(self.cells) - set(self.extracted_cells)
         if missing:
             raise ConfigError(f"characterised cells not extracted: {sorted(missing)}")
@@ -78,12 +162,14 @@ class Config:
         for aged in self.aged:
             if aged.base not in fresh:
                 raise ConfigError(f"{self.path}: aged corner {aged.name} is based on unknown corner {aged.base}")
-        gmin = self.measure.get("gmin")
-        if isinstance(gmin, bool) or not isinstance(gmin, (int, float)) or not gmin > 0:
-            raise ConfigError(f"{self.path}: [measure] gmin must be a positive conductance in S, not {gmin!r}")
+        for corner in self.corners:
+            self._check_name(corner.name, corner)
+        for aged in self.aged:
+            self._check_name(aged.name, self.corner(aged.base))
+        stray = set(self.shift.get("added_loads", {})) - set(self.extracted_cells)
+        if stray:
+            raise ConfigError(f"{self.path}: [shift] added_loads.{sorted(stray)[0]}: not a configured cell")
         for key in ("options", "op_options"):
-            if not isinstance(self.measure.get(key), str):
-                raise ConfigError(f"{self.path}: [measure] {key} must be a string of ngspice options")
             if "gmin" in self.measure[key].lower():
                 raise ConfigError(f"{self.path}: [measure] {key} sets gmin; [measure] gmin is its one place")
         if "klu" in self.measure["op_options"].lower().split():
@@ -95,16 +181,64 @@ class Config:
             raise ConfigError(f"{self.path}: the base corners' screen bound {self.base_limits} leaves no share of "
                               f"the probe bound {self.probe_limits} in percent and in ps")
 
+    def _check_name(self, name, corner):
+        """A corner whose name states a process, temperature or supply must have them in its keys."""
+        process, temp, vdd = named_operating(name)
+        if process is not None and process != corner.process:
+            raise ConfigError(f"{self.path}: corner {name} states process {process} in its name, and its keys give "
+                              f"{corner.process}")
+        for key, named, value in (("temp", temp, corner.temp), ("vdd", vdd, corner.vdd)):
+            if named is not None and not same(named, value):
+                raise ConfigError(f"{self.path}: corner {name} states {key} {named:g} in its name, and its keys "
+                                  f"give {value:g}")
+
+    def recorded(self, name):
+        """What a states or tables file records of the corner that it was made at."""
+        corner = self.corner(name) if name in {fresh.name for fresh in self.corners} else \
+            self.operating(self.aged_corner(name))
+        return {"corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp}
+
+    def check_recorded(self, data, name, path):
+        """Refuse a file that was made at another corner than the configuration's of this name."""
+        wanted = self.recorded(name)
+        if not isinstance(data, dict):
+            raise ConfigError(f"{path}: not a table of results")
+        for key, value in wanted.items():
+            if key not in data:
+                raise ConfigError(f"{path}: records no {key}, so the corner it was made at is unknown; "
+                                  f"run its step again")
+            found = data[key]
+            if key in ("corner", "process"):
+                equal = found == value
+            else:
+                equal = not isinstance(found, bool) and isinstance(found, (int, float)) and same(found, value)
+            if not equal:
+                raise ConfigError(f"{path}: made at {key} {found!r}, and corner {name} of {self.path} has "
+                                  f"{value!r}; run its step again")
+        return data
+
+    def read_record(self, path, name):
+        path = Path(path)
+        try:
+            data = json.loads(path.read_text())
+        except FileNotFoundError:
+            raise ConfigError(f"no file at {path}; run its step first") from None
+        except json.JSONDecodeError as error:
+            raise ConfigError(f"{path}: not readable JSON ({error})") from None
+        return self.check_recorded(data, name, path)
+
+    def read_states(self, name, cell):
+        return self.read_record(self.states(name, cell), name)
+
+    def read_tables(self, name, cell):
+        return self.read_record(self.tables(name, cell), name)
+
+    def read_aged_tables(self, name, cell):
+        return self.read_record(self.aged_tables(name, cell), name)
+
     def _limits(self, prefix):
-        """(percent, ps) of one screen bound in [grid]; each must be a positive number."""
-        values = []
-        for unit in ("pct", "ps"):
-            key = f"{prefix}_limit_{unit}"
-            value = self.grid.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-                raise ConfigError(f"{self.path}: [grid] {key} must be a positive number, not {value!r}")
-            values.append(float(value))
-        return tuple(values)
+        """(percent, ps) of one screen bound in [grid]."""
+        return float(self.grid[f"{prefix}_limit_pct"]), float(self.grid[f"{prefix}_limit_ps"])
 
     def deck_options(self, gmin=None, operating_point=False):
         """The .option line of a deck: the transient or the operating-point options, and the junction

@@ -63,7 +63,7 @@ def shift_settings(devices, levels, alone_groups, groups):
 def cell_plan(config, corner, cell, levels, added):
     """Points and bookkeeping of one cell's shift runs."""
     arcs, kit_indices = plan_cell(config, corner, cell)
-    states = json.loads(config.states(corner.name, cell).read_text())
+    states = config.read_states(corner.name, cell)
     devices = states["devices"]
     ports = set(states["inputs"]) | set(states["outputs"]) | set(SUPPLIES)
     groups = logical_groups(devices, ports)
@@ -245,7 +245,7 @@ def run_difference(config, pool, corners, cells):
         result = assemble(cell, corner.name, levels, groups, states["devices"], layout, values,
                           len(points) + len(quiet_points))
         result["quiet"] = assemble_quiet(levels, quiet_layout, values)
-        fresh = json.loads(config.tables(corner.name, cell).read_text())
+        fresh = config.read_tables(corner.name, cell)
         share, gap, where = largest_zero_difference(fresh, result, settings["zero_limit_pct"],
                                                     settings["zero_limit_ps"])
         if share > 1:

@@ -23,10 +23,10 @@ class ExtractionError(Exception):
 
 def run_magic(mag, magicrc, workdir):
     workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
     cell = Path(mag).stem
     if not Path(mag).is_file():
-        raise ExtractionError(f"no layout at {mag}")
+        raise ExtractionError(f"{cell}: the kit has no layout at {mag}")
+    workdir.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(mag, workdir / f"{cell}.mag")
     (workdir / "extract.tcl").write_text(MAGIC_SCRIPT.format(cell=cell))
     with open(workdir / "magic.log", "w") as log:

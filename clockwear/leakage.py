@@ -98,6 +98,7 @@ def run_convergence(config, corners, cells):
                 states = json.loads(path.read_text())
             except ValueError as error:
                 raise LeakageError(f"{path} cannot be read ({error})") from None
+            config.check_recorded(states, corner.name, path)
             run = (states.get("gmin_s"), states.get("reference_gmin_s"))
             if run != (gmin, values["reference_gmin"]):
                 raise LeakageError(f"{path} was simulated at gmin {run[0]!r} and {run[1]!r}, not at {gmin:g} and "

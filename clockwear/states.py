@@ -154,7 +154,8 @@ def build_states(corner, cell, prefix, subckt, inputs, outputs, results, limits)
         rows.append({"inputs": dict(zip(inputs, vector)), "outputs": logic,
                      "nodes": {net: voltages[net] for net in sorted(voltages)}, "vgs": vgs, "vth": thresholds,
                      "leakage_nw": leakage_nw})
-    return {"cell": cell, "corner": corner.name, "vdd": vdd, "temp": corner.temp, "inputs": inputs,
+    return {"cell": cell, "corner": corner.name, "process": corner.process, "vdd": vdd, "temp": corner.temp,
+            "inputs": inputs,
             "outputs": outputs, "devices": device_table(subckt), "vectors": rows}
 
 

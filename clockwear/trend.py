@@ -148,8 +148,8 @@ def run_trend(config, cells, trend_cell):
     for cell in cells:
         shifts = [(aged.name, json.loads(config.shifts(aged.name, cell).read_text())) for aged in config.aged]
         devices += device_rows(cell, [(entry["use"], entry) for _, entry in shifts])
-        fresh = json.loads(config.tables(base.name, cell).read_text())
-        arcs += arc_rows(fresh, [(aged.name, json.loads(config.aged_tables(aged.name, cell).read_text()))
+        fresh = config.read_tables(base.name, cell)
+        arcs += arc_rows(fresh, [(aged.name, config.read_aged_tables(aged.name, cell))
                                  for aged in config.aged])
     (folder / "aged_devices.csv").write_text("\n".join(devices) + "\n")
     (folder / "aged_arcs.csv").write_text("\n".join(arcs) + "\n")
@@ -161,10 +161,10 @@ def run_trend(config, cells, trend_cell):
     if unlike:
         raise TrendError(f"uses {unlike} differ from {last.name} in more than their age")
     cards = read_cards(config.project_path(path) for path in config.ageing.get("cards", []))
-    calculator = CellCalculator(json.loads(config.tables(base.name, trend_cell).read_text()),
+    calculator = CellCalculator(config.read_tables(base.name, trend_cell),
                                 json.loads(config.differences(base.name, trend_cell).read_text()),
                                 config.shift["finger_spread_v"])
-    states = json.loads(config.states(base.name, trend_cell).read_text())
+    states = config.read_states(base.name, trend_cell)
     rows = delay_against_age(calculator, states, last, cards,
                              lambda model: oxide_thickness_nm(config.models, base.process, model),
                              age_grid(last.age_s))

@@ -248,7 +248,7 @@ def run_unseen(config, pool, corner, cells, entries):
         if not chosen:
             continue
         arcs = json.loads(config.arcs(cell).read_text())
-        fresh = json.loads(config.tables(corner.name, cell).read_text())
+        fresh = config.read_tables(corner.name, cell)
         difference = json.loads(config.differences(corner.name, cell).read_text())
         calculator = CellCalculator(fresh, difference, config.shift["finger_spread_v"])
         points, prepared = [], []
@@ -269,7 +269,7 @@ def run_unseen(config, pool, corner, cells, entries):
     rows = []
     for plan, prepared, raw in zip(plans, members, simulate(config, pool, plans)):
         corner, cell, arcs, _, _, _ = plan
-        states = json.loads(config.states(corner.name, cell).read_text())
+        states = config.read_states(corner.name, cell)
         leakage = leakage_by_state(states)
         for entry, located, sense, calculated, point in prepared:
             simulated = point_values(point, raw[point.ident], corner, arcs, leakage, config.measure, thresholds)

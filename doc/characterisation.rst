@@ -27,11 +27,22 @@ all with the prefix sky130_fd_sc_hd\_\_) are built fresh at three corners.
      - kit tt_100C_1v80, with the operating conditions and nom_temperature of 125 C
      - signoff's arcs check only, because the kit ships no 125 C library
 
+A corner's name states its process, temperature and supply (tt_025C_1v80 is tt, 25 C and 1.80 V), and a
+corner whose keys give other values is refused. An aged corner's name must agree with its base corner in
+the same way. Every states, tables and aged tables file records the corner name, process, supply and
+temperature that it was made at. A step that reads such a file refuses it when the configuration of that
+corner differs, because a library would otherwise carry a ``nom_temperature`` that its tables were not
+simulated at. The values are compared as numbers, so 25 and 25.0 are the same temperature.
+
 Steps
 -----
 
 Every step reads files under ``build/`` and writes files there, so that any step can be run again alone
-with ``python -m clockwear STEP``. The Makefile holds the order.
+with ``python -m clockwear STEP``. The Makefile holds the order. Every TOML file that the tool reads
+(clockwear.toml, the use profiles and the ageing cards) refuses an unknown key at any level, a missing
+key, a value of the wrong type and a value outside its range, with an error that names the file, the
+table and the key. A misspelt key would otherwise fall back to a default and give wrong numbers with
+exit code 0 (``card`` for ``cards`` in ``[ageing]`` left every shift at 0 mV).
 
 .. list-table::
    :header-rows: 1
@@ -385,13 +396,34 @@ Job pool and cache
 ------------------
 
 The pool runs decks with a fixed number of workers, by default the CPUs that the process may use
-(``[pool] workers``), each in its own run folder under ``build/run/``, with ngspice on one thread. The
-cache key of a deck is the SHA-256 of its text and of every model file that it loads through ``.lib`` and
-``.include``. Each file is read and hashed in full whenever a key is made. The kit's files all carry the
-same date, so a digest kept by size and modification time would survive an edit of a parameter that keeps
-the file's size (design review, finding 31). A cached result holds the parsed result lines only. A deck
-that ngspice fails is kept under ``build/run/failed/`` and never cached. The key holds the absolute paths
-of the netlists and of the subset, so a cache cannot be moved to another checkout.
+(``[pool] workers``), each in its own run folder under ``build/run/``, with ngspice on one thread. A deck
+that ngspice fails is kept under ``build/run/failed/`` and never cached, and neither is a deck with a
+failed point.
+
+The cache key of a deck is the SHA-256 of its text and of every model file that it loads through ``.lib``
+and ``.include``, followed through the section that is read. Each path in an include line is replaced by
+the SHA-256 of the file that it names, so the key depends on every byte that ngspice reads and on no
+absolute path. A second clone, or a checkout moved to another folder, reuses the cache. Each file is read
+and hashed in full whenever a key is made. The kit's files all carry the same date, so a digest kept by
+size and modification time would survive an edit of a parameter that keeps the file's size (design
+review, finding 31).
+
+A cache entry holds the parsed result lines of its deck and the SHA-256 of that content, which is checked
+on every read. An entry that cannot be parsed, fails its digest or lacks a point of its deck is named on
+stderr, deleted and run again, and the step's summary line counts it under "cache entries dropped". An
+entry changed in one digit of one delay was read silently before the digest was added.
+
+One run of the tool at a time may use a build folder. Each run holds ``build/lock`` by ``flock`` and
+writes its process id and command line into it. A second run is refused with a message that names the
+holder, because two runs share the workers' run folders (a 100 C run once took 26 grid values of a 125 C
+run and exited with code 0). The kernel releases the lock of a process that dies, even by SIGKILL, and the
+next run takes it over with a line that names the process that ended.
+
+An interrupt (SIGINT or SIGTERM) starts no further deck, kills the running ngspice processes and ends the
+step with exit code 130 and one line that names the step and the decks left, for example ``clockwear
+characterise: interrupted with 12 of 40 decks left; their ngspice runs were stopped``. Each ngspice runs in
+its own process group with a parent-death signal, so it also ends when the tool is killed by SIGKILL.
+Entries are written to a temporary file and renamed, so an interrupted run leaves no partial entry.
 
 Grid, screen and probes
 -----------------------
@@ -420,8 +452,9 @@ the probes are in ``clockwear/characterise.py``.
 3. Probe. The centre of every such cell is simulated in every side state and edge. A centre that misses
    the bilinear value of the table adds the slew or the load of the centre to the group's axis,
    whichever part of the estimate is larger, and the new row or column is simulated.
-4. The new grid is screened again, for up to three rounds. A cell that is still flagged after the last
-   round stays in the probe log as open.
+4. The new grid is screened again, for up to three rounds (``[grid] probe_rounds``, at least 1). A cell
+   that is still flagged after the last round stays in the probe log as open, and the write step refuses
+   the cell's tables, because the open centre may hide a miss of the bound.
 
 The tables of each cell keep the probe log, with each probe's place, the tables that missed and what was
 added, and the bound of their screen. The rows of tt_025C_1v80 and tt_100C_1v80 below come from the

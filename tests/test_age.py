@@ -1,11 +1,14 @@
+import json
 from pathlib import Path
 
 import pytest
 
-from clockwear.age import AgeError, age_cell, check_use, device_stress, read_cards, vector_probability
+from clockwear.age import (AgeError, age_cell, check_names, check_use, configured_names, device_stress, read_cards,
+                           run_age, vector_probability)
 from clockwear.ageing.use import read_use, use_from_data
-from clockwear.config import Corner
+from clockwear.config import Config, Corner
 from clockwear.gates import add_gate_sources, read_gate_sources
+from test_config import copy_case
 from test_netlist import CELL, EXTRACTED
 
 CASES = Path(__file__).parent / "cases" / "ageing"
@@ -180,3 +183,141 @@ def test_check_use_matching():
 def test_two_nfet_cards():
     with pytest.raises(AgeError, match="both apply to nfets"):
         read_cards([TABLE_ONE, CASES / "pbti_power_hand.toml"])
+
+
+# pin and device names of a use against the configured cells
+
+BASE = "tt_125C_1v80"
+TWO_AGED = f"""
+[[corner]]
+name = "{BASE}"
+process = "tt"
+vdd = 1.8
+temp = 125
+kit_corner = "tt_100C_1v80"
+characterise = false
+
+[[aged]]
+name = "tt_125C_1v80_year1"
+base = "{BASE}"
+use = "uses/year1.toml"
+
+[[aged]]
+name = "tt_125C_1v80_year10"
+base = "{BASE}"
+use = "uses/year10.toml"
+"""
+XNOR2 = "sky130_fd_sc_hd__xnor2_1"
+STRESS_USE = ('temperature_c = 125\nvdd_v = 1.8\nage_s = 1e4\nfrequency_hz = 1e7\nfrequency_reason = "round number"\n'
+              "\n[probability]\ndefault = 0.5\n")
+DIRECT_USE = "temperature_c = 125\nvdd_v = 1.8\nage_s = 1e4\n\n[shift_v]\nnfet = 0.03\n\n[shift_v.device]\n"
+
+
+def project(tmp_path, year10, netlists=(CELL, XNOR2)):
+    """A project of nor2_1 and xnor2_1 with their netlists at the base corner, nor2_1 states and two aged uses."""
+    path = copy_case(tmp_path)
+    path.write_text(path.read_text() + TWO_AGED)
+    config = Config(path)
+    texts = {CELL: EXTRACTED, XNOR2: (CASES / "xnor2_1.spice").read_text()}
+    for cell in netlists:
+        config.netlist(BASE, cell).parent.mkdir(parents=True, exist_ok=True)
+        config.netlist(BASE, cell).write_text(texts[cell])
+    config.states(BASE, CELL).parent.mkdir(parents=True)
+    config.states(BASE, CELL).write_text(json.dumps({**STATES, **config.recorded(BASE)}))
+    (tmp_path / "uses").mkdir()
+    (tmp_path / "uses" / "year1.toml").write_text(STRESS_USE)
+    (tmp_path / "uses" / "year10.toml").write_text(year10)
+    return config
+
+
+def written(config):
+    return sorted(str(path.relative_to(config.build)) for path in config.build.rglob("*")
+                  if path.is_file() and ("year" in path.parent.name))
+
+
+def test_configured_names_of_both_cells(tmp_path):
+    config = project(tmp_path, STRESS_USE)
+
+    pins, devices = configured_names(config, config.corner(BASE))
+
+    assert pins == {"A", "B"}
+    assert devices == {f"X{index}" for index in range(10)}
+
+
+def test_misspelled_pin_fails_before_any_file_is_written(tmp_path):
+    config = project(tmp_path, STRESS_USE + "AA = 1.0\n")
+
+    with pytest.raises(AgeError) as raised:
+        run_age(config, config.aged, [CELL])
+
+    assert str(raised.value) == (f"{tmp_path / 'uses' / 'year10.toml'}: [probability] AA: no configured cell has an "
+                                 "input pin AA; the input pins are A, B")
+    assert written(config) == []
+
+
+def test_stated_pin_probability_reaches_the_shifts(tmp_path):
+    config = project(tmp_path, STRESS_USE + "A = 1.0\n")
+
+    run_age(config, config.aged, [CELL])
+
+    # X1 and X0 have A on their gates: the nFET is on for A = 1 and the pFET for A = 0
+    year10 = json.loads(config.shifts("tt_125C_1v80_year10", CELL).read_text())["devices"]
+    year1 = json.loads(config.shifts("tt_125C_1v80_year1", CELL).read_text())["devices"]
+    assert year10["X1"]["duty"] == 1.0
+    assert year10["X0"]["duty"] == 0.0
+    assert year1["X1"]["duty"] == 0.5
+    assert written(config) == [f"{folder}/tt_125C_1v80_{age}/{CELL}.{suffix}"
+                               for folder, suffix in (("netlists", "spice"), ("shifts", "json"))
+                               for age in ("year1", "year10")]
+
+
+def test_misspelled_device_fails(tmp_path):
+    config = project(tmp_path, DIRECT_USE + "X33 = 0.05\n")
+
+    with pytest.raises(AgeError) as raised:
+        run_age(config, config.aged, [CELL])
+
+    assert str(raised.value) == (f"{tmp_path / 'uses' / 'year10.toml'}: [shift_v.device] X33: no configured cell has a "
+                                 "device X33; the devices are X0, X1, X2, X3, X4, X5, X6, X7, X8, X9")
+    assert written(config) == []
+
+
+def test_stated_device_shift_reaches_the_shifts(tmp_path):
+    config = project(tmp_path, DIRECT_USE + "X3 = 0.05\n")
+
+    run_age(config, config.aged[1:], [CELL])
+
+    devices = json.loads(config.shifts("tt_125C_1v80_year10", CELL).read_text())["devices"]
+    assert {name: entry["dvth_v"] for name, entry in devices.items()} == {"X0": 0.0, "X1": 0.03, "X2": 0.0, "X3": 0.05}
+
+
+def test_device_of_a_cell_left_out_of_the_run_passes(tmp_path):
+    config = project(tmp_path, DIRECT_USE + "X7 = 0.05\n")
+
+    run_age(config, config.aged[1:], [CELL])
+
+    assert config.shifts("tt_125C_1v80_year10", CELL).is_file()
+
+
+def test_names_of_a_fake_config(tmp_path):
+    netlist = tmp_path / f"{CELL}.spice"
+    netlist.write_text(EXTRACTED)
+    config = type("Fake", (), {"extracted_cells": [CELL], "netlist": lambda self, corner, cell: netlist})()
+    names = configured_names(config, corner(125.0))
+    good = use_from_data({"temperature_c": 125, "vdd_v": 1.8, "age_s": 1e4, "frequency_hz": 1e7,
+                          "frequency_reason": "round number", "probability": {"default": 0.2, "B": 1.0}}, "probe")
+    bad = use_from_data({"temperature_c": 125, "vdd_v": 1.8, "age_s": 1e4, "shift_v": {"device": {"X7": 0.05}}},
+                        "probe")
+
+    check_names(good, *names)
+    with pytest.raises(AgeError, match=r"probe: \[shift_v.device\] X7: no configured cell has a device X7; "
+                                       r"the devices are X0, X1, X2, X3$"):
+        check_names(bad, *names)
+
+
+def test_missing_netlist_says_to_extract(tmp_path):
+    config = project(tmp_path, STRESS_USE, netlists=(CELL,))
+
+    with pytest.raises(AgeError, match=f"no netlist at .*{XNOR2}.spice; run clockwear extract first"):
+        run_age(config, config.aged, [CELL])
+    assert written(config) == []

@@ -197,7 +197,7 @@ def aged_files(tmp_path, netlist_shifts, table_shifts=YEAR10, file_shifts=YEAR10
     config = Config(with_aged(tmp_path))
     aged = config.aged_corner("tt_125C_1v80_year10")
     shifts = {**use, "devices": {name: {"dvth_v": value} for name, value in file_shifts.items()}}
-    for path, text in ((config.aged_tables(aged.name, CELL), {"cell": CELL, "corner": aged.name,
+    for path, text in ((config.aged_tables(aged.name, CELL), {"cell": CELL, **config.recorded(aged.name),
                                                                "shifts_v": table_shifts}),
                        (config.shifts(aged.name, CELL), shifts)):
         path.parent.mkdir(parents=True, exist_ok=True)

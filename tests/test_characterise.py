@@ -6,7 +6,7 @@ from clockwear.arcs import find_arcs
 from clockwear.characterise import CellRun, Screen, assemble, interpolation_misses
 from clockwear.measure import MeasureError, Thresholds
 
-CORNER = SimpleNamespace(name="tt_025C_1v80", vdd=1.8)
+CORNER = SimpleNamespace(name="tt_025C_1v80", process="tt", vdd=1.8, temp=25)
 SLEWS = [0.1, 0.5, 1.5]
 PROBE = 1.075
 WEIGHT = (PROBE - 0.5) / (1.5 - 0.5)

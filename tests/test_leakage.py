@@ -11,7 +11,7 @@ from clockwear.states import netlist_digest
 ROOT = Path(__file__).parents[1]
 CELL = "sky130_fd_sc_hd__nor2_1"
 SETTINGS = {"reference_gmin": 1e-21, "relative_limit_pct": 1.0, "floor_pw": 0.002}
-CORNER = SimpleNamespace(name="tt_025C_1v80")
+CORNER = SimpleNamespace(name="tt_025C_1v80", process="tt", vdd=1.8, temp=25)
 
 
 def states_of(values):
@@ -114,7 +114,7 @@ def test_garbled_states_fail(states, message):
 
 def settings_config(tmp_path, **changes):
     return SimpleNamespace(path=tmp_path / "clockwear.toml", data={"leakage": dict(SETTINGS, **changes)},
-                           measure={"gmin": 1e-18},
+                           measure={"gmin": 1e-18}, check_recorded=lambda data, name, path: data,
                            states=lambda corner, cell: tmp_path / "states" / corner / f"{cell}.json",
                            netlist=lambda corner, cell: tmp_path / "netlists" / corner / f"{cell}.spice")
 

@@ -10,7 +10,7 @@ from clockwear.states import StatesError, balance, build_states, signal_pins, st
 from clockwear.subset import netlist_devices, write_subset
 from test_netlist import CASE, CELL, EXTRACTED
 
-CORNER = SimpleNamespace(name="tt_125C_1v80", vdd=1.8, temp=125)
+CORNER = SimpleNamespace(name="tt_125C_1v80", process="tt", vdd=1.8, temp=125)
 
 
 LIMITS = (1.0, 0.002)

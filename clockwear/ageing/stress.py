@@ -11,6 +11,8 @@ class StressError(Exception):
 
 
 MODES = ("gate", "field")
+# first point of the log time grid of an ageing run
+FIRST_STEP_S = 1e-9
 
 
 @dataclass(frozen=True)
@@ -36,7 +38,7 @@ class History:
         return {name: float(values[-1]) for name, values in self.terms.items()}
 
 
-def time_grid(end, start=1e-9, per_decade=20):
+def time_grid(end, start=FIRST_STEP_S, per_decade=20):
     if not (start > 0 and end > start):
         raise StressError(f"time grid from {start} s to {end} s is empty")
     if per_decade < 20:
@@ -60,7 +62,7 @@ def check_stress(stress):
     return alternating
 
 
-def run(law, stress, age_s, start_s=1e-9, per_decade=20):
+def run(law, stress, age_s, start_s=FIRST_STEP_S, per_decade=20):
     """dVth of every term of a law over a log time grid, in the card's frame and in volts."""
     alternating = check_stress(stress)
     times = time_grid(age_s, start_s, per_decade)

@@ -1,14 +1,16 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .card import is_number, read_table
+from .card import finite, read_table, refuse_unknown, table, text
+from .stress import FIRST_STEP_S
 
 
 class UseError(Exception):
     pass
 
 
-KEYS = {"temperature_c", "vdd_v", "age_s", "frequency_hz", "frequency_reason", "probability", "shift_v"}
+STRESS_KEYS = ("frequency_hz", "frequency_reason", "probability")
+KEYS = ("temperature_c", "vdd_v", "age_s", *STRESS_KEYS, "shift_v")
 TYPES = ("nfet", "pfet")
 
 
@@ -23,10 +25,15 @@ class Use:
     default_probability: float = 0.5
     shift_by_type: dict = None
     shift_by_device: dict = None
+    path: str = field(default="", compare=False)
 
     @property
     def direct(self):
         return self.shift_by_type is not None
+
+    @property
+    def where(self):
+        return self.path or self.name
 
     def input_probability(self, pin):
         return self.probability.get(pin, self.default_probability)
@@ -37,66 +44,84 @@ class Use:
         return self.shift_by_type.get(kind, 0.0)
 
 
-def positive(value, what, name):
-    if not is_number(value) or value <= 0:
-        raise UseError(f"{name}: {what} must be a positive number, not {value!r}")
-    return float(value)
+def positive(value, place, unit, expected):
+    number = finite(value, place, UseError, expected)
+    if number <= 0:
+        raise UseError(f"{place}: {value} {unit} is not positive")
+    return number
 
 
-def probability_value(value, what, name):
-    if not is_number(value) or not 0 <= value <= 1:
-        raise UseError(f"{name}: {what} must lie between 0 and 1, not {value!r}")
-    return float(value)
+def age(value, where):
+    place = f"{where}: age_s"
+    number = finite(value, place, UseError, "a number of seconds")
+    if number <= 0:
+        raise UseError(f"{place}: {value} s is not an age; age_s must be a positive number of seconds")
+    if number <= FIRST_STEP_S:
+        raise UseError(f"{place}: {value} s is not longer than the first step of the ageing time grid, "
+                       f"{FIRST_STEP_S} s")
+    return number
 
 
-def shift_value(value, what, name):
-    if not is_number(value) or value < 0:
-        raise UseError(f"{name}: shift of {what} must be a number of volts, zero or more, not {value!r}")
-    return float(value)
+def probability_value(value, place):
+    number = finite(value, place, UseError, "a number from 0 to 1")
+    if not 0 <= number <= 1:
+        raise UseError(f"{place}: {value} lies outside 0 to 1")
+    return number
 
 
-def table(value, what, name):
-    if not isinstance(value, dict):
-        raise UseError(f"{name}: {what} must be a table, not {value!r}")
-    return dict(value)
+def shift_value(value, place):
+    number = finite(value, place, UseError, "a number of volts")
+    if number < 0:
+        raise UseError(f"{place}: {value} V is negative; a shift must be 0 V or more")
+    return number
 
 
-def use_from_data(data, name):
-    unknown = set(data) - KEYS
-    if unknown:
-        raise UseError(f"{name}: unknown keys {sorted(unknown)}")
+def direct_shifts(data, where):
+    stated = table(data["shift_v"], f"{where}: shift_v", UseError)
+    refuse_unknown(stated, (*TYPES, "device"), f"{where}: [shift_v] ", UseError)
+    devices = table(stated.pop("device", {}), f"{where}: [shift_v] device", UseError)
+    by_type = {kind: shift_value(value, f"{where}: [shift_v] {kind}") for kind, value in stated.items()}
+    by_device = {device: shift_value(value, f"{where}: [shift_v.device] {device}")
+                 for device, value in devices.items()}
+    return by_type, by_device
+
+
+def input_probabilities(data, where):
+    stated = table(data.get("probability", {}), f"{where}: probability", UseError)
+    default = probability_value(stated.pop("default", 0.5), f"{where}: [probability] default")
+    return default, {pin: probability_value(value, f"{where}: [probability] {pin}") for pin, value in stated.items()}
+
+
+def use_from_data(data, name, path=None):
+    where = path or name
+    refuse_unknown(data, KEYS, f"{where}: ", UseError)
     for key in ("temperature_c", "vdd_v", "age_s"):
         if key not in data:
-            raise UseError(f"{name}: no {key}")
-    temperature = data["temperature_c"]
-    if not is_number(temperature):
-        raise UseError(f"{name}: temperature_c must be a finite number, not {temperature!r}")
-    common = dict(name=name, temperature_c=float(temperature), vdd_v=positive(data["vdd_v"], "vdd_v", name),
-                  age_s=positive(data["age_s"], "age_s", name))
+            raise UseError(f"{where}: no {key}")
+    common = dict(
+        name=name, path=path or "",
+        temperature_c=finite(data["temperature_c"], f"{where}: temperature_c", UseError,
+                             "a finite number of degrees C"),
+        vdd_v=positive(data["vdd_v"], f"{where}: vdd_v", "V", "a number of volts"),
+        age_s=age(data["age_s"], where))
 
     if "shift_v" in data:
-        if "frequency_hz" in data or "probability" in data:
-            raise UseError(f"{name}: a use states shifts or a stress, not both")
-        stated = table(data["shift_v"], "shift_v", name)
-        devices = table(stated.pop("device", {}), "shift_v.device", name)
-        unknown = set(stated) - set(TYPES)
-        if unknown:
-            raise UseError(f"{name}: shift_v names {sorted(unknown)}; device types are {TYPES}")
-        by_type = {kind: shift_value(value, kind, name) for kind, value in stated.items()}
-        by_device = {device: shift_value(value, device, name) for device, value in devices.items()}
+        for key in STRESS_KEYS:
+            if key in data:
+                raise UseError(f"{where}: {key}: a use states shifts or a stress, not both")
+        by_type, by_device = direct_shifts(data, where)
         return Use(**common, shift_by_type=by_type, shift_by_device=by_device)
 
     if "frequency_hz" not in data:
-        raise UseError(f"{name}: no frequency_hz and no shift_v")
-    reason = data.get("frequency_reason")
-    if not isinstance(reason, str) or not reason.strip():
-        raise UseError(f"{name}: frequency_hz needs a frequency_reason")
-    stated = table(data.get("probability", {}), "probability", name)
-    default = probability_value(stated.pop("default", 0.5), "default probability", name)
-    probability = {pin: probability_value(value, f"probability of {pin}", name) for pin, value in stated.items()}
-    return Use(**common, frequency_hz=positive(data["frequency_hz"], "frequency_hz", name),
-               probability=probability, default_probability=default)
+        raise UseError(f"{where}: no frequency_hz and no shift_v")
+    frequency = positive(data["frequency_hz"], f"{where}: frequency_hz", "Hz", "a number of hertz")
+    if "frequency_reason" not in data:
+        raise UseError(f"{where}: no frequency_reason; frequency_hz needs a frequency_reason")
+    if not text(data["frequency_reason"], f"{where}: frequency_reason", UseError).strip():
+        raise UseError(f"{where}: frequency_reason: empty; frequency_hz needs a frequency_reason")
+    default, probability = input_probabilities(data, where)
+    return Use(**common, frequency_hz=frequency, probability=probability, default_probability=default)
 
 
 def read_use(path):
-    return use_from_data(read_table(path, UseError, "use profile"), Path(path).stem)
+    return use_from_data(read_table(path, UseError, "use profile"), Path(path).stem, str(path))

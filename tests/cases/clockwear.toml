@@ -7,6 +7,7 @@ spice = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 mag = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag/{cell}.mag"
 verilog = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v"
 primitives = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v"
+lef = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef"
 
 [build]
 dir = "build"
@@ -46,9 +47,6 @@ zero_limit_ps = 0.5
 # 5% or 2 ps at the 0.16 V shift corners (design review, case 24)
 [shift.added_loads]
 sky130_fd_sc_hd__nor2_1 = { A = [0.0377818], B = [0.0377818] }
-sky130_fd_sc_hd__a21oi_2 = { B1 = [0.00820343, 0.0529678] }
-sky130_fd_sc_hd__o211ai_1 = { B1 = [0.0338856], C1 = [0.0338856] }
-sky130_fd_sc_hd__clkinv_8 = { A = [0.0253516, 0.2205625, 0.347293] }
 
 [validation]
 unseen = "tests/cases/unseen_shifts.toml"
