@@ -35,6 +35,11 @@ def read_points(path, review=False):
             data = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise UnseenError(f"{path}: cannot read the unseen points ({error})") from None
+    unknown = sorted(set(data) - {"seed", "point"})
+    if unknown:
+        raise UnseenError(f"{path}: {unknown[0]}: unknown key; the file holds seed and [[point]] entries")
+    if isinstance(data.get("seed", 0), bool) or not isinstance(data.get("seed", 0), int):
+        raise UnseenError(f"{path}: seed must be an integer, not {data['seed']!r}")
     entries = data.get("point")
     if not isinstance(entries, list) or not entries:
         raise UnseenError(f"{path}: no [[point]] entries")
@@ -63,6 +68,16 @@ def read_points(path, review=False):
                 raise UnseenError(f"{where}: {key} must be a positive number, not {value!r}")
         if not isinstance(entry["side"], dict) or not isinstance(entry["shifts_v"], dict):
             raise UnseenError(f"{where}: side and shifts_v must be tables")
+        for key in ("name", "cell", "pin"):
+            if not isinstance(entry[key], str) or not entry[key]:
+                raise UnseenError(f"{where}: {key} must be a text, not {entry[key]!r}")
+        for pin, level in entry["side"].items():
+            if isinstance(level, bool) or level not in (0, 1):
+                raise UnseenError(f"{where}: side {pin} must be 0 or 1, not {level!r}")
+        for device, shift in entry["shifts_v"].items():
+            if isinstance(shift, bool) or not isinstance(shift, (int, float)) or not 0 <= shift < 1:
+                raise UnseenError(f"{where}: shifts_v {device} must be a number of volts from 0 to 1, not "
+                                  f"{shift!r}")
         points.append(entry)
     return points
 

@@ -8,7 +8,7 @@ from clockwear.age import (AgeError, age_cell, check_names, check_use, configure
 from clockwear.ageing.use import read_use, use_from_data
 from clockwear.config import Config, Corner
 from clockwear.gates import add_gate_sources, read_gate_sources
-from test_config import copy_case
+from test_config import AGED, copy_case
 from test_netlist import CELL, EXTRACTED
 
 CASES = Path(__file__).parent / "cases" / "ageing"
@@ -188,24 +188,11 @@ def test_two_nfet_cards():
 # pin and device names of a use against the configured cells
 
 BASE = "tt_125C_1v80"
-TWO_AGED = f"""
-[[corner]]
-name = "{BASE}"
-process = "tt"
-vdd = 1.8
-temp = 125
-kit_corner = "tt_100C_1v80"
-characterise = false
-
+TWO_AGED = AGED + f"""
 [[aged]]
 name = "tt_125C_1v80_year1"
 base = "{BASE}"
 use = "uses/year1.toml"
-
-[[aged]]
-name = "tt_125C_1v80_year10"
-base = "{BASE}"
-use = "uses/year10.toml"
 """
 XNOR2 = "sky130_fd_sc_hd__xnor2_1"
 STRESS_USE = ('temperature_c = 125\nvdd_v = 1.8\nage_s = 1e4\nfrequency_hz = 1e7\nfrequency_reason = "round number"\n'
@@ -285,7 +272,7 @@ def test_misspelled_device_fails(tmp_path):
 def test_stated_device_shift_reaches_the_shifts(tmp_path):
     config = project(tmp_path, DIRECT_USE + "X3 = 0.05\n")
 
-    run_age(config, config.aged[1:], [CELL])
+    run_age(config, [config.aged_corner("tt_125C_1v80_year10")], [CELL])
 
     devices = json.loads(config.shifts("tt_125C_1v80_year10", CELL).read_text())["devices"]
     assert {name: entry["dvth_v"] for name, entry in devices.items()} == {"X0": 0.0, "X1": 0.03, "X2": 0.0, "X3": 0.05}
@@ -294,7 +281,7 @@ def test_stated_device_shift_reaches_the_shifts(tmp_path):
 def test_device_of_a_cell_left_out_of_the_run_passes(tmp_path):
     config = project(tmp_path, DIRECT_USE + "X7 = 0.05\n")
 
-    run_age(config, config.aged[1:], [CELL])
+    run_age(config, [config.aged_corner("tt_125C_1v80_year10")], [CELL])
 
     assert config.shifts("tt_125C_1v80_year10", CELL).is_file()
 

@@ -13,7 +13,7 @@ from clockwear.characterise import ProbeError, closed_tables
 from clockwear.config import Config
 
 from test_config import copy_case
-from test_pool import SLEEPER, ended, pids_written, stand_in
+from test_pool import SLEEPER, ended, pids_written, stand_in, stopped
 
 CELL = "sky130_fd_sc_hd__nor2_1"
 CORNER = "tt_025C_1v80"
@@ -101,18 +101,6 @@ def running_step(tmp_path, monkeypatch):
     child = subprocess.Popen([sys.executable, str(script), str(path)], stderr=subprocess.PIPE, text=True,
                              env={**os.environ, "PYTHONPATH": str(root)}, start_new_session=True)
     return child, path, pids_written(pids, 2)
-
-
-def stopped(child):
-    for _ in range(100):
-        if child.poll() is not None:
-            break
-        time.sleep(0.05)
-    else:
-        child.kill()
-    error = child.stderr.read()
-    child.wait()
-    return child.returncode, error
 
 
 def test_a_second_run_in_one_build_folder_is_refused(tmp_path, monkeypatch, capsys):

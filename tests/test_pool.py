@@ -412,6 +412,19 @@ except Interrupted as error:
 """
 
 
+def stopped(child):
+    """Exit status and stderr of a child given 100 polls to end; one that is still running is killed."""
+    for _ in range(100):
+        if child.poll() is not None:
+            break
+        time.sleep(0.05)
+    else:
+        child.kill()
+    error = child.stderr.read()
+    child.wait()
+    return child.returncode, error
+
+
 def child_pool(tmp_path, monkeypatch):
     pids = tmp_path / "pids"
     stand_in(tmp_path, monkeypatch, SLEEPER.format(pids=pids))
@@ -436,15 +449,8 @@ def test_interrupted_pool_exits_with_one_line(tmp_path, monkeypatch):
     child, pids = child_pool(tmp_path, monkeypatch)
 
     child.send_signal(signal.SIGINT)
-    for _ in range(100):
-        if child.poll() is not None:
-            break
-        time.sleep(0.05)
-    else:
-        child.kill()
-    error = child.stderr.read()
-    child.wait()
+    status, error = stopped(child)
 
-    assert child.returncode == 130
+    assert status == 130
     assert error.splitlines() == ["interrupted with 3 of 3 decks left; their ngspice runs were stopped"]
     assert all(ended(pid) for pid in pids)

@@ -38,6 +38,10 @@ writes the reports into `build/reports/`:
 make check
 ```
 
+One run of the tool at a time may use a build folder, which it holds by `build/lock`. A second run is
+refused with a message that names the holder. An interrupted step stops its ngspice runs and exits with
+code 130.
+
 `.ci/run` installs what it uses, empties `build/` and runs `make check`. Every PyPI package that the
 project names (numpy, scipy, liberty-parser, matplotlib, lmfit, pytest) is served, so none is replaced.
 
