@@ -7,7 +7,7 @@ from dataclasses import dataclass, replace
 from functools import cached_property
 from pathlib import Path
 
-from .schema import Entries, Flag, Items, Mapping, Number, SchemaError, Table, Text, check_file
+from .schema import Flag, Items, Mapping, Number, SchemaError, Table, Text, check_file
 
 
 class ConfigError(Exception):

@@ -208,7 +208,7 @@ def main():
     rng = random.Random(SEED)
     devices, groups, arcs_of = {}, {}, {}
     for cell in config.cells:
-        states = json.loads(config.states(CORNER, cell).read_text())
+        states = config.read_states(CORNER, cell)
         devices[cell] = states["devices"]
         ports = set(states["inputs"]) | set(states["outputs"]) | set(SUPPLIES)
         groups[cell] = logical_groups(states["devices"], ports)

@@ -1,7 +1,6 @@
 """Leakage of every cell and input state, and one cell's first-grid delays and slews, at several gmin values."""
 import argparse
 import csv
-import json
 import sys
 
 from clockwear import kitlib
@@ -36,7 +35,7 @@ def delay_sweep(config, pool, corner, cell, gmins):
     """{gmin: {point: values}} of the cell's first grid, every gmin on the same points."""
     thresholds = Thresholds.from_header(kitlib.header(config.kit_path("liberty", corner=corner.kit_corner)))
     arcs, indices = plan_cell(config, corner, cell)
-    states = json.loads(config.states(corner.name, cell).read_text())
+    states = config.read_states(corner.name, cell)
     run = CellRun(corner, cell, arcs, thresholds, states, indices, config.grid["extra_slew_ns"])
     points = [point for point in run.first_points() if point.output_edge]
     leakage = leakage_by_state(states)

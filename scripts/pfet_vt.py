@@ -2,7 +2,6 @@
 in their place, against the kit's cell_rise table on the kit's own grid."""
 import argparse
 import csv
-import json
 import math
 import re
 import statistics
@@ -138,7 +137,7 @@ def main():
     kit_path = config.kit_path("liberty", corner=corner.kit_corner)
     thresholds = Thresholds.from_header(kitlib.header(kit_path))
     arcs, indices = plan_cell(config, corner, CELL)
-    states = json.loads(config.states(corner.name, CELL).read_text())
+    states = config.read_states(corner.name, CELL)
     kit = kit_rise_tables(kit_path, CELL)
     for group, (index_1, index_2) in zip(next(iter(arcs["outputs"].values()))["groups"], indices):
         if kit[group["related_pin"]][:2] != (list(index_1), list(index_2)):

@@ -1,7 +1,6 @@
 """Delay and slew of one cell's full grid at two print steps, and the ngspice CPU time of each."""
 import argparse
 import csv
-import json
 import sys
 
 from clockwear import kitlib
@@ -14,10 +13,10 @@ from clockwear.pool import Pool
 
 def run(config, corner, cell, fraction, workers):
     config.measure["print_fraction"] = fraction
-    pool = Pool(config.build / "run", cache=None, workers=workers, progress=False)
+    pool = Pool(config.build / "study" / "print_step", cache=None, workers=workers, progress=False)
     thresholds = Thresholds.from_header(kitlib.header(config.kit_path("liberty", corner=corner.kit_corner)))
     arcs, indices = plan_cell(config, corner, cell)
-    states = json.loads(config.states(corner.name, cell).read_text())
+    states = config.read_states(corner.name, cell)
     run = CellRun(corner, cell, arcs, thresholds, states, indices, config.grid["extra_slew_ns"])
     points = [point for point in run.first_points() if point.output_edge]
     raw = simulate(config, pool, [(corner, cell, arcs, points, thresholds, None)])[0]

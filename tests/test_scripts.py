@@ -1,5 +1,4 @@
 import importlib.util
-import json
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -28,10 +27,8 @@ def test_print_step_runs_the_grid_of_a_cell(tmp_path, monkeypatch):
     group = {"related_pin": "A", "timing_sense": "negative_unate", "side_states": [{"B": 0}]}
     arcs = {"inputs": ["A", "B"], "outputs": {"Y": {"function": "(!(A|B))", "groups": [group],
                                                     "quiet": {"A": [{"side": {"B": 1}, "level": 0}]}}}}
-    states = tmp_path / "states.json"
-    states.write_text(json.dumps({"vectors": []}))
     config = SimpleNamespace(measure={}, build=tmp_path, grid={"extra_slew_ns": [1.075]},
-                             kit_path=lambda *_, **__: None, states=lambda *_: states)
+                             kit_path=lambda *_, **__: None, read_states=lambda *_: {"vectors": []})
     monkeypatch.setattr(script, "kitlib", SimpleNamespace(header=lambda _: None))
     monkeypatch.setattr(script, "Thresholds", SimpleNamespace(from_header=lambda _: Thresholds()))
     monkeypatch.setattr(script, "plan_cell", lambda *_: (arcs, [([0.1, 0.65, 1.5], [0.001, 0.01])]))
