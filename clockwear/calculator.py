@@ -265,10 +265,8 @@ def run_calculate(config, aged_corners, cells):
 def aged_cell_tables(config, aged, cell):
     """The aged tables of one cell, after their shifts, the shifts file and the aged netlist's gate sources agree."""
     path = config.aged_tables(aged.name, cell)
-    if not path.is_file():
-        raise CalculatorError(f"no aged tables at {path}; run clockwear calculate first")
     tables = config.read_aged_tables(aged.name, cell)
-    if tables.get("corner") != aged.name or tables.get("cell") != cell:
+    if tables.get("cell") != cell:
         raise CalculatorError(f"{path}: tables of {tables.get('cell')} at {tables.get('corner')}")
     shifts = read_shifts(config.shifts(aged.name, cell), tables["shifts_v"])
     stated = read_use(config.project_path(aged.use))

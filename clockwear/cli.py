@@ -184,8 +184,8 @@ def command_write(config, arguments):
     for corner, aged_corner in selected(fresh + aged, arguments.corner, "corner"):
         cells = []
         for cell in [cell for cell in config.cells if cell not in corner.left_out]:
-            fresh = closed_tables(config.read_tables(aged_corner.base if aged_corner else corner.name, cell),
-                                  config.tables(aged_corner.base if aged_corner else corner.name, cell))
+            source = aged_corner.base if aged_corner else corner.name
+            fresh = closed_tables(config.read_tables(source, cell), config.tables(source, cell))
             cells.append(aged_cell_tables(config, aged_corner, cell) if aged_corner else fresh)
         path = config.liberty(corner.name)
         path.parent.mkdir(parents=True, exist_ok=True)

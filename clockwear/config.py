@@ -7,7 +7,7 @@ from dataclasses import dataclass, replace
 from functools import cached_property
 from pathlib import Path
 
-from .schema import Flag, Items, Mapping, Number, SchemaError, Table, Text, check_file
+from .schema import Entries, Flag, Items, Mapping, Number, SchemaError, Table, Text
 
 
 class ConfigError(Exception):
@@ -70,25 +70,23 @@ SUBSET = {"relative_limit": Number(above=0, below=1), "aged_cell": TEXT, "aged_n
           "aged_pfet_v": NOT_NEGATIVE}
 POOL = {"workers": Number(minimum=0, integer=True), "points_per_deck": Number(minimum=1, integer=True)}
 
-# name, keys, optional keys, array of tables
-SECTIONS = [
-    ("kit", KIT, (), False),
-    ("build", {"dir": TEXT}, (), False),
-    ("cells", {"extracted": TEXTS, "characterised": TEXTS}, (), False),
-    ("corner", Table(CORNER, optional=("characterise", "left_out")), (), True),
-    ("aged", Table(AGED, optional=("left_out",)), (), True),
-    ("ageing", {"cards": Items(Text(), empty=True, distinct=True)}, (), False),
-    ("fit", FIT, (), False),
-    ("grid", GRID, (), False),
-    ("shift", SHIFT, ("added_loads",), False),
-    ("validation", VALIDATION, (), False),
-    ("report", {"kit_median_limit_pct": PERCENT}, (), False),
-    ("measure", MEASURE, (), False),
-    ("leakage", LEAKAGE, (), False),
-    ("subset", SUBSET, (), False),
-    ("pool", POOL, (), False),
-]
-OPTIONAL = ("build", "aged", "ageing", "fit", "subset")
+CONFIGURATION = Table({
+    "kit": Table(KIT),
+    "build": Table({"dir": TEXT}),
+    "cells": Table({"extracted": TEXTS, "characterised": TEXTS}),
+    "corner": Entries(Table(CORNER, optional=("characterise", "left_out"))),
+    "aged": Entries(Table(AGED, optional=("left_out",))),
+    "ageing": Table({"cards": Items(Text(), empty=True, distinct=True)}),
+    "fit": Table(FIT),
+    "grid": Table(GRID),
+    "shift": Table(SHIFT, optional=("added_loads",)),
+    "validation": Table(VALIDATION),
+    "report": Table({"kit_median_limit_pct": PERCENT}),
+    "measure": Table(MEASURE),
+    "leakage": Table(LEAKAGE),
+    "subset": Table(SUBSET),
+    "pool": Table(POOL),
+}, optional=("build", "aged", "ageing", "fit", "subset"))
 
 # the temperature and supply that a corner's name states, as in tt_025C_1v80 and ss_n40C_1v60
 NAMED_TEMP = re.compile(r"(?:^|_)(n?)(\d+)C(?=_|$)")
@@ -128,9 +126,9 @@ class Config:
         except tomllib.TOMLDecodeError as error:
             raise ConfigError(f"{self.path}: not a readable TOML file: {error}") from None
         try:
-            check_file(self.data, SECTIONS, self.path, OPTIONAL)
+            CONFIGURATION.check(self.data, "")
         except SchemaError as error:
-            raise ConfigError(str(error)) from None
+            raise ConfigError(f"{self.path}: {error}") from None
         self.root = self.path.resolve().parent
         self.kit = self.data["kit"]
         self.cells = list(self.data["cells"]["characterised"])
@@ -168,7 +166,7 @@ class Config:
             self._check_name(aged.name, self.corner(aged.base))
         stray = set(self.shift.get("added_loads", {})) - set(self.extracted_cells)
         if stray:
-            raise ConfigError(f"{self.path}: [shift] added_loads.{sorted(stray)[0]}: not a configured cell")
+            raise ConfigError(f"{self.path}: [shift.added_loads] {sorted(stray)[0]}: not a configured cell")
         for key in ("options", "op_options"):
             if "gmin" in self.measure[key].lower():
                 raise ConfigError(f"{self.path}: [measure] {key} sets gmin; [measure] gmin is its one place")

@@ -152,17 +152,13 @@ def compare(whole, subset, limit):
 
 
 def equivalence_settings(config):
-    """(relative limit, aged cell, {type: shift}) from [subset]; every key must be there and in range."""
+    """(relative limit, aged cell, {type: shift}) from [subset], whose types and ranges the configuration
+    reader has checked; the shifts must lie within the shift runs' range."""
     settings = config.subset
+    if not settings:
+        raise EquivalenceError("no [subset] table in the configuration")
     levels = [float(value) for value in config.shift["levels_v"]]
-    numbers = {}
-    for key in ("relative_limit", "aged_nfet_v", "aged_pfet_v"):
-        value = settings.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise EquivalenceError(f"[subset] {key} must be a number, not {value!r}")
-        numbers[key] = float(value)
-    if not 0 < numbers["relative_limit"] < 1:
-        raise EquivalenceError(f"[subset] relative_limit must lie between 0 and 1, not {numbers['relative_limit']}")
+    numbers = {key: float(settings[key]) for key in ("relative_limit", "aged_nfet_v", "aged_pfet_v")}
     for key in ("aged_nfet_v", "aged_pfet_v"):
         if not min(levels) <= numbers[key] <= max(levels):
             raise EquivalenceError(f"[subset] {key} = {numbers[key]} V lies outside the shift range {levels} V")

@@ -1,4 +1,3 @@
-import json
 import math
 
 from .points import side_label
@@ -12,16 +11,9 @@ class LeakageError(Exception):
 
 
 def settings(config):
-    """Reference gmin, relative limit and floor of [leakage], each checked."""
-    entry = config.data.get("leakage")
-    if not isinstance(entry, dict):
-        raise LeakageError(f"{config.path}: no [leakage] table")
-    values = {}
-    for key in ("reference_gmin", "relative_limit_pct", "floor_pw"):
-        value = entry.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise LeakageError(f"{config.path}: [leakage] {key} must be a positive number, not {value!r}")
-        values[key] = float(value)
+    """Reference gmin, relative limit and floor of [leakage], whose types and ranges the configuration reader
+    has checked; the reference gmin must lie below the decks' own."""
+    values = {key: float(config.data["leakage"][key]) for key in ("reference_gmin", "relative_limit_pct", "floor_pw")}
     if values["reference_gmin"] >= config.measure["gmin"]:
         raise LeakageError(f"{config.path}: [leakage] reference_gmin {values['reference_gmin']:g} is not below "
                            f"[measure] gmin {config.measure['gmin']:g}")
@@ -92,13 +84,7 @@ def run_convergence(config, corners, cells):
     for corner in corners:
         for cell in cells:
             path = config.states(corner.name, cell)
-            if not path.is_file():
-                raise LeakageError(f"no states at {path}; run clockwear states (or age, at an aged corner) first")
-            try:
-                states = json.loads(path.read_text())
-            except ValueError as error:
-                raise LeakageError(f"{path} cannot be read ({error})") from None
-            config.check_recorded(states, corner.name, path)
+            states = config.read_states(corner.name, cell)
             run = (states.get("gmin_s"), states.get("reference_gmin_s"))
             if run != (gmin, values["reference_gmin"]):
                 raise LeakageError(f"{path} was simulated at gmin {run[0]!r} and {run[1]!r}, not at {gmin:g} and "

@@ -35,31 +35,6 @@ def _unquote(word):
     return word.strip().strip("'\"")
 
 
-def _referenced(text, directory, section=None):
-    """Files that a deck or model file loads, as (path, section) pairs."""
-    inside = section is None
-    found = []
-    for line in text.splitlines():
-        match = INCLUDE.match(line)
-        if not match:
-            continue
-        keyword, rest = match.group(1).lower(), shlex.split(match.group(2), posix=True) if match.group(2).strip() else []
-        if keyword == "endl":
-            inside = section is None
-            continue
-        if keyword == "lib" and len(rest) == 1:
-            if section is not None:
-                inside = rest[0].lower() == section.lower()
-            continue
-        if not inside or not rest:
-            continue
-        path = Path(_unquote(rest[0]))
-        if not path.is_absolute():
-            path = directory / path
-        found.append((path, rest[1] if keyword == "lib" and len(rest) > 1 else None))
-    return found
-
-
 class ModelDigests:
     """SHA-256 of a deck and of the model files that it loads.
 
@@ -67,25 +42,11 @@ class ModelDigests:
     size and modification time would survive an edit of a parameter that keeps the file's size.
     """
 
-    def file_digest(self, path):
-        path = Path(path)
-        try:
-            return hashlib.sha256(path.read_bytes()).hexdigest()
-        except FileNotFoundError:
-            raise SimulationError(f"a deck loads {path}, which does not exist") from None
-
     def loaded_files(self, deck_text, directory):
-        pending = [(path, section) for path, section in _referenced(deck_text, Path(directory))]
-        seen = []
-        while pending:
-            path, section = pending.pop(0)
-            if (path, section) in seen:
-                continue
-            seen.append((path, section))
-            if not path.is_file():
-                raise SimulationError(f"a deck loads {path}, which does not exist")
-            pending.extend(_referenced(path.read_text(errors="replace"), path.parent, section))
-        return sorted({path.resolve() for path, _ in seen})
+        """Every model file that a deck loads, through the sections that it reads."""
+        known = {}
+        self._text_digest(deck_text.encode(), Path(directory), None, known, ())
+        return sorted({path for path, _ in known})
 
     def deck_key(self, deck_text, directory="."):
         """The digest of the deck text with every include operand replaced by the digest of what it loads.

@@ -12,8 +12,9 @@ def _is_number(value):
 class Number:
     """A finite number, or an integer, within optional bounds; open bounds exclude their value."""
 
-    def __init__(self, minimum=None, above=None, maximum=None, below=None, integer=False):
+    def __init__(self, minimum=None, above=None, maximum=None, below=None, integer=False, name=None):
         self.minimum, self.above, self.maximum, self.below, self.integer = minimum, above, maximum, below, integer
+        self.name = name or ("an integer" if integer else "a number")
 
     def describe(self):
         parts = []
@@ -25,8 +26,7 @@ class Number:
             parts.append(f"at most {self.maximum:g}")
         if self.below is not None:
             parts.append(f"below {self.below:g}")
-        kind = "an integer" if self.integer else "a number"
-        return f"{kind} {' and '.join(parts)}" if parts else kind
+        return f"{self.name} {' and '.join(parts)}" if parts else self.name
 
     def check(self, value, where):
         if self.integer:
@@ -91,9 +91,9 @@ class Table:
                               f"{', '.join(sorted(self.fields))}")
         for key, kind in self.fields.items():
             if key in value:
-                kind.check(value[key], join(where, key))
+                kind.check(value[key], field(where, key, kind))
             elif key not in self.optional:
-                raise SchemaError(f"{join(where, key)}: missing")
+                raise SchemaError(f"{field(where, key, kind)}: missing")
         return value
 
 
@@ -114,18 +114,29 @@ class Mapping:
 class Entries:
     """An array of tables, [[name]] in TOML; each entry is named by its name key, or else by its position."""
 
-    def __init__(self, table, empty=False):
-        self.table, self.empty = table, empty
+    def __init__(self, table):
+        self.table = table
 
     def check(self, value, where):
         if not isinstance(value, list) or not all(isinstance(entry, dict) for entry in value):
             raise SchemaError(f"{where}: not an array of tables")
-        if not value and not self.empty:
+        if not value:
             raise SchemaError(f"{where}: no entry")
         for number, entry in enumerate(value):
             label = f'"{entry["name"]}"' if isinstance(entry.get("name"), str) else f"[{number + 1}]"
             self.table.check(entry, f"{where} {label}")
         return value
+
+
+def field(where, key, kind):
+    """A field's place; a table at the top level or directly below a table header gets a header of its own,
+    as [shift.added_loads] in TOML."""
+    header = not where or where.startswith("[") and where.endswith("]") and " " not in where
+    if header and isinstance(kind, Entries) and not where:
+        return f"[[{key}]]"
+    if header and isinstance(kind, (Table, Mapping)):
+        return f"[{key}]" if not where else f"{where[:-1]}.{key}]"
+    return join(where, key)
 
 
 def join(where, key):
@@ -135,24 +146,3 @@ def join(where, key):
     if where.endswith(("]", '"')):
         return f"{where} {key}"
     return f"{where}.{key}"
-
-
-def check_file(data, sections, source, optional=()):
-    """Check a whole TOML document against its sections; every error names the file, the table and the key."""
-    known = {name for name, _, _, _ in sections}
-    unknown = sorted(set(data) - known)
-    try:
-        if unknown:
-            kind = "table" if isinstance(data[unknown[0]], dict) else "key"
-            raise SchemaError(f"{unknown[0]}: unknown top-level {kind}; the file holds {', '.join(sorted(known))}")
-        for name, table, table_optional, array in sections:
-            header = f"[[{name}]]" if array else f"[{name}]"
-            if name not in data:
-                if name in optional:
-                    continue
-                raise SchemaError(f"{header}: missing")
-            kind = table if isinstance(table, Table) else Table(table, table_optional)
-            (Entries(kind) if array else kind).check(data[name], header)
-    except SchemaError as error:
-        raise SchemaError(f"{source}: {error}") from None
-    return data

@@ -11,7 +11,7 @@ from clockwear.ageing.use import UseError
 from clockwear.calculator import CalculatorError, aged_cell_tables, aged_charges, aged_comment, aged_leakage
 from clockwear.points import pin_capacitance
 from clockwear.measure import MeasureError
-from clockwear.config import Config
+from clockwear.config import Config, ConfigError
 from clockwear.difference import level_key
 from clockwear.gates import add_gate_sources, check_gate_sources
 from clockwear.liberty import LibertyError, write_library
@@ -242,14 +242,14 @@ def test_aged_corner_without_tables_fails(tmp_path):
     config, aged = aged_files(tmp_path, YEAR10)
     config.aged_tables(aged.name, CELL).unlink()
 
-    with pytest.raises(CalculatorError, match="no aged tables"):
+    with pytest.raises(ConfigError, match=f"no file at {config.aged_tables(aged.name, CELL)}; run its step first"):
         aged_cell_tables(config, aged, CELL)
 
 
 # uses
 
-@pytest.mark.parametrize("age, message", [(None, "no age_s"), ("-86400", "age_s must be a positive number"),
-                                          ("0", "age_s must be a positive number")])
+@pytest.mark.parametrize("age, message", [(None, "age_s: missing"), ("-86400", "age_s: -86400 lies outside"),
+                                          ("0", "age_s: 0 lies outside")])
 def test_aged_corner_of_a_use_with_no_or_negative_age_fails(tmp_path, age, message):
     (tmp_path / "uses").mkdir()
     lines = ["temperature_c = 125", "vdd_v = 1.8", "frequency_hz = 1e7", 'frequency_reason = "round number"']

@@ -51,35 +51,34 @@ def test_tau_in_microseconds(tmp_path):
     ('law = "as-grown-generation"', 'law = "as-grown-generation', "not a readable model card"),
     ('law = "as-grown-generation"', 'law = "nolaw"', "law: unknown law 'nolaw'"),
     ('beta = { value = 0.13, unit = "1" }\n', "", r"\[parameters\] beta: missing"),
-    ('tau = { value = 2e-4, unit = "s" }', "tau = 2e-4", r"\[parameters\] tau: expected an inline table"),
+    ('tau = { value = 2e-4, unit = "s" }', "tau = 2e-4", r"\[parameters\] tau: 0.0002 is not a table"),
     ('tau = { value = 2e-4, unit = "s" }', 'tau = { value = 2e-4, unit = "mV" }',
-     r"\[parameters\] tau: unit 'mV' is not allowed; the units are ms, s, us"),
+     r"\[parameters\] tau.unit: 'mV' is not allowed; the units are ms, s, us"),
     ('beta = { value = 0.13, unit = "1" }',
      'beta = { value = 0.13, unit = "1" }\ndelta = { value = 1, unit = "1" }',
      r"\[parameters\] delta: not a parameter of law as-grown-generation"),
     ('device = "nfet"', 'device = "bjt"', "device: 'bjt' is not a device type"),
-    ("tox_nm = 1.0", "tox_nm = 0.0", "tox_nm: 0.0 nm is not positive"),
-    ("tox_nm = 1.0", "tox_nm = -1.0", "tox_nm: -1.0 nm is not positive"),
+    ("tox_nm = 1.0", "tox_nm = 0.0", "tox_nm: 0.0 lies outside the range, a number above 0"),
+    ("tox_nm = 1.0", "tox_nm = -1.0", "tox_nm: -1.0 lies outside the range, a number above 0"),
     ('tau = { value = 2e-4, unit = "s" }', 'tau = { value = "short", unit = "s" }',
-     r"\[parameters\] tau.value: expected a finite number, not the string 'short'"),
+     r"\[parameters\] tau.value: 'short' is not a number"),
     ('tau = { value = 2e-4, unit = "s" }', 'tau = { value = 2e-4, unit = "s", note = "fast" }',
-     r"\[parameters\] tau.note: unknown key; the keys are unit, value"),
-    ('tau = { value = 2e-4, unit = "s" }', 'tau = { value = 2e-4 }', r"\[parameters\] tau: no unit"),
-    ('tau = { value = 2e-4, unit = "s" }', 'tau = { unit = "s" }', r"\[parameters\] tau: no value"),
+     r"\[parameters\] tau.note: unknown key; the keys here are unit, value"),
+    ('tau = { value = 2e-4, unit = "s" }', 'tau = { value = 2e-4 }', r"\[parameters\] tau.unit: missing"),
+    ('tau = { value = 2e-4, unit = "s" }', 'tau = { unit = "s" }', r"\[parameters\] tau.value: missing"),
     ('tau = { value = 2e-4, unit = "s" }', 'tau = { value = 2e-4, unit = 1 }',
-     r"\[parameters\] tau.unit: expected a string, not 1"),
+     r"\[parameters\] tau.unit: 1 is not a text"),
     ('tau = { value = 2e-4, unit = "s" }', 'tau = { value = true, unit = "s" }',
-     r"\[parameters\] tau.value: expected a finite number, not the bool true"),
+     r"\[parameters\] tau.value: True is not a number"),
     ('tau = { value = 2e-4, unit = "s" }', 'tau = { value = { low = 1 }, unit = "s" }',
-     r"\[parameters\] tau.value: expected a finite number, not a table"),
+     r"\[parameters\] tau.value: \{'low': 1\} is not a number"),
     ('tau = { value = 2e-4, unit = "s" }', 'tau = { value = inf, unit = "s" }',
-     r"\[parameters\] tau.value: expected a finite number, not inf"),
-    ('device = "nfet"\n', "", "no device"),
-    ('mechanism = "PBTI"', 'mechanism = "PBTI"\nvoltage = 1.8', "voltage: unknown key; the keys are"),
-    ('mechanism = "PBTI"', "mechanism = 1", "mechanism: expected a string, not 1"),
-    ("temperature_c = 125", 'temperature_c = "125"', "temperature_c: expected a finite number of degrees C, "
-                                                      "not the string '125'"),
-    ("tox_nm = 1.0", "tox_nm = true", "tox_nm: expected a number of nanometres, not the bool true"),
+     r"\[parameters\] tau.value: inf is not a number"),
+    ('device = "nfet"\n', "", "device: missing"),
+    ('mechanism = "PBTI"', 'mechanism = "PBTI"\nvoltage = 1.8', "voltage: unknown key; the keys here are"),
+    ('mechanism = "PBTI"', "mechanism = 1", "mechanism: 1 is not a text"),
+    ("temperature_c = 125", 'temperature_c = "125"', "temperature_c: '125' is not a number"),
+    ("tox_nm = 1.0", "tox_nm = true", "tox_nm: True is not a number above 0"),
 ], ids=["garbled", "unknown law", "missing parameter", "bare number", "wrong unit", "extra parameter",
         "bjt", "zero tox", "negative tox", "text value", "extra field", "no unit", "no value", "number unit",
         "bool value", "table value", "infinite value", "no device", "unknown key", "number mechanism",
@@ -95,7 +94,7 @@ def test_parameters_not_a_table(tmp_path):
     path = tmp_path / "bare.toml"
     path.write_text('law = "power"\ndevice = "nfet"\ntemperature_c = 125\ntox_nm = 1.0\nparameters = 1.0\n')
 
-    with pytest.raises(CardError, match=re.escape(f"{path}: parameters: expected a table, not 1.0")):
+    with pytest.raises(CardError, match=re.escape(f"{path}: [parameters]: 1.0 is not a table")):
         read_card(path)
 
 
@@ -105,7 +104,8 @@ def test_negative_time_exponent_names_its_range(tmp_path):
     with pytest.raises(CardError) as raised:
         read_card(path)
 
-    assert str(raised.value) == f"{path}: [parameters] n1: -0.32 lies outside the range of a time exponent, above 0"
+    assert str(raised.value) == (f"{path}: [parameters] n1.value: -0.32 lies outside the range, a time exponent "
+                                 "above 0")
 
 
 def test_zero_tau(tmp_path):
@@ -114,7 +114,7 @@ def test_zero_tau(tmp_path):
     with pytest.raises(CardError) as raised:
         read_card(path)
 
-    assert str(raised.value) == f"{path}: [parameters] tau: 0 lies outside the range of a time constant, above 0"
+    assert str(raised.value) == f"{path}: [parameters] tau.value: 0 lies outside the range, a time constant above 0"
 
 
 # stated apart from the card reader's table, from the role of each parameter in its law
@@ -142,8 +142,8 @@ def test_time_parameter_above_zero(tmp_path, law, key):
 
     for value in (0, -0.01):
         path = with_value(tmp_path, law, key, value)
-        with pytest.raises(CardError, match=re.escape(f"{path}: [parameters] {key}: {value} lies outside") +
-                           r" the range of a time (exponent|constant), above 0$"):
+        with pytest.raises(CardError, match=re.escape(f"{path}: [parameters] {key}.value: {value} lies outside") +
+                           r" the range, a time (exponent|constant) above 0$"):
             read_card(path)
 
 
@@ -152,8 +152,8 @@ def test_voltage_exponent_and_prefactor_zero_or_above(tmp_path, law, key):
     assert read_card(with_value(tmp_path, law, key, 0)).parameters[key] == 0
 
     path = with_value(tmp_path, law, key, -0.01)
-    with pytest.raises(CardError, match=re.escape(f"{path}: [parameters] {key}: -0.01 lies outside the range of a ") +
-                       r"(voltage exponent|overdrive slope|prefactor), 0 or above$"):
+    with pytest.raises(CardError, match=re.escape(f"{path}: [parameters] {key}.value: -0.01 lies outside the range, ") +
+                       r"an? (voltage exponent|overdrive slope|prefactor) at least 0$"):
         read_card(path)
 
 

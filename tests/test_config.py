@@ -219,8 +219,8 @@ def test_the_project_configuration_loads():
 
 @pytest.mark.parametrize("old, new, message", [
     ('cards = ["cards/pbti_ag.toml"]', 'card = ["cards/pbti_ag.toml"]', r"\[ageing\] card: unknown key"),
-    ("[kit]\n", "colour = 1\n[kit]\n", "colour: unknown top-level key"),
-    ("[kit]\n", "[kits]\nlibrary = 1\n[kit]\n", "kits: unknown top-level table"),
+    ("[kit]\n", "colour = 1\n[kit]\n", "colour: unknown key; the keys here are aged, ageing"),
+    ("[kit]\n", "[kits]\nlibrary = 1\n[kit]\n", "kits: unknown key"),
     ('library = "sky130_fd_sc_hd"\n', 'library = "sky130_fd_sc_hd"\nlibary = "x"\n', r"\[kit\] libary: unknown key"),
     ('dir = "build"\n', 'dir = "build"\nfolder = "b"\n', r"\[build\] folder: unknown key"),
     ("[cells]\n", "[cells]\nfresh = []\n", r"\[cells\] fresh: unknown key"),
@@ -233,7 +233,7 @@ def test_the_project_configuration_loads():
      r'\[\[corner\]\] "tt_025C_1v80" corner: unknown key'),
     ('use = "uses/day1.toml"\n', 'use = "uses/day1.toml"\nuses = "x"\n',
      r'\[\[aged\]\] "tt_125C_1v80_day1" uses: unknown key'),
-    ("sky130_use = { corner", "sky130_use = { age = 1, corner", r"\[fit\] sky130_use.age: unknown key"),
+    ("sky130_use = { corner", "sky130_use = { age = 1, corner", r"\[fit.sky130_use\] age: unknown key"),
     ("floor_pw = 0.002\n", "floor_pw = 0.002\nfloor = 1\n", r"\[leakage\] floor: unknown key"),
     ("aged_cell = ", "cell = 1\naged_cell = ", r"\[subset\] cell: unknown key"),
     ("\nlimit_ps = 2.0\n", "\nlimit_ps = 2.0\nlimit = 2.0\n", r"\[validation\] limit: unknown key"),
@@ -256,14 +256,25 @@ def test_unknown_keys_are_refused(tmp_path, old, new, message):
     ("levels_v = [0.0, 0.08, 0.16]", "levels_v = [0.0, 0.08]", r"\[shift\] levels_v: 2 entries where 3"),
     ("extra_slew_ns = [1.075]", "extra_slew_ns = [1.075, -1.0]", r"\[grid\] extra_slew_ns\[1\]: -1.0 lies outside"),
     ("sky130_fd_sc_hd__nor2_1 = { A = [0.0377818]", "sky130_fd_sc_hd__nor2_1 = { A = [0.0]",
-     r"\[shift\] added_loads.sky130_fd_sc_hd__nor2_1.A\[0\]: 0.0 lies outside"),
+     r"\[shift.added_loads\] sky130_fd_sc_hd__nor2_1.A\[0\]: 0.0 lies outside"),
     ("sky130_fd_sc_hd__nor2_1 = { A = [0.0377818]", "sky130_fd_sc_hd__nor2_2 = { A = [0.0377818]",
-     r"\[shift\] added_loads.sky130_fd_sc_hd__nor2_2: not a configured cell"),
+     r"\[shift.added_loads\] sky130_fd_sc_hd__nor2_2: not a configured cell"),
     ('extracted = [\n  "sky130_fd_sc_hd__nor2_1",', 'extracted = [\n  "sky130_fd_sc_hd__nor2_1",\n  "sky130_fd_sc_hd__nor2_1",',
      r"\[cells\] extracted: \['sky130_fd_sc_hd__nor2_1'\] named twice"),
     ("[pool]\nworkers = 0\npoints_per_deck = 1200\n", "", r"\[pool\]: missing"),
+    ("relative_limit_pct = 1.0\n", "relative_limit_pct = 0\n", r"\[leakage\] relative_limit_pct: 0 lies outside"),
+    ("floor_pw = 0.002\n", 'floor_pw = "0.01"\n', r"\[leakage\] floor_pw: '0.01' is not a number above 0"),
+    ("reference_gmin = 1e-21\n", "reference_gmin = true\n", r"\[leakage\] reference_gmin: True is not a number"),
+    ("[leakage]\nreference_gmin = 1e-21\nrelative_limit_pct = 1.0\nfloor_pw = 0.002\n", "", r"\[leakage\]: missing"),
+    ("relative_limit = 1e-6\n", "", r"\[subset\] relative_limit: missing"),
+    ("relative_limit = 1e-6\n", "relative_limit = true\n", r"\[subset\] relative_limit: True is not a number"),
+    ("relative_limit = 1e-6\n", 'relative_limit = "1e-6"\n', r"\[subset\] relative_limit: '1e-6' is not"),
+    ("relative_limit = 1e-6\n", "relative_limit = 0\n", r"\[subset\] relative_limit: 0 lies outside the range, a "
+                                                         "number above 0 and below 1"),
 ], ids=["workers text", "workers negative", "rounds text", "rounds zero", "rounds float", "points zero", "vdd bool",
-        "print fraction", "levels", "extra slew", "added load", "added load cell", "cell twice", "no pool"])
+        "print fraction", "levels", "extra slew", "added load", "added load cell", "cell twice", "no pool",
+        "leakage zero", "leakage text", "leakage bool", "no leakage", "subset missing", "subset bool", "subset text",
+        "subset zero"])
 def test_values_of_the_wrong_type_or_range_are_refused(tmp_path, old, new, message):
     with pytest.raises(ConfigError, match=rf"clockwear.toml: {message}"):
         Config(copy_project(tmp_path, old, new))

@@ -71,17 +71,21 @@ def test_settings_of_the_project():
 
 
 @pytest.mark.parametrize("changes, message", [
-    ({"relative_limit": None}, "relative_limit must be a number"),
-    ({"relative_limit": True}, "relative_limit must be a number"),
-    ({"relative_limit": "1e-6"}, "relative_limit must be a number"),
-    ({"relative_limit": 0}, "between 0 and 1"),
     ({"aged_nfet_v": 0.1601}, "outside the shift range"),
     ({"aged_pfet_v": -0.001}, "outside the shift range"),
     ({"aged_cell": "sky130_fd_sc_hd__nokit_1"}, "not a characterised cell"),
-], ids=["missing", "boolean", "text", "zero", "nfet past the range", "negative pfet", "unknown cell"])
+], ids=["nfet past the range", "negative pfet", "unknown cell"])
 def test_settings_refused(changes, message):
     with pytest.raises(EquivalenceError, match=message):
         equivalence_settings(settings_config(**changes))
+
+
+def test_no_subset_table_fails():
+    config = settings_config()
+    config.subset = {}
+
+    with pytest.raises(EquivalenceError, match=r"no \[subset\] table"):
+        equivalence_settings(config)
 
 
 def test_cached_pool_is_refused(tmp_path):

@@ -4,9 +4,11 @@ from types import SimpleNamespace
 
 import pytest
 
-from clockwear.config import Config
+from clockwear.config import Config, ConfigError
 from clockwear.leakage import LeakageError, convergence_rows, leakage_table, rows_csv, run_convergence, settings, worst
 from clockwear.states import netlist_digest
+
+from test_config import copy_case
 
 ROOT = Path(__file__).parents[1]
 CELL = "sky130_fd_sc_hd__nor2_1"
@@ -114,9 +116,7 @@ def test_garbled_states_fail(states, message):
 
 def settings_config(tmp_path, **changes):
     return SimpleNamespace(path=tmp_path / "clockwear.toml", data={"leakage": dict(SETTINGS, **changes)},
-                           measure={"gmin": 1e-18}, check_recorded=lambda data, name, path: data,
-                           states=lambda corner, cell: tmp_path / "states" / corner / f"{cell}.json",
-                           netlist=lambda corner, cell: tmp_path / "netlists" / corner / f"{cell}.spice")
+                           measure={"gmin": 1e-18})
 
 
 def test_settings_of_the_project():
@@ -127,29 +127,23 @@ def test_settings_of_the_project():
 @pytest.mark.parametrize("changes, message", [
     ({"reference_gmin": 1e-18}, "not below"),
     ({"reference_gmin": 1e-15}, "not below"),
-    ({"relative_limit_pct": 0}, "relative_limit_pct must be a positive number"),
-    ({"floor_pw": "0.01"}, "floor_pw must be a positive number"),
-    ({"reference_gmin": True}, "reference_gmin must be a positive number"),
-], ids=["equal", "above", "zero", "text", "bool"])
+], ids=["equal", "above"])
 def test_settings_refused(tmp_path, changes, message):
     with pytest.raises(LeakageError, match=message):
         settings(settings_config(tmp_path, **changes))
 
 
-def test_no_settings_fail(tmp_path):
-    config = settings_config(tmp_path)
-    config.data = {}
-
-    with pytest.raises(LeakageError, match=r"no \[leakage\]"):
-        settings(config)
+def test_settings_just_below_the_decks_gmin_pass(tmp_path):
+    assert settings(settings_config(tmp_path, reference_gmin=0.999e-18))["reference_gmin"] == 0.999e-18
 
 
 def write_states(config, states, netlist="* netlist\n"):
+    """States of the case's one cell, recorded at its corner unless they are text, and its netlist."""
     path = config.states(CORNER.name, CELL)
-    path.parent.mkdir(parents=True)
-    path.write_text(json.dumps(states) if isinstance(states, dict) else states)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({**config.recorded(CORNER.name), **states}) if isinstance(states, dict) else states)
     netlist_path = config.netlist(CORNER.name, CELL)
-    netlist_path.parent.mkdir(parents=True)
+    netlist_path.parent.mkdir(parents=True, exist_ok=True)
     netlist_path.write_text(netlist)
     return netlist_digest(netlist_path)
 
@@ -162,11 +156,10 @@ def both_runs(values, references):
 
 
 def test_states_with_both_runs_are_compared(tmp_path):
-    config = settings_config(tmp_path)
+    config = Config(copy_case(tmp_path))
     states = both_runs([4.1e-4, 2.7e-3, 1.3e-4, 2.7e-3], [4.09e-4, 2.7e-3, 1.3e-4, 2.6e-3])
-    path = config.states(CORNER.name, CELL)
-    write_states(config, {})
-    path.write_text(json.dumps(dict(states, netlist_sha256=netlist_digest(config.netlist(CORNER.name, CELL)))))
+    digest = write_states(config, {})
+    write_states(config, dict(states, netlist_sha256=digest))
 
     rows, gmin, values = run_convergence(config, [CORNER], [CELL])
 
@@ -176,20 +169,21 @@ def test_states_with_both_runs_are_compared(tmp_path):
 
 
 @pytest.mark.parametrize("states, message", [
-    (None, "no states at"),
-    ('{"vectors": [', "cannot be read"),
+    (None, "no file at"),
+    ('{"vectors": [', "not readable JSON"),
+    (dict(both_runs([1e-3] * 4, [1e-3] * 4), temp=100), "made at temp 100"),
     (dict(both_runs([1e-3] * 4, [1e-3] * 4), gmin_s=1e-15), "simulated at gmin 1e-15 and 1e-21, not at 1e-18"),
     (dict(both_runs([1e-3] * 4, [1e-3] * 4), reference_gmin_s=1e-18), "at gmin 1e-18 and 1e-18, not"),
     ({}, "simulated at gmin None and None"),
     (dict(both_runs([1e-3] * 4, [1e-3] * 4), netlist_sha256="0" * 64), "older than its netlist"),
     (both_runs([1e-3] * 4, [1e-3] * 3), "without inputs or leakage_reference_nw"),
-], ids=["missing", "cut short", "other gmin", "other reference", "no gmin", "old netlist", "no reference"])
+], ids=["missing", "cut short", "other temperature", "other gmin", "other reference", "no gmin", "old netlist", "no reference"])
 def test_states_that_cannot_serve_fail(tmp_path, states, message):
-    config = settings_config(tmp_path)
+    config = Config(copy_case(tmp_path))
     if states is not None:
         digest = write_states(config, states)
         if isinstance(states, dict) and "netlist_sha256" not in states and states:
-            config.states(CORNER.name, CELL).write_text(json.dumps(dict(states, netlist_sha256=digest)))
+            write_states(config, dict(states, netlist_sha256=digest))
 
-    with pytest.raises(LeakageError, match=message):
+    with pytest.raises((LeakageError, ConfigError), match=message):
         run_convergence(config, [CORNER], [CELL])

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from clockwear.schema import Entries, Flag, Items, Mapping, Number, SchemaError, Table, Text, check_file
+from clockwear.schema import Entries, Flag, Items, Mapping, Number, SchemaError, Table, Text
 
 
 @pytest.mark.parametrize("kind, good, bad", [
@@ -50,7 +50,7 @@ def test_a_table_names_its_unknown_and_missing_keys():
         table.check({"a": 1, "c": 2}, "[t]")
     with pytest.raises(SchemaError, match=r"\[t\] a: missing"):
         table.check({"b": "x"}, "[t]")
-    with pytest.raises(SchemaError, match=r"\[t\] u.v: unknown key"):
+    with pytest.raises(SchemaError, match=r"\[t.u\] v: unknown key"):
         Table({"u": Table({"w": Number()})}).check({"u": {"v": 1}}, "[t]")
 
 
@@ -65,14 +65,18 @@ def test_an_array_entry_is_named_by_its_name_or_its_place():
         entries.check([], "[[corner]]")
 
 
-def test_a_file_is_named_in_every_error():
-    sections = [("grid", {"rounds": Number(minimum=1, integer=True)}, (), False)]
+def test_a_document_names_its_tables_as_headers():
+    document = Table({"grid": Table({"rounds": Number(minimum=1, integer=True), "loads": Mapping(Number())}),
+                      "corner": Entries(Table({"name": Text()}))}, optional=("corner",))
 
-    assert check_file({"grid": {"rounds": 1}}, sections, "x.toml") == {"grid": {"rounds": 1}}
-    with pytest.raises(SchemaError, match=r"^x.toml: \[grid\] rounds: 0 lies outside"):
-        check_file({"grid": {"rounds": 0}}, sections, "x.toml")
-    with pytest.raises(SchemaError, match=r"^x.toml: \[grid\]: missing"):
-        check_file({}, sections, "x.toml")
-    with pytest.raises(SchemaError, match=r"^x.toml: grids: unknown top-level table"):
-        check_file({"grid": {"rounds": 1}, "grids": {}}, sections, "x.toml")
-    assert check_file({}, sections, "x.toml", optional=("grid",)) == {}
+    assert document.check({"grid": {"rounds": 1, "loads": {}}}, "") == {"grid": {"rounds": 1, "loads": {}}}
+    with pytest.raises(SchemaError, match=r"^\[grid\] rounds: 0 lies outside"):
+        document.check({"grid": {"rounds": 0, "loads": {}}}, "")
+    with pytest.raises(SchemaError, match=r"^\[grid.loads\] nor2: 'x' is not a number"):
+        document.check({"grid": {"rounds": 1, "loads": {"nor2": "x"}}}, "")
+    with pytest.raises(SchemaError, match=r"^\[\[corner\]\] \[1\] name: missing"):
+        document.check({"grid": {"rounds": 1, "loads": {}}, "corner": [{}]}, "")
+    with pytest.raises(SchemaError, match=r"^\[grid\]: missing"):
+        document.check({}, "")
+    with pytest.raises(SchemaError, match=r"^grids: unknown key; the keys here are corner, grid"):
+        document.check({"grid": {"rounds": 1, "loads": {}}, "grids": {}}, "")

@@ -44,28 +44,28 @@ def test_probability_of_one_pin(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ('frequency_reason = "a 100 MHz', '# "a 100 MHz', "no frequency_reason; frequency_hz needs a frequency_reason"),
-    ("default = 0.5", "default = 1.001", r"\[probability\] default: 1.001 lies outside 0 to 1"),
-    ("default = 0.5", "default = -0.001", r"\[probability\] default: -0.001 lies outside 0 to 1"),
-    ("default = 0.5", "default = 0.5\nA = 1.001", r"\[probability\] A: 1.001 lies outside 0 to 1"),
+    ('frequency_reason = "a 100 MHz', '# "a 100 MHz', "frequency_reason: missing; a use without shift_v states a stress by frequency_hz"),
+    ("default = 0.5", "default = 1.001", r"\[probability\] default: 1.001 lies outside the range, a probability at least 0 and at most 1"),
+    ("default = 0.5", "default = -0.001", r"\[probability\] default: -0.001 lies outside the range, a probability at least 0 and at most 1"),
+    ("default = 0.5", "default = 0.5\nA = 1.001", r"\[probability\] A: 1.001 lies outside the range, a probability at least 0 and at most 1"),
     ("default = 0.5", 'default = "half"',
-     r"\[probability\] default: expected a number from 0 to 1, not the string 'half'"),
+     r"\[probability\] default: 'half' is not a probability at least 0 and at most 1"),
     ("default = 0.5", "default = 0.5\nA = true",
-     r"\[probability\] A: expected a number from 0 to 1, not the bool true"),
-    ("vdd_v = 1.8", 'vdd_v = 1.8\ncorner = "tt"', "corner: unknown key; the keys are age_s, "),
-    ("frequency_hz = 1.0e7", "frequency_hz = 0.0", "frequency_hz: 0.0 Hz is not positive"),
-    ("frequency_hz = 1.0e7", 'frequency_hz = "1e7"', "frequency_hz: expected a number of hertz, not the string '1e7'"),
-    ("age_s = 315576000", "age_s = 0", "age_s: 0 s is not an age; age_s must be a positive number of seconds"),
+     r"\[probability\] A: True is not a probability at least 0 and at most 1"),
+    ("vdd_v = 1.8", 'vdd_v = 1.8\ncorner = "tt"', "corner: unknown key; the keys here are age_s, "),
+    ("frequency_hz = 1.0e7", "frequency_hz = 0.0", "frequency_hz: 0.0 lies outside the range, a number above 0"),
+    ("frequency_hz = 1.0e7", 'frequency_hz = "1e7"', "frequency_hz: '1e7' is not a number above 0"),
+    ("age_s = 315576000", "age_s = 0", "age_s: 0 lies outside the range, an age in s above 1e-09"),
     ("age_s = 315576000", "age_s = 1e-9",
-     "age_s: 1e-09 s is not longer than the first step of the ageing time grid, 1e-09 s"),
-    ("age_s = 315576000", "age_s = { value = 1e4 }", "age_s: expected a number of seconds, not a table"),
-    ("age_s = 315576000", 'age_s = "10 years"', "age_s: expected a number of seconds, not the string '10 years'"),
-    ("age_s = 315576000\n", "", "no age_s"),
-    ("vdd_v = 1.8", "vdd_v = true", "vdd_v: expected a number of volts, not the bool true"),
-    ("vdd_v = 1.8", "vdd_v = 0", "vdd_v: 0 V is not positive"),
-    ("vdd_v = 1.8", 'vdd_v = "1.8"', "vdd_v: expected a number of volts, not the string '1.8'"),
-    ("temperature_c = 125", "temperature_c = inf", "temperature_c: expected a finite number of degrees C, not inf"),
-    ("frequency_reason = ", "frequency_reason = 1\n# ", "frequency_reason: expected a string, not 1"),
+     "age_s: 1e-09 lies outside the range, an age in s above 1e-09"),
+    ("age_s = 315576000", "age_s = { value = 1e4 }", "age_s: \\{'value': 10000.0\\} is not an age in s"),
+    ("age_s = 315576000", 'age_s = "10 years"', "age_s: '10 years' is not an age in s"),
+    ("age_s = 315576000\n", "", "age_s: missing"),
+    ("vdd_v = 1.8", "vdd_v = true", "vdd_v: True is not a number above 0"),
+    ("vdd_v = 1.8", "vdd_v = 0", "vdd_v: 0 lies outside the range, a number above 0"),
+    ("vdd_v = 1.8", 'vdd_v = "1.8"', "vdd_v: '1.8' is not a number above 0"),
+    ("temperature_c = 125", "temperature_c = inf", "temperature_c: inf is not a number"),
+    ("frequency_reason = ", "frequency_reason = 1\n# ", "frequency_reason: 1 is not a text"),
     ("vdd_v = 1.8", "vdd_v = 1.8\n[[", "not a readable use profile"),
 ], ids=["no reason", "above one", "below zero", "pin above one", "text probability", "bool probability",
         "unknown key", "zero frequency", "text frequency", "zero age", "first grid step", "table age", "text age",
@@ -83,8 +83,7 @@ def test_age_below_the_time_grid(tmp_path):
     with pytest.raises(UseError) as raised:
         read_use(path)
 
-    assert str(raised.value) == (f"{path}: age_s: 1e-10 s is not longer than the first step of the ageing time grid, "
-                                 "1e-09 s")
+    assert str(raised.value) == f"{path}: age_s: 1e-10 lies outside the range, an age in s above 1e-09"
 
 
 def test_shortest_age_runs_on_the_time_grid(tmp_path):
@@ -118,7 +117,7 @@ def test_probability_just_above_one(tmp_path):
     with pytest.raises(UseError) as raised:
         read_use(path)
 
-    assert str(raised.value) == f"{path}: [probability] A: 1.0000001 lies outside 0 to 1"
+    assert str(raised.value) == f"{path}: [probability] A: 1.0000001 lies outside the range, a probability at least 0 and at most 1"
 
 
 def test_name_is_the_stem_and_path_as_given():
@@ -132,7 +131,7 @@ def test_no_frequency_and_no_shift(tmp_path):
     path = tmp_path / "still.toml"
     path.write_text("temperature_c = 125\nvdd_v = 1.8\nage_s = 1e4\n")
 
-    with pytest.raises(UseError, match="no frequency_hz and no shift_v"):
+    with pytest.raises(UseError, match="frequency_hz: missing; a use without shift_v states a stress"):
         read_use(path)
 
 
@@ -142,10 +141,10 @@ def direct_text(nfet="0.03", device="0.045"):
 
 
 @pytest.mark.parametrize("nfet, device, message", [
-    ("-0.001", "0.045", r"\[shift_v\] nfet: -0.001 V is negative; a shift must be 0 V or more"),
-    ("0.03", "-0.001", r"\[shift_v.device\] X3: -0.001 V is negative; a shift must be 0 V or more"),
-    ('"30 mV"', "0.045", r"\[shift_v\] nfet: expected a number of volts, not the string '30 mV'"),
-    ("0.03", "false", r"\[shift_v.device\] X3: expected a number of volts, not the bool false"),
+    ("-0.001", "0.045", r"\[shift_v\] nfet: -0.001 lies outside the range, a shift in V at least 0"),
+    ("0.03", "-0.001", r"\[shift_v.device\] X3: -0.001 lies outside the range, a shift in V at least 0"),
+    ('"30 mV"', "0.045", r"\[shift_v\] nfet: '30 mV' is not a shift in V at least 0"),
+    ("0.03", "false", r"\[shift_v.device\] X3: False is not a shift in V at least 0"),
 ], ids=["type", "device", "text type", "bool device"])
 def test_bad_shift(tmp_path, nfet, device, message):
     path = tmp_path / "negative.toml"
@@ -187,7 +186,7 @@ def test_shift_of_unknown_type(tmp_path):
     with pytest.raises(UseError) as raised:
         read_use(path)
 
-    assert str(raised.value) == f"{path}: [shift_v] bjt: unknown key; the keys are device, nfet, pfet"
+    assert str(raised.value) == f"{path}: [shift_v] bjt: unknown key; the keys here are device, nfet, pfet"
 
 
 def test_direct_shift():
@@ -211,7 +210,7 @@ def test_temperature_not_a_number(tmp_path):
     with pytest.raises(UseError) as raised:
         read_use(path)
 
-    assert str(raised.value) == f"{path}: temperature_c: expected a finite number of degrees C, not nan"
+    assert str(raised.value) == f"{path}: temperature_c: nan is not a number"
 
 
 STILL = "temperature_c = 125\nvdd_v = 1.8\nage_s = 315576000\n"
@@ -219,9 +218,9 @@ STILL = "temperature_c = 125\nvdd_v = 1.8\nage_s = 315576000\n"
 
 @pytest.mark.parametrize("text, message", [
     (STILL + 'frequency_hz = 1e7\nfrequency_reason = "round number"\nprobability = 0.5\n',
-     "probability: expected a table, not 0.5"),
-    (STILL + "shift_v = 0.03\n", "shift_v: expected a table, not 0.03"),
-    (STILL + "[shift_v]\nnfet = 0.03\ndevice = 0.045\n", r"\[shift_v\] device: expected a table, not 0.045"),
+     r"\[probability\]: 0.5 is not a table"),
+    (STILL + "shift_v = 0.03\n", r"\[shift_v\]: 0.03 is not a table"),
+    (STILL + "[shift_v]\nnfet = 0.03\ndevice = 0.045\n", r"\[shift_v.device\]: 0.045 is not a table"),
 ], ids=["probability", "shift", "device shift"])
 def test_bare_number_for_table(tmp_path, text, message):
     path = tmp_path / "bare.toml"
@@ -235,5 +234,5 @@ def test_empty_frequency_reason(tmp_path):
     path = tmp_path / "empty.toml"
     path.write_text(STILL + 'frequency_hz = 1e7\nfrequency_reason = " "\n')
 
-    with pytest.raises(UseError, match=re.escape(f"{path}: frequency_reason: empty")):
+    with pytest.raises(UseError, match=re.escape(f"{path}: frequency_reason: ' ' is not a text")):
         read_use(path)

@@ -1,7 +1,8 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .card import finite, read_table, refuse_unknown, table, text
+from ..schema import Mapping, Number, SchemaError, Table, Text
+from .card import read_table
 from .stress import FIRST_STEP_S
 
 
@@ -10,8 +11,14 @@ class UseError(Exception):
 
 
 STRESS_KEYS = ("frequency_hz", "frequency_reason", "probability")
-KEYS = ("temperature_c", "vdd_v", "age_s", *STRESS_KEYS, "shift_v")
-TYPES = ("nfet", "pfet")
+SHIFT = Number(minimum=0, name="a shift in V")
+# an ageing run starts its log time grid at FIRST_STEP_S, so an age must be longer
+USE = Table({
+    "temperature_c": Number(), "vdd_v": Number(above=0), "age_s": Number(above=FIRST_STEP_S, name="an age in s"),
+    "frequency_hz": Number(above=0), "frequency_reason": Text(),
+    "probability": Mapping(Number(minimum=0, maximum=1, name="a probability")),
+    "shift_v": Table({"nfet": SHIFT, "pfet": SHIFT, "device": Mapping(SHIFT)}, optional=("nfet", "pfet", "device")),
+}, optional=(*STRESS_KEYS, "shift_v"))
 
 
 @dataclass(frozen=True)
@@ -44,83 +51,31 @@ class Use:
         return self.shift_by_type.get(kind, 0.0)
 
 
-def positive(value, place, unit, expected):
-    number = finite(value, place, UseError, expected)
-    if number <= 0:
-        raise UseError(f"{place}: {value} {unit} is not positive")
-    return number
-
-
-def age(value, where):
-    place = f"{where}: age_s"
-    number = finite(value, place, UseError, "a number of seconds")
-    if number <= 0:
-        raise UseError(f"{place}: {value} s is not an age; age_s must be a positive number of seconds")
-    if number <= FIRST_STEP_S:
-        raise UseError(f"{place}: {value} s is not longer than the first step of the ageing time grid, "
-                       f"{FIRST_STEP_S} s")
-    return number
-
-
-def probability_value(value, place):
-    number = finite(value, place, UseError, "a number from 0 to 1")
-    if not 0 <= number <= 1:
-        raise UseError(f"{place}: {value} lies outside 0 to 1")
-    return number
-
-
-def shift_value(value, place):
-    number = finite(value, place, UseError, "a number of volts")
-    if number < 0:
-        raise UseError(f"{place}: {value} V is negative; a shift must be 0 V or more")
-    return number
-
-
-def direct_shifts(data, where):
-    stated = table(data["shift_v"], f"{where}: shift_v", UseError)
-    refuse_unknown(stated, (*TYPES, "device"), f"{where}: [shift_v] ", UseError)
-    devices = table(stated.pop("device", {}), f"{where}: [shift_v] device", UseError)
-    by_type = {kind: shift_value(value, f"{where}: [shift_v] {kind}") for kind, value in stated.items()}
-    by_device = {device: shift_value(value, f"{where}: [shift_v.device] {device}")
-                 for device, value in devices.items()}
-    return by_type, by_device
-
-
-def input_probabilities(data, where):
-    stated = table(data.get("probability", {}), f"{where}: probability", UseError)
-    default = probability_value(stated.pop("default", 0.5), f"{where}: [probability] default")
-    return default, {pin: probability_value(value, f"{where}: [probability] {pin}") for pin, value in stated.items()}
-
-
 def use_from_data(data, name, path=None):
-    where = path or name
-    refuse_unknown(data, KEYS, f"{where}: ", UseError)
-    for key in ("temperature_c", "vdd_v", "age_s"):
-        if key not in data:
-            raise UseError(f"{where}: no {key}")
-    common = dict(
-        name=name, path=path or "",
-        temperature_c=finite(data["temperature_c"], f"{where}: temperature_c", UseError,
-                             "a finite number of degrees C"),
-        vdd_v=positive(data["vdd_v"], f"{where}: vdd_v", "V", "a number of volts"),
-        age_s=age(data["age_s"], where))
+    try:
+        USE.check(data, "")
+        stress = [key for key in STRESS_KEYS if key in data]
+        if "shift_v" in data and stress:
+            raise SchemaError(f"{stress[0]}: a use states shifts or a stress, not both")
+        if "shift_v" not in data:
+            for key in ("frequency_hz", "frequency_reason"):
+                if key not in data:
+                    raise SchemaError(f"{key}: missing; a use without shift_v states a stress by frequency_hz "
+                                      f"and its frequency_reason")
+    except SchemaError as error:
+        raise UseError(f"{path or name}: {error}") from None
 
+    common = dict(name=name, path=path or "", temperature_c=float(data["temperature_c"]),
+                  vdd_v=float(data["vdd_v"]), age_s=float(data["age_s"]))
     if "shift_v" in data:
-        for key in STRESS_KEYS:
-            if key in data:
-                raise UseError(f"{where}: {key}: a use states shifts or a stress, not both")
-        by_type, by_device = direct_shifts(data, where)
-        return Use(**common, shift_by_type=by_type, shift_by_device=by_device)
-
-    if "frequency_hz" not in data:
-        raise UseError(f"{where}: no frequency_hz and no shift_v")
-    frequency = positive(data["frequency_hz"], f"{where}: frequency_hz", "Hz", "a number of hertz")
-    if "frequency_reason" not in data:
-        raise UseError(f"{where}: no frequency_reason; frequency_hz needs a frequency_reason")
-    if not text(data["frequency_reason"], f"{where}: frequency_reason", UseError).strip():
-        raise UseError(f"{where}: frequency_reason: empty; frequency_hz needs a frequency_reason")
-    default, probability = input_probabilities(data, where)
-    return Use(**common, frequency_hz=frequency, probability=probability, default_probability=default)
+        stated = dict(data["shift_v"])
+        devices = stated.pop("device", {})
+        return Use(**common, shift_by_type={kind: float(value) for kind, value in stated.items()},
+                   shift_by_device={device: float(value) for device, value in devices.items()})
+    probability = dict(data.get("probability", {}))
+    default = float(probability.pop("default", 0.5))
+    return Use(**common, frequency_hz=float(data["frequency_hz"]),
+               probability={pin: float(value) for pin, value in probability.items()}, default_probability=default)
 
 
 def read_use(path):
