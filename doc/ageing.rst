@@ -37,8 +37,8 @@ tau, ``1/V`` for p2, ``s^-beta`` for B and ``1`` for exponents, and converts onc
 seconds. A card without a unit, with an unknown law, a missing or unknown parameter, or any unreadable
 entry is an error. Each parameter must also lie in the range that its role in the law allows: time
 exponents (n, n1, n2, gamma, beta) and tau above 0, and voltage exponents (m, m1, m2), the slope p2 and
-the prefactors (A, g1, g2, p1, B) at 0 or above. A negative n1 once gave 0.02 mV where the card gives
-4.83 mV. ``cards/pbti_ag.toml`` holds Table I of the A-G paper for nFETs at 125 C, with the
+the prefactors (A, g1, g2, p1, B) at 0 or above. In a probe of the tool at the review of issues 9, 14
+and 17, a negative n1 gave 0.02 mV where the card gives 4.83 mV. ``cards/pbti_ag.toml`` holds Table I of the A-G paper for nFETs at 125 C, with the
 paper's equivalent oxide thickness of 1 nm (Section II). Release 1 states no NBTI law, so pFETs keep
 their threshold unless a card or a use states a pFET shift.
 

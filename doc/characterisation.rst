@@ -42,7 +42,8 @@ with ``python -m clockwear STEP``. The Makefile holds the order. Every TOML file
 (clockwear.toml, the use profiles and the ageing cards) refuses an unknown key at any level, a missing
 key, a value of the wrong type and a value outside its range, with an error that names the file, the
 table and the key. A misspelt key would otherwise fall back to a default and give wrong numbers with
-exit code 0 (``card`` for ``cards`` in ``[ageing]`` left every shift at 0 mV).
+exit code 0. In a probe of the tool at the review of issues 9, 14 and 17, ``card`` for ``cards`` in
+``[ageing]`` left every shift at 0 mV.
 
 .. list-table::
    :header-rows: 1
@@ -410,13 +411,14 @@ review, finding 31).
 
 A cache entry holds the parsed result lines of its deck and the SHA-256 of that content, which is checked
 on every read. An entry that cannot be parsed, fails its digest or lacks a point of its deck is named on
-stderr, deleted and run again, and the step's summary line counts it under "cache entries dropped". An
-entry changed in one digit of one delay was read silently before the digest was added.
+stderr, deleted and run again, and the step's summary line counts it under "cache entries dropped". In
+the same probe an entry changed in one digit of one delay was read silently, before entries carried a
+digest.
 
 One run of the tool at a time may use a build folder. Each run holds ``build/lock`` by ``flock`` and
 writes its process id and command line into it. A second run is refused with a message that names the
-holder, because two runs share the workers' run folders (a 100 C run once took 26 grid values of a 125 C
-run and exited with code 0). The kernel releases the lock of a process that dies, even by SIGKILL, and the
+holder, because two runs share the workers' run folders. In the same probe a 100 C run started beside a
+125 C run took 26 grid values of the 125 C run and exited with code 0. The kernel releases the lock of a process that dies, even by SIGKILL, and the
 next run takes it over with a line that names the process that ended.
 
 An interrupt (SIGINT or SIGTERM) starts no further deck, kills the running ngspice processes and ends the
