@@ -4,10 +4,10 @@ CLOCKWEAR = $(PYTHON) -m clockwear
 SIGNOFF ?= signoff
 INSTALLED = $(VENV)/.installed
 
-.PHONY: all netlists models equivalence states leakage compare verilog arcs tables liberty aged fit differences calculated trend validate signoff report test \
+.PHONY: all netlists models equivalence states leakage compare verilog arcs tables liberty aged fit differences calculated trend validate ring signoff report test \
 	check publish clean
 
-all: liberty verilog aged fit calculated
+all: liberty verilog aged fit calculated ring
 
 # the virtual environment is made on first use and again when the package list or a pinned version changes;
 # the commands run from this folder, so they import the sources here and not the installed copy
@@ -70,6 +70,10 @@ trend: calculated
 validate: differences
 	$(CLOCKWEAR) validate
 
+# the ring oscillator path: the period through OpenSTA against the closed-loop ngspice ring, failing on a miss
+ring: liberty
+	$(CLOCKWEAR) ring
+
 # signoff's faults check runs the fault commands with the python on the path
 signoff: $(INSTALLED)
 	PATH="$(abspath $(VENV))/bin:$$PATH" $(SIGNOFF) run signoff/sky130hd.toml
@@ -84,7 +88,7 @@ compare: liberty
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
-check: liberty verilog aged fit calculated trend validate compare test signoff report
+check: liberty verilog aged fit calculated trend validate ring compare test signoff report
 
 # the committed samples are copies of the files that the last make check built
 publish:
@@ -108,6 +112,11 @@ publish:
 	mkdir -p reports/models
 	cp build/reports/model_subset_summary.csv reports/models/equivalence.csv
 	cp build/reports/leakage_convergence.csv reports/models/leakage_gmin.csv
+	mkdir -p reports/ring
+	cp build/reports/ring_periods.csv reports/ring/periods.csv
+	cp build/reports/ring_classes.csv reports/ring/classes.csv
+	cp build/reports/ring_trend_short.csv reports/ring/trend.csv
+	cp build/reports/ring_trend.png doc/
 
 clean:
 	rm -rf build

@@ -330,6 +330,44 @@ def command_trend(config, arguments):
           f"nor2_1 delays against age, in {folder.relative_to(config.root)}", flush=True)
 
 
+def command_ring(config, arguments):
+    from .ring.model import RingError
+    from .ring.step import listed_score, run_ring
+    from .unseen import read_pending
+    begin = time.monotonic()
+    if not config.ring:
+        raise ConfigError(f"{config.path}: no [ring] table")
+    every = config.ring["profiles"] + config.ring.get("listed", [])
+    chosen = selected(every, arguments.profile, "ring profile")
+    listed = [path for path in config.ring.get("listed", []) if path in chosen]
+    pool = make_pool(config, arguments)
+    benches, runs, failures, scores = run_ring(config, pool, [path for path in chosen if path not in listed], listed)
+    for bench in benches:
+        fresh = runs[bench.profile.name][0]
+        for run in runs[bench.profile.name]:
+            sta = run.sta["period_ns"] * 1e3 if run.sta else float("nan")
+            if run.loop:
+                closed = f"{run.loop['period_ns'] * 1e3:.2f} ps, error {run.loop['error_pct']:+.2f}%"
+            else:
+                closed = "no closed-loop period"
+            change = ""
+            if run is not fresh and run.loop and fresh.loop and fresh.sta:
+                change = (f", change {100 * (run.sta['period_ns'] / fresh.sta['period_ns'] - 1):+.3f}% predicted "
+                          f"and {100 * (run.loop['period_ns'] / fresh.loop['period_ns'] - 1):+.3f}% closed loop")
+            print(f"ring: {bench.profile.name} {run.label}: iteration {run.prediction.period_ns * 1e3:.2f} ps "
+                  f"({run.prediction.laps} laps), OpenSTA {sta:.2f} ps, closed loop {closed}{change}", flush=True)
+    report(config, "ring", pool, begin)
+    pending = read_pending(config.project_path(config.validation["pending"]))
+    lines, faults = listed_score(scores, pending, list(scores),
+                                 every=len(listed) == len(config.ring.get("listed", [])))
+    for line in lines:
+        print(f"ring listed: {line}", flush=True)
+    if failures or faults:
+        raise RingError("; ".join(([f"{len(failures)} ring checks failed: " + "; ".join(failures)] if failures else [])
+                                  + ([f"the pending list disagrees with the listed rings: {'; '.join(faults)}"]
+                                     if faults else [])))
+
+
 def command_fit(config, arguments):
     from .fit import run_fit
     begin = time.monotonic()
@@ -356,6 +394,7 @@ COMMANDS = {
     "calculate": command_calculate,
     "validate": command_validate,
     "trend": command_trend,
+    "ring": command_ring,
 }
 
 
@@ -365,6 +404,8 @@ def main(argv=None):
     parser.add_argument("--config", default="clockwear.toml")
     parser.add_argument("--corner", action="append", help="only this corner (repeatable)")
     parser.add_argument("--cell", action="append", help="only this cell (repeatable)")
+    parser.add_argument("--profile", action="append", help="only this ring profile, as [ring] profiles names it "
+                                                           "(repeatable)")
     parser.add_argument("--workers", type=int, default=0, help="ngspice processes at once (default: cores)")
     parser.add_argument("--no-cache", action="store_true", help="simulate every deck again")
     arguments = parser.parse_args(argv)

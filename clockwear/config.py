@@ -69,6 +69,11 @@ LEAKAGE = {"reference_gmin": POSITIVE, "relative_limit_pct": PERCENT, "floor_pw"
 SUBSET = {"relative_limit": Number(above=0, below=1), "aged_cell": TEXT, "aged_nfet_v": NOT_NEGATIVE,
           "aged_pfet_v": NOT_NEGATIVE}
 POOL = {"workers": Number(minimum=0, integer=True), "points_per_deck": Number(minimum=1, integer=True)}
+RING = {"profiles": TEXTS, "listed": Items(Text(), empty=True, distinct=True), "settle_periods": Number(minimum=1, integer=True),
+        "measured_periods": Number(minimum=2, integer=True), "stop_margin": Number(above=1),
+        "stopped_periods": POSITIVE, "spread_limit_pct": PERCENT, "print_divider": Number(minimum=1, integer=True),
+        "repeat_limit_pct": PERCENT, "laps": Number(minimum=1, integer=True), "sta_limit_pct": PERCENT,
+        "gate_limit_pct": PERCENT, "stopped_limit_pct": PERCENT, "trend_per_decade": Number(minimum=1, integer=True)}
 
 CONFIGURATION = Table({
     "kit": Table(KIT),
@@ -86,7 +91,8 @@ CONFIGURATION = Table({
     "leakage": Table(LEAKAGE),
     "subset": Table(SUBSET),
     "pool": Table(POOL),
-}, optional=("build", "aged", "ageing", "fit", "subset"))
+    "ring": Table(RING, optional=("listed",)),
+}, optional=("build", "aged", "ageing", "fit", "subset", "ring"))
 
 # the temperature and supply that a corner's name states, as in tt_025C_1v80 and ss_n40C_1v60
 NAMED_TEMP = re.compile(r"(?:^|_)(n?)(\d+)C(?=_|$)")
@@ -144,6 +150,7 @@ class Config:
         self.shift = self.data["shift"]
         self.validation = self.data["validation"]
         self.subset = self.data.get("subset", {})
+        self.ring = self.data.get("ring", {})
         missing = set(self.cells) - set(self.extracted_cells)
         if missing:
             raise ConfigError(f"characterised cells not extracted: {sorted(missing)}")

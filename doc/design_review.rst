@@ -441,6 +441,93 @@ group's own quadratic difference. All six were accepted and fixed as below.
        1,564 s on 2 cores, so every cell is built in CI and none is
        sampled.
 
+Review of the ring, mapping and raised-voltage sections
+-------------------------------------------------------
+
+The ring oscillator path, the mapping, and stress at raised voltage with measured frequencies were reviewed
+before they were built. One reviewer had only the specification and those sections of the architecture, and
+worked cases with two short ngspice runs of the kit's netlists at 125 C and a recount in Python. Five faults
+were shown and accepted. The ring rows are covered since the ring was built; 27 and 28 belong to the stress
+at raised voltage, which is not built and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - With the stop time at 32 predicted periods and the first crossing
+       at 0.53 T, fewer than the 31 crossings needed remain once the ring
+       is 4.8% slower than predicted, so a ring that the 10% gate would
+       pass fails as stopped. The profiles with stated shifts (+8% and
+       +10% in one deck with one stop time) would fail every run.
+     - high
+     - Each age stops at (3 + 10 + 1) x 1.15 of its own predicted period,
+       a ring has stopped only with no crossing in its last 2.3 predicted
+       periods, and every age keeps the fresh ring's print step
+       (doc/ring.rst, Closed loop).
+     - ``tests/test_ring_loop.py``: a 3-stage ring of the extracted cells
+       stated 8% short of its measured period (fresh, and with 0.1 V on
+       every pFET) gives its crossings and passes the gate at -8.0%; the
+       same ring with ENB high fails as stopped; a last crossing 1 ps
+       either side of the window. The ``ring11_ring_nfets`` profile runs
+       1.1% slower in the closed loop than predicted and passes in every
+       build.
+   * - 27
+     - At 1.98 V and 125 C in oscillating mode the ring nFETs carry
+       0.03 mV at 1 s and 0.4 mV at 10^4 s, so the frequency ratio lies
+       under a 20 us count's resolution, and a point-by-point inversion of
+       a noisy series raised an error at a ratio above 1.
+     - high
+     - The card is fitted in frequency space through the ring prediction,
+       weighted by the stated resolution, and points within three
+       resolutions of 1 are shown as below resolution.
+     - Not built: stress at raised voltage and measured frequencies stand
+       in ``signoff/pending`` (``clockwear:raised-voltage``). The cover
+       planned with them is the synthetic measured series with noise at
+       the stated resolution, whose fit must recover its free parameters.
+   * - 28
+     - Under stopped stress the ring devices see no Vgs and the period
+       moves by less than 0.1%, yet a measured ratio of 0.995 would have
+       been turned into about 6 mV on every ring nFET.
+     - high
+     - A measured series states its stress mode and ring, and release 1
+       fits only oscillating-mode series of rings without a starving
+       switch.
+     - Not built, as 27. The planned cover is a stopped-mode series that
+       must be refused. The premise is checked today: a stopped profile
+       whose predicted or closed-loop period moves by 0.1% or more fails
+       the ring step (``tests/test_ring_step.py``), and
+       ``ring11_stopped`` moved by at most -0.001%.
+   * - 29
+     - The rising start takes the fall delay of odd stages and the rise
+       delay of even ones, so swapping (rise) and (fall) in every IOPATH
+       exchanges the two arrivals and leaves their sum, the comparison of
+       sums and the closed-loop gate unchanged.
+     - high
+     - Each instance's rise and fall delay and each arrival are compared
+       within 0.5%, through the SDF at every age and from OpenSTA's own
+       calculation without it for the fresh ring (doc/ring.rst, Views and
+       OpenSTA).
+     - The planted fault ``sdf_edges_swapped``, caught by
+       ``tests/test_ring_sta.py`` in signoff's faults check; the
+       comparison in every ring step; ``tests/test_ring_predict.py``
+       carries the iteration of a synthetic 3-stage ring through its SDF
+       and OpenSTA and compares both arrivals with a hand calculation.
+   * - 30
+     - A closed-loop ring took 15 s to 18 s of transient, not 4 s, so 16
+       rings and a 35-point measured series brought the release to about
+       47 minutes on 2 cores.
+     - medium
+     - The shorter window of 14 predicted periods and one deck of every age
+       of a profile.
+     - The ring stage that ``.ci/run`` prints: 4 profiles and the listed
+       3-stage ring, 14 rings in 5 decks.
+
 Review of the aged libraries
 ----------------------------
 

@@ -17,7 +17,7 @@ def load(name):
 
 
 # the scripts are run by hand and no step calls them, so a moved or changed name shows only here
-@pytest.mark.parametrize("name", ["draw_unseen", "gmin_sweep", "pfet_vt", "print_step"])
+@pytest.mark.parametrize("name", ["draw_unseen", "gmin_sweep", "pfet_vt", "print_step", "ring_study"])
 def test_script_imports(name):
     assert callable(load(name).main)
 
@@ -61,3 +61,16 @@ def test_gmin_sweep_names_the_furthest_point(order):
 def test_gmin_sweep_runs_of_other_points_fail():
     with pytest.raises(ValueError, match="different points"):
         load("gmin_sweep").largest_change({"p": {"delay": 1.0}}, {"q": {"delay": 1.0}}, "delay")
+
+
+def test_ring_study_splits_the_stated_shifts_by_stage():
+    script = load("ring_study")
+    shifts = {"stage1": {"X3": 0.1}, "stage2": {"X3": 0.1}, "stage3": {"X3": 0.1}, "buffer": {"X0": 0.0}}
+    zero = {instance: {name: 0.0 for name in members} for instance, members in shifts.items()}
+
+    first = script.split_shifts(shifts, zero, [1])
+    others = script.split_shifts(shifts, zero, [2, 3])
+
+    assert first == {"stage1": {"X3": 0.1}, "stage2": {"X3": 0.0}, "stage3": {"X3": 0.0}, "buffer": {"X0": 0.0}}
+    assert others == {"stage1": {"X3": 0.0}, "stage2": {"X3": 0.1}, "stage3": {"X3": 0.1}, "buffer": {"X0": 0.0}}
+    assert zero["stage1"] == {"X3": 0.0}

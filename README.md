@@ -7,12 +7,14 @@ use profile into a threshold shift on every transistor, which the aged netlists 
 series with each gate. The delay calculator turns those shifts into aged arc delays and slews at 125 C,
 from shift differences and each transistor group's own differences that the project runs in ngspice, and
 a fixed list of unseen shift points judges it against direct runs. One Liberty file is written per use
-(ten years at 125 C, for example), beside the fresh ones. The SDF and SPEF for the ring oscillator path are
-not built yet and stand in `signoff/pending`. Every number in a written table comes from the project's own
-ngspice runs.
+(ten years at 125 C, for example), beside the fresh ones. For the shuttle's NOR ring oscillator it writes
+the ring's Verilog, SPEF and an SDF of each age, predicts the period through OpenSTA, and judges it against
+a closed-loop ngspice ring of the same extracted cells with every device's gate source. Every number in a
+written table comes from the project's own ngspice runs.
 
 The method is described in [doc/characterisation.rst](doc/characterisation.rst),
-[doc/ageing.rst](doc/ageing.rst) and [doc/calculator.rst](doc/calculator.rst), and the findings of the
+[doc/ageing.rst](doc/ageing.rst), [doc/calculator.rst](doc/calculator.rst) and [doc/ring.rst](doc/ring.rst),
+and the findings of the
 design review with their fixes and tests in [doc/design_review.rst](doc/design_review.rst).
 
 ## Set-up
@@ -23,15 +25,15 @@ the virtual environment `.venv` and installs the package into it.
 
 The main job extracts the cells, writes the model subset that every deck loads and checks it against the
 kit's whole library, and builds the library of every characterised corner and every aged corner into
-`build/lib/CORNER/`. The aged libraries need the shift runs at 125 C, so the main job runs
-them as well:
+`build/lib/CORNER/`. The aged libraries need the shift runs at 125 C, so the main job runs them as well.
+It also builds the Verilog model into `build/verilog/`, the fitting study into `build/reports/fit/`, and
+the ring oscillator path of every profile under `rings/` into `build/ring/PROFILE/AGE/`:
 
 ```
-make liberty
+make all
 ```
 
-The test command also builds the Verilog model into `build/verilog/` and the fitting study into
-`build/reports/fit/`, writes the aged reports, runs the unseen-shift gate, the tests and `signoff`, and
+The test command also writes the aged reports, runs the unseen-shift gate, the tests and `signoff`, and
 writes the reports into `build/reports/`:
 
 ```
@@ -71,7 +73,8 @@ fetched), run `make clean check publish`, and compare the committed samples with
 | `python -m clockwear validate` | the unseen-shift gate: direct runs against the calculator, with histograms per arc class |
 | `python -m clockwear report` | kit medians and error histograms per arc class, read from signoff's report |
 | `python -m clockwear compare` | leakage per state and input pin capacitance against the kit's libraries at tt_025C_1v80 and tt_100C_1v80 |
-| `make publish` | copies the libraries, the kit, unseen-shift and aged reports and their plots of the last build to the committed samples |
+| `python -m clockwear ring` | for each ring profile and age: ring.v, ring.spef, ring.sdf and period.json, the period through OpenSTA against the closed-loop ngspice ring, and the ring reports |
+| `make publish` | copies the libraries, the kit, unseen-shift, aged and ring reports and their plots of the last build to the committed samples |
 
 ## Sign-off
 
@@ -81,9 +84,11 @@ for delay, slew, capacitance, leakage and energy, and compares the tables with t
 configuration is `signoff/sky130hd.toml`, which includes the locked `signoff/sky130hd.limits.toml`. Only a
 last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, which lists every cell, corner, arc class, fault and report of the specification that
-is not built yet. The rows under the key `clockwear` name parts that signoff does not judge (the ring
-oscillator path and the mapping among them). signoff prints them and passes over them, so a
+is not built yet. The rows under the key `clockwear` name parts that signoff does not judge (the mapping,
+and a ring profile whose prediction misses, among them). signoff prints them and passes over them, so a
 `SIGNOFF PASS` with such rows left signs off what is built, and no release is made while any row stands.
+signoff does not read the ring's SDF and SPEF. The ring step runs them through OpenSTA itself and fails on
+any warning (doc/ring.rst).
 
 ## Results
 
@@ -158,6 +163,22 @@ The stages of the `.ci/run` of commit afdd965, which took 1,665 s in all:
 | age (operating points of the aged netlists at both gmin values) | 252 operating points | 6 | 45 s | 23 s |
 | unseen shifts and the review-draw survivor | 143 | 6 | 11 s | 6 s |
 
+The ring oscillator path of the same run, at tt_125C_1v80 (doc/ring.rst, Results). The period through
+OpenSTA and the SDF must lie within 10% of the closed-loop ngspice ring, the specification's bound over
+whole timed paths, at every profile and age:
+
+| Profile | Age | Through OpenSTA (ps) | Closed loop (ps) | Error | Change, predicted | Change, closed loop |
+| --- | --- | --- | --- | --- | --- | --- |
+| every profile | fresh | 2,194.33 | 2,186.32 | +0.37% | | |
+| ring11 (oscillating, PBTI card) | year10 | 2,201.41 | 2,193.88 | +0.34% | +0.323% | +0.346% |
+| ring11_stopped | year10 | 2,194.33 | 2,186.29 | +0.37% | +0.000% | -0.001% |
+| ring11_ring_nfets (0.1 V on the ring nFETs) | stated | 2,348.59 | 2,374.25 | -1.08% | +7.03% | +8.60% |
+| ring11_pfets (0.1 V on every pFET) | stated | 2,407.64 | 2,405.57 | +0.09% | +9.72% | +10.03% |
+
+The 3-stage ring of `tests/cases/ring/ring3_short.toml` misses by +14.29% and stands in `signoff/pending`,
+because its `ring_out` net swings only from 0.10 V to 1.11 V. The predicted change from fresh is 0.82 to 0.97
+of the closed loop's. Stage 1, driven by the slow `ring_out`, holds most of the shortfall.
+
 ## Committed samples
 
 `liberty/` holds the three written fresh libraries and the three aged ones as small samples, and signoff's
@@ -170,7 +191,9 @@ holds the worst unseen-shift point of every class and the histogram counts, and
 `make publish` makes. `tests/cases/unseen_shifts.toml` was written by `scripts/draw_unseen.py`.
 `reports/fit/` holds the CSV files and plots of the fitting study, generated by `make fit`, and the
 rebuilt check compares the CSV files with those of each build.
-`reports/print_step/` holds the two print-step comparisons of `scripts/print_step.py`.
+`reports/print_step/` holds the two print-step comparisons of `scripts/print_step.py`. `reports/ring/` holds
+the periods of every ring profile and age, the change of each device class alone, and the frequency change
+against stress time at whole decades, and `doc/ring_trend.png` its plot; `make publish` copies them.
 `reports/models/equivalence.csv` holds the largest difference between the whole library and the subset at
 each corner, and the two decks' CPU times, and `reports/models/leakage_gmin.csv` the leakage of every
 state at every corner at the decks' gmin and at a thousandth of it. `reports/kit/leakage.csv`,
