@@ -525,8 +525,10 @@ at raised voltage, which is not built and stands in ``signoff/pending``.
      - medium
      - The shorter window of 14 predicted periods and one deck of every age
        of a profile.
-     - The ring stage that ``.ci/run`` prints: 4 profiles and the listed
-       3-stage ring, 14 rings in 5 decks.
+     - The ring stage that ``.ci/run`` prints. In the run of commit
+       f4b2510 the four profiles and the listed 3-stage ring took 14
+       rings in 5 decks, 186 s of ngspice CPU (13 s a ring) and 94 s of
+       wall time on 2 cores, and the whole run 1,945 s.
 
 Review of the aged libraries
 ----------------------------

@@ -119,9 +119,9 @@ same stress, so every stage carries the same shifts.
 
 The stress frequency is that of the fresh ring's predicted period throughout a stress. The level at which
 every ring net rests in the stopped ring is the one that the stage's quiet state gives for its ring pin with
-the enable pin at the stopping level (low for a NOR). Under stopped stress the ring pFET under the off
-enable pFET sees its stack node leak down to -0.32 V of Vgs, short of its threshold, so it is not
-stressed. Release 1 states no NBTI card, so every pFET keeps a zero shift under a card and the stopped ring
+the enable pin at the stopping level (low for a NOR). Under stopped stress the stack node between the off
+enable pFET and the ring pFET leaks down until the ring pFET's Vgs is -0.32 V, short of its threshold, so it
+is not stressed. Release 1 states no NBTI card, so every pFET keeps a zero shift under a card and the stopped ring
 ages its enable nFETs alone. They are off while the ring runs, so a stopped profile's period must move by
 less than 0.1% from fresh in both the prediction and the closed loop, or the step fails.
 
@@ -236,8 +236,9 @@ profile misses and its row is absent or states other errors, and when it passes 
 Results
 -------
 
-The figures come from ``make check`` on the build of commit @COMMIT@ (``build/reports/ring_periods.csv``,
-copied to ``reports/ring/periods.csv``), at tt_125C_1v80.
+The figures come from the ``.ci/run`` of commit f4b2510 on a clean clone on 2 cores
+(``build/reports/ring_periods.csv``, copied to ``reports/ring/periods.csv``), at tt_125C_1v80. Its ring stage
+ran 14 closed-loop rings in 5 decks, with 186 s of ngspice CPU (13 s a ring) and 94 s of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -325,7 +326,8 @@ last stage and the buffer in ``ring11``, ``ring11_ring_nfets`` and ``ring11_pfet
 arcs``), so the shortfall lies in the ramp that a table assumes. Stage 1, whose input is the slow ``ring_out`` (a rise slew of 0.54 ns under the buffer's input
 capacitance), holds most of it: with 0.1 V on stage 1's ring nFET alone the prediction moves by 44.13 ps and
 the closed loop by 63.55 ps (0.69), and on the other stages' by 110.32 ps and 124.97 ps (0.88)
-(``scripts/ring_study.py split rings/ring11_ring_nfets.toml``, on the same build).
+(``scripts/ring_study.py split rings/ring11_ring_nfets.toml``, on a build whose tables and reports equal
+those of that run byte for byte).
 
 Limits
 ------
@@ -335,7 +337,7 @@ A short ring misses the bound. The 3-stage ring of ``tests/cases/ring/ring3_shor
 ``signoff/pending``. Its ``ring_out`` swings only from 0.095 V to 1.108 V, because its predicted full-swing
 rise (0.905 ns, the 0.54 ns slew over 0.6) is longer than its half period (0.479 ns), while the 11-stage ring's
 swings from rail to rail (-0.020 V to 1.801 V against a half period of 1.097 ns) (``scripts/ring_study.py
-swing``). Tables hold full-swing ramps, so no table-based prediction follows such a net. In probe runs on the
-same build, with 1 fF wires and the buffer at 5 fF, the fresh prediction missed the closed loop by +14.3%
+swing``, on the same build). Tables hold full-swing ramps, so no table-based prediction follows such a net. In
+probe runs of profiles outside the project on the same build, with 1 fF wires and the buffer at 5 fF, the fresh prediction missed the closed loop by +14.3%
 with 3 stages and the enable on A, and passed with +9.7% (3 stages, on B), +2.5% (5, on A), +0.28% (7, on B),
 +0.37% (11, on A) and +0.10% (11, on B).

@@ -97,3 +97,21 @@ def test_a_listed_profile_that_passes_or_a_stray_row_is_a_fault():
     stray = {"clockwear:ring:ring5": "fresh +11.00%", "clockwear:mapping": "not built"}
     assert listed_score({}, stray, []) == ([], ["clockwear:ring:ring5 is listed but names no listed ring profile"])
     assert listed_score({}, stray, [], every=False) == ([], [])
+
+
+def test_the_trend_must_repeat_the_prediction_of_each_named_age_on_its_grid():
+    from clockwear.ring.step import trend_misses
+
+    fresh = run("fresh", 2.0, 2.0, 2.0)
+    day1 = run("day1", 2.0001, 2.0001, 2.0, age=86400.0)
+    year10 = run("year10", 2.002, 2.002, 2.0, age=3.15576e8)
+    rows = [{"age_s": 1.0, "period_ps": 2000.0}, {"age_s": 1e5, "period_ps": 2000.2},
+            {"age_s": 3.15576e8, "period_ps": 2002.0}]
+
+    # day1 is not on the grid of 4 a decade, and the last age is
+    assert trend_misses("ring11", rows, [fresh, day1, year10]) == []
+    rows[-1]["period_ps"] = 2002.001
+    assert trend_misses("ring11", rows, [fresh, day1, year10]) == [
+        "ring11 year10: the trend gives [2002.001] ps at 3.15576e+08 s and the age's own prediction 2002.0000 ps"]
+    assert trend_misses("ring11", rows[:2], [fresh, day1, year10]) == [
+        "ring11 year10: the trend gives [] ps at 3.15576e+08 s and the age's own prediction 2002.0000 ps"]

@@ -365,6 +365,7 @@ def run_ring(config, pool, paths, listed=()):
         alone += alone_rows(name, runs[name]) if not bench.profile.stated else []
         if not bench.profile.stated:
             rows = bench.trend(runs[name][0])
+            failures += trend_misses(name, rows, runs[name])
             lines = trend_rows(name, mode, rows)
             trends += lines
             short += [line for line, row in zip(lines, rows) if short_age(row["age_s"]) or row is rows[-1]]
@@ -379,6 +380,20 @@ def run_ring(config, pool, paths, listed=()):
     if curves:
         plot_trend(curves, measured, sorted(marks.items(), key=lambda item: item[1]), folder / "ring_trend.png")
     return benches, runs, failures, scores
+
+
+def trend_misses(name, rows, runs):
+    """The trend at each named age against that age's own prediction, which must be the same number."""
+    misses = []
+    for run in runs[1:]:
+        found = [row["period_ps"] for row in rows if math.isclose(row["age_s"], run.age_s, rel_tol=1e-12)]
+        expected = run.prediction.period_ns * 1e3
+        if len(found) == 1 and abs(found[0] - expected) <= 1e-9 * expected:
+            continue
+        if found or run.age_s == max(entry.age_s for entry in runs[1:]):
+            misses.append(f"{name} {run.label}: the trend gives {found} ps at {run.age_s:g} s and the age's own "
+                          f"prediction {expected:.4f} ps")
+    return misses
 
 
 def short_age(age_s):

@@ -92,13 +92,13 @@ any warning (doc/ring.rst).
 
 ## Results
 
-The figures come from the `.ci/run` of commit afdd965 on a clean clone with an empty HOME on 2 cores
-(`taskset -c 0,1`, 1,665 s wall, with only editing and short test runs beside it on the other cores):
-`signoff run signoff/sky130hd.toml` (signoff 1.6c) on the build of `make check`, with the medians per edge
-from `python -m clockwear report`, the unseen-shift gate of `python -m clockwear validate` and the aged
-reports of `python -m clockwear trend`. The run ended in `SIGNOFF PASS`. It is the first build with gmin
-at 1e-18 S in every deck and in signoff's simulations, so the leakage of every library changed and the
-delays and slews moved slightly (doc/characterisation.rst, Leakage).
+The figures come from the `.ci/run` of commit f4b2510 on a clean clone with an empty HOME on 2 cores
+(`taskset -c 0,1`, 1,945 s wall, with only editing, short study runs and a `duplicates` scan pinned to the
+other cores beside it): `signoff run signoff/sky130hd.toml` (signoff 1.6c) on the build of `make check`,
+with the medians per edge from `python -m clockwear report`, the unseen-shift gate of
+`python -m clockwear validate`, the aged reports of `python -m clockwear trend` and the ring of
+`python -m clockwear ring`. The run ended in `SIGNOFF PASS`, and it rebuilt every committed library and
+report byte for byte.
 
 | Corner | Cells written | Kit median, pooled | Rise edge | Fall edge | signoff arcs items |
 | --- | --- | --- | --- | --- | --- |
@@ -148,22 +148,24 @@ shift, since release 1 states no NBTI law. At the middle entry of its tables the
 than the fresh one by 1.24 ps (0.73%) on the nor2_1 A fall arc and 1.21 ps (0.88%) on the B fall arc. The
 largest change in percent of the six cells is 1.375 ps (1.105%) on a21oi_2 A2 fall (doc/ageing.rst, Library uses). The fitting study finds that the power law fitted
 at accelerated bias predicts 0.59 times the A-G shift at the paper's use bias after ten years, and a
-lifetime to 30 mV sixteen times longer. signoff's faults check plants the three faults of the
-specification, exponents_swapped, mv_for_v and pbti_on_pfet, and each is caught by its own test.
+lifetime to 30 mV sixteen times longer. signoff's faults check plants four faults, the
+specification's exponents_swapped, mv_for_v and pbti_on_pfet and the project's sdf_edges_swapped, and each
+is caught by its own test.
 
-The stages of the `.ci/run` of commit afdd965, which took 1,665 s in all:
+The stages of the same run, which took 1,945 s in all:
 
 | Stage | Transients | Model loads | ngspice CPU | Wall |
 | --- | --- | --- | --- | --- |
-| states, at gmin 1e-18 S and 1e-21 S | 252 operating points | 6 | 32 s | 18 s |
-| equivalence, whole library and subset | 292, and one operating point a deck | 6 | 124 s | 66 s |
-| characterise (three corners) | 10,374 | 21 | 338 s | 175 s |
-| probes (three rounds, 125 C at 3% or 1.2 ps) | 3,242 | 43 | 155 s | 82 s |
-| shift runs at 125 C, quiet states included | 40,572 | 37 | 1,961 s | 993 s |
-| age (operating points of the aged netlists at both gmin values) | 252 operating points | 6 | 45 s | 23 s |
-| unseen shifts and the review-draw survivor | 143 | 6 | 11 s | 6 s |
+| states, at gmin 1e-18 S and 1e-21 S | 252 operating points | 6 | 43 s | 23 s |
+| equivalence, whole library and subset | 330, with one operating point a deck | 6 | 135 s | 72 s |
+| characterise (three corners) | 10,374 | 21 | 437 s | 221 s |
+| probes (three rounds, 125 C at 3% or 1.2 ps) | 3,242 | 43 | 159 s | 83 s |
+| shift runs at 125 C, quiet states included | 40,572 | 37 | 1,926 s | 982 s |
+| age (operating points of the aged netlists at both gmin values) | 252 operating points | 6 | 52 s | 26 s |
+| unseen shifts and the review-draw survivor | 143 | 6 | 10 s | 6 s |
+| ring, closed loop of 4 profiles and the listed 3-stage ring | 14 rings | 5 | 186 s | 94 s |
 
-The ring oscillator path of the same run, at tt_125C_1v80 (doc/ring.rst, Results). The period through
+The ring oscillator path, at tt_125C_1v80 (doc/ring.rst, Results). The period through
 OpenSTA and the SDF must lie within 10% of the closed-loop ngspice ring, the specification's bound over
 whole timed paths, at every profile and age:
 
@@ -193,7 +195,8 @@ holds the worst unseen-shift point of every class and the histogram counts, and
 rebuilt check compares the CSV files with those of each build.
 `reports/print_step/` holds the two print-step comparisons of `scripts/print_step.py`. `reports/ring/` holds
 the periods of every ring profile and age, the change of each device class alone, and the frequency change
-against stress time at whole decades, and `doc/ring_trend.png` its plot; `make publish` copies them.
+against stress time at whole decades, and `doc/ring_trend.png` holds its plot. `make publish` copies them
+as well.
 `reports/models/equivalence.csv` holds the largest difference between the whole library and the subset at
 each corner, and the two decks' CPU times, and `reports/models/leakage_gmin.csv` the leakage of every
 state at every corner at the decks' gmin and at a thousandth of it. `reports/kit/leakage.csv`,
