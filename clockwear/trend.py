@@ -121,11 +121,18 @@ def plot_trend(rows, marks, title, path):
         fresh = line[0]["delay_ps"] - line[0]["change_ps"]
         place.semilogx([row["age_s"] for row in line], [row["change_ps"] for row in line],
                        label=f"{key[0]} to output, {key[1]}, {key[2]} ({fresh:.1f} ps fresh)")
+    finish_age_plot(figure, place, marks, "age (s)", "delay change from fresh (ps)", title, path)
+
+
+def finish_age_plot(figure, place, marks, xlabel, ylabel, title, path):
+    """A line at each named age, the axis labels, title and legend, and the PNG written and closed."""
+    import matplotlib.pyplot as plt
+
     for name, age in marks:
         place.axvline(age, color="grey", linewidth=0.6, linestyle=":")
         place.text(age, place.get_ylim()[1], f" {name}", fontsize=7, va="top", rotation=90)
-    place.set_xlabel("age (s)")
-    place.set_ylabel("delay change from fresh (ps)")
+    place.set_xlabel(xlabel)
+    place.set_ylabel(ylabel)
     place.set_title(title, fontsize=9)
     place.legend(fontsize=7)
     figure.tight_layout()

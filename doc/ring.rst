@@ -219,7 +219,10 @@ compared at one step.
      - the 10 periods spread by more than 0.1% of their mean, which fails
 
 Each of the 10 periods is measured in ngspice itself, because ``echo`` prints 6 digits and a difference of
-crossing times near 35 ns would round to 0.1 ps.
+crossing times near 35 ns would round to 0.1 ps. The pool fails a deck on any error line of ngspice, a step
+too small among them, but not on a warning. The logs of the ``ring11``, ``ring11_pfets`` and ``ring3_short``
+decks, run by hand on a build whose tables equal those of the run of commit f4b2510, hold no warning, and
+their one note is ngspice's "No compatibility mode selected", which every deck of the project prints.
 
 Gate
 ----

@@ -34,9 +34,7 @@ def split(config, bench, pool):
              ("all", split_shifts(shifts, zero, range(1, stages + 1)))]
     predictions = {label: bench.predict(value, label) for label, value in cases}
     runs = [loop.Run(label, value, predictions[label].period_ns) for label, value in cases]
-    deck, expected = loop.ring_deck(config, bench.ring, runs, predictions["fresh"].period_ns, config.ring)
-    [results] = pool.run([(deck, expected)])
-    closed = loop.ring_periods(bench.ring, runs, results, config.ring)
+    closed = loop.closed_loop(config, pool, bench.ring, runs, predictions["fresh"].period_ns, config.ring)
     rows = ["part,predicted_ps,closed_loop_ps,predicted_change_ps,closed_loop_change_ps,ratio"]
     for label, _ in cases:
         predicted = (predictions[label].period_ns - predictions["fresh"].period_ns) * 1e3

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from ..age import read_cards
 from ..calculator import CellCalculator
 from ..kitmodels import oxide_thickness_nm
-from ..trend import age_grid
+from ..trend import age_grid, finish_age_plot
 from .model import BUFFER, EDGES, RingError, stage_name
 from .predict import Arc, predict
 from .profile import read_arcs, read_profile, resolve
@@ -190,16 +190,8 @@ def plot_trend(curves, measured, marks, path):
             place.semilogx([age for age, _ in points], [100 * (ratio - 1) for _, ratio in points], "o",
                            color=place.get_lines()[-1].get_color(), markersize=4,
                            label=f"{name}, closed loop")
-    for name, age in marks:
-        place.axvline(age, color="grey", linewidth=0.6, linestyle=":")
-        place.text(age, place.get_ylim()[1], f" {name}", fontsize=7, va="top", rotation=90)
-    place.set_xlabel("stress time (s)")
-    place.set_ylabel("frequency change from fresh (%)")
-    place.set_title("Ring frequency against stress time, predicted (lines) and closed loop (points)", fontsize=9)
-    place.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100, metadata={"Software": None})
-    plt.close(figure)
+    finish_age_plot(figure, place, marks, "stress time (s)", "frequency change from fresh (%)",
+                    "Ring frequency against stress time, predicted (lines) and closed loop (points)", path)
 
 
 def run_views(config, bench, runs, limit_pct):
