@@ -207,8 +207,8 @@ Library uses
 
 Each library use gives an aged corner of its own at 125 C and an aged Liberty file named after it
 (doc/calculator.rst, Aged libraries). The figures in this section come from the ``.ci/run`` of commit
-968bf1d on a clean clone with an empty HOME on 2 cores. The device shifts are the same as in the run of
-8c8e301, before the tighter screen of tt_125C_1v80 added rows and columns to the fresh tables. ``python -m clockwear trend`` writes them to
+3ce9cf8 on a clean clone with an empty HOME on 2 cores, which rebuilt the committed libraries and
+``reports/aged/`` byte for byte. ``python -m clockwear trend`` writes them to
 ``build/reports/``, and ``make publish`` copies them to ``reports/aged/`` (every cell) and the plot to
 ``doc/age_trend_nor2_1.png``.
 
@@ -287,10 +287,10 @@ fresh tt_125C_1v80 table as below. Each value is the aged library's own entry, t
      - +1.241 (+0.73%)
    * - nor2_1 A to Y, rise
      - 0.282, 15.91
-     - 346.70
-     - -0.000
-     - -0.002
-     - -0.005
+     - 346.72
+     - -0.001
+     - -0.003
+     - -0.006
    * - nor2_1 B to Y, fall
      - 0.282, 11.30
      - 136.80
@@ -317,13 +317,12 @@ fresh tt_125C_1v80 table as below. Each value is the aged library's own entry, t
      - -0.027
 
 A slower nFET slows every falling output. It speeds a rising output slightly, because the nFET that is
-turning off leaves the output sooner. The middle entry follows the fresh grid, which the tighter screen of
-tt_125C_1v80 refined (nor2_1 A has 10 slews and 9 loads, B 13 and 11), so it lies at other slews and
-loads than in the run of 8c8e301. The largest change of the six cells at ten years is that of a21oi_2 A2
-fall, +1.374 ps (+1.10%) at 0.282 ns and 8.20 fF. The leakage of the states in which the nFETs are off
-falls with the shift: nor2_1 with both inputs low leaks 106.7 pW fresh and 98.7 pW at ten years, and
-clkinv_8 with its input low 201.6 pW and 189.0 pW. The other states leak through the unaged pFETs and keep
-their values.
+turning off leaves the output sooner. The middle entry follows the fresh grid of tt_125C_1v80 (nor2_1 A
+has 10 slews and 9 loads, B 13 and 11). The largest relative change of the six cells at ten years is
+that of a21oi_2 A2 fall, +1.375 ps (+1.10%) at 0.282 ns and 8.20 fF. The leakage of the states in which
+the nFETs are off falls with the shift. The ``leakage_power`` of nor2_1 with both inputs low is
+0.1002088 nW fresh and 0.09221633 nW at ten years, and that of clkinv_8 with its input low 0.1756834 nW
+and 0.1630928 nW. The other states leak through the unaged pFETs and change by less than 0.001%.
 
 .. image:: age_trend_nor2_1.png
 

@@ -235,6 +235,11 @@ fresh grid, the shift runs and the unseen points share.
    * - Settling
      - the output at the stop time must lie within 2% of vdd of its final rail, or of its held level in a
        quiet state
+   * - Start
+     - the DC operating point of the input state before the edge. An edge that follows the opposite
+       edge of the same input by a few nanoseconds misses the bound of 5% or 2 ps while an internal node
+       still holds that edge's charge (a21oi_2 A1 and mux2i_1 S, rising output, worst at 25 C). The
+       tables do not cover such an edge.
 
 The thresholds are read from the kit's Liberty header, not typed in. The transient options are
 ``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`` with a print step of a 250th of the stop time,
