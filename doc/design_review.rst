@@ -180,6 +180,12 @@ column says so and names the cover that is planned with it.
        14 of 54 groups over the three corners, and the screen added
        7 slew and 7 load indices. The clkinv_8 A rise case
        at 125 C (466.5 ps, 59.59 fF) now passes.
+   * - 43
+     - a21oi_2 A1 or mux2i_1 S, 1 ns after the opposite edge, ran over 5%
+       faster than its table: an internal node kept charge.
+     - low
+     - Documented: tables start from DC.
+     - Not tested; tables carry no history.
 
 Second review
 -------------
@@ -587,8 +593,222 @@ did not state.
        (Aged libraries) states the limit.
      - ``make validate``; [[fault]] pbti_on_pfet.
    * - 35
-     - a21oi_2 A1 or mux2i_1 S, 1 ns after the opposite edge, ran over 5%
-       faster than its table: an internal node kept charge.
+     - If each source were compared with the mean shift that a table was
+       read at, a21oi_2, o211ai_1, mux2i_1 and xnor2_1 would be refused,
+       because their stacked nFETs have other duty factors (a21oi_2 A1
+       against A2 and B1, up to about 20%).
      - low
-     - Documented: tables start from DC.
-     - Not tested; tables carry no history.
+     - None needed. Each source is compared with its own device's shift in
+       the shifts file, and the tables record every device's shift.
+     - ``make check`` writes all six cells at the three aged corners;
+       ``tests/test_aged.py`` compares every source.
+   * - 36
+     - With m = 0 the plan did not say what counts as stressed. Averaging
+       Vgov^m over every vector would count 0^0 = 1 and give the nor2_1
+       nFETs a duty factor of 1 and 0.178 V, past the shift range, so the
+       fault's test would fail on the range check and not on the value.
+     - low
+     - None needed. A device is stressed in a vector where its Vgs passes
+       its threshold, and the duty factor is summed apart from the law
+       (Use profiles).
+     - ``tests/test_pbti_nfets.py`` checks the card's nFET shifts against
+       the hand value 0.150 V.
+
+Review of the base corner's screen and the review draws
+-------------------------------------------------------
+
+The plan changed in two places. The fresh tables of tt_125C_1v80, on which every aged corner is built, are
+refined to 3% or 1.2 ps instead of 5% or 2 ps, so that the rest of the bound is left to the shift
+difference, and the survivors of review draws are run beside the fixed unseen list as a score held against
+signoff/pending. One reviewer had only the specification and that plan, and worked cases by hand. Six
+cases were reported.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - A dropped 1.075 ns row is invisible to the screen. With 110, 150, 206
+       and 250 ps at 0.283, 0.65, 1.075 and 1.5 ns the row misses its chord
+       by 2.91% and is dropped, and the parabola through the grid points
+       puts the slew part of the last interval at 0.62%, so a cell whose
+       centre is 3.6% off is not probed, or is split on the load axis.
+     - high
+     - At every corner the errors of a dropped planned row replace the
+       screen's slew estimate of that interval at each load index where they
+       are larger, while the interval is whole. A cell split on the load
+       axis keeps the measured part on its old edges, so the next round
+       flags it again and splits it on slew. A cell still flagged after the
+       third round stays open in the probe log, as before. In the
+       ``.ci/run`` of commit 968bf1d the measured parts flagged no further
+       cell at any corner, and no cell was left open.
+     - ``tests/test_characterise.py``: a dropped row 2.2% off flags its
+       interval and one 1.2% off does not, and a split interval drops the
+       row's error. ``tests/test_grid.py``: the larger of estimate and
+       measurement, in both orders.
+   * - 38
+     - A survivor that misses is listed and CI passes, although the
+       specification lets no accuracy gate stand on the pending list.
+     - high
+     - Not adopted. The gate is the fixed list, drawn once with a fixed
+       seed, and a miss there fails the step. Survivors are kept because
+       they missed, so they are no fair sample, and they are a score. A
+       listed survivor does not withhold its arc from the libraries,
+       because it lies at shifts of up to 0.16 V, while the library uses
+       give at most 4.83 mV.
+     - ``tests/test_validate.py``: a listed miss passes the step, an
+       unlisted miss and a listed pass fail it, and a fixed point that
+       misses fails even when listed.
+   * - 39
+     - With ``--cell`` a survivor of another cell is not judged, so its
+       stale row or a new miss is not seen.
+     - medium
+     - None needed. ``make validate`` and CI name no cell, so every
+       survivor is judged there. doc/calculator.rst (Review draws) states
+       the rule for a run with ``--cell``.
+     - ``tests/test_unseen.py``: the row of a survivor that was not run is
+       neither required nor stale.
+   * - 40
+     - Two survivors named "nor2_1 A fall" and "nor2_1-A fall" under one
+       seed share the pending key, so one of them can never be listed.
+     - medium
+     - The list refuses two survivors whose keys are the same.
+     - ``tests/test_unseen.py``: names that differ only in a space and a
+       hyphen fail.
+   * - 41
+     - The plan quoted 221.52 ps against 233.41 ps as -5.10%, which is
+       -5.09% to two places, and an error of -11.674 ps against a bound of
+       11.6705 ps prints as equal to its bound.
+     - low
+     - The pending row is compared with the text of the same formatter that
+       validate prints, and a missing row is reported with the text to add.
+       The documents quote the review's figure as -5.1%. A miss that prints
+       as equal to its bound is still a miss, and its row says so.
+     - ``tests/test_unseen.py``: a listed figure that differs in the last
+       digit fails.
+   * - 42
+     - ``base_limit_pct = 3.0`` with ``base_limit_ps = 2.0`` was accepted,
+       leaving nothing to the shift difference below 67 ps.
+     - low
+     - The base bound must lie below the probe bound in both terms. The
+       values in clockwear.toml both pass from floor to percentage at
+       40 ps, so the share is 2% or 0.8 ps at every value.
+     - ``tests/test_config.py``: a base floor of 2.0 or 2.5 ps, or a base
+       percentage of 5%, fails.
+
+Review of the model subset
+--------------------------
+
+The model subset of the architecture (the kit's sections with only the two device blocks in the decks,
+and the equivalence with the whole library on every build) was reviewed before it was built. One reviewer
+had only the specification and that plan, and compared the whole library with a subset in ngspice: the
+nor2_1 delays, slews, supply charge and leakage at five process corners at 125 C, the leakage of all six
+cells at three temperatures, and a 5-stage ring with year10 gate sources. All were identical to 16
+printed digits. One fault was shown and accepted. Its number is that of the architecture's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - Every kit file is dated 1970, so a 20 mV change of ``sw_vth0`` in
+       ``parameters_fet_tt.spice`` keeps the file's size and date while its
+       SHA-256 changes, and the nor2_1 fall delay moves from 124.83 ps to
+       152.29 ps. With model digests kept by size and date, the decks keep
+       their cached results, and the equivalence either passes on stale
+       models or blames a correct subset.
+     - medium
+     - Model files are read and hashed in full whenever a cache key is
+       made, and the stored digests are gone. The subset is written on
+       every build, and ``subset.json`` holds the digests of the kit files
+       that it was cut from, which every step that builds a deck checks.
+       The equivalence decks bypass the cache.
+     - ``tests/test_pool.py``: one byte of a model file changed with its
+       size and date kept gives a new cache key, with a new and with the
+       same digest object. ``tests/test_subset.py``: the same edit of the
+       kit's ``models_fet.spice`` stops the use of the subset. The
+       equivalence runs in every build (doc/characterisation.rst, Model
+       subset).
+
+The review also refused mismatch and Monte Carlo sections, because the subset draws other samples than
+the whole library (leakage 53.2 pA against 50.7 pA in its trial), and asked that only ``models_fet.spice``
+be replaced in the kit's own ``.lib`` section, so that a later kit's overrides still apply. Both are built
+(``tests/test_subset.py``).
+
+Review of the leakage definition
+--------------------------------
+
+The leakage definition (the power of the VPWR and VPB sources at each operating point, with gmin at
+1e-18 S in every deck and in signoff's ``[spice] options``, checked against 1e-21 S) was reviewed while
+its first code stood uncommitted, and the code was changed to the review's fixes before any of it was
+committed. The plan had named 1e-15 S, but a trial of the states deck on KLU at tt_025C_1v80 found that 1e-15
+against 1e-18 misses 1% or 0.01 pW in 8 of the 42 states (clkinv_8 with its input low by 5.8%), so the
+reviewed plan took 1e-18. One reviewer had only the specification and that plan, and ran the operating
+points of the six cells at every fresh and aged corner with four gmin values, both of ngspice's solvers
+and several tolerances and start values, and 2,808 transients of 11 arcs at three corners. The value of
+1e-18 held: against 1e-21 the largest difference on fresh netlists was 4% of the bound at 25 C, and the
+transients agreed within 0.0008% in delay and 0.023% in slew. Three faults were shown and accepted.
+With the fixes built, ``scripts/gmin_sweep.py`` repeated the trial on the Sparse solver with the floor of
+0.002 pW (doc/characterisation.rst, Leakage): 1e-15 against 1e-18 misses in 23 of the 42 states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - With ``.option klu`` the operating points of the aged netlists give
+       wrong supply currents: the year10 o211ai_1 at 125 C with A1=0, A2=1,
+       B1=0 and C1=1 gives -238.47 pW from VPWR and VPB against 70.62 pW
+       returned at ground (70.617 pW with the Sparse solver), so the source
+       currents miss Kirchhoff's current law by 309 pW. gmin=1e-21 gives
+       the same wrong value, so the convergence check passes it. Fresh
+       netlists show it on the ground side (mux2i_1 with every input high at
+       25 C, 8.12 pW from the supplies and 22.08 pW at ground).
+     - high
+     - The operating-point decks run with ngspice's Sparse solver
+       (``[measure] op_options``, where ``klu`` is refused), and the
+       transients keep KLU, with which they agree within 0.0044%. The states
+       step records the current of every source of a cell and fails a state
+       whose currents do not sum to zero within 1% of its leakage or
+       0.002 pW.
+     - ``tests/test_states.py``: the review's currents fail the balance by
+       309 pW; 1.05% and 0.95% more and less current returned, and 0.0021 and
+       0.0019 pW under the floor; a missing current fails; the states deck
+       selects Sparse. ``tests/test_config.py``: ``klu`` in ``op_options``
+       is refused.
+   * - 33
+     - The convergence check ran at tt_025C_1v80 alone, while the three
+       aged libraries, where case 32 lives, write leakage as well.
+     - medium
+     - Every states run (the fresh corners in the states step, the aged
+       corners in the age step) runs each corner's deck again at the
+       reference gmin and keeps both values. ``python -m clockwear
+       leakage`` judges every state of every corner, fresh and aged.
+     - ``tests/test_leakage.py``: states with both runs are compared state by
+       state; states at another gmin or reference gmin, without the
+       reference value, or older than their netlist fail.
+   * - 34
+     - A floor of 0.01 pW is 74% of o211ai_1's leakage with every input
+       low at 25 C (0.0134 pW), so the gmin error of 1e-15 there (0.0035 pW,
+       26%) passed under it.
+     - low
+     - The floor is 0.002 pW, for the convergence and the current balance
+       alike. The largest difference between 1e-18 and 1e-21 that the
+       review found was 0.0004 pW.
+     - ``tests/test_leakage.py``: 0.0095 and 0.0105 pW under a floor, in both
+       orders; ``tests/test_states.py``: the balance floor.
